@@ -1,0 +1,36 @@
+# camber-copier
+
+SIGNOFF ?= signoff
+CONFIG := signoff/camber_copier.toml
+CORNER ?= tt
+VVP := build/sim/camber_sequencer.vvp
+
+.PHONY: all convert bench test signoff figures clean
+
+all: $(VVP) cells/camber_phase_delay.spice
+
+# the phase delay netlist is generated from its structural SystemVerilog
+cells/camber_phase_delay.spice: rtl/camber_phase_delay.sv tools/phase_delay_spice.py
+	python3 tools/phase_delay_spice.py
+
+$(VVP): rtl/camber_sequencer.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s camber_sequencer -o $@ $<
+
+# the main job: four DC conversions on transistors
+convert: $(VVP)
+	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER)
+
+# one bench at one corner, e.g. make bench BENCH=copier CORNER=fast_hot
+bench: $(VVP)
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: $(VVP)
+	$(SIGNOFF) run $(CONFIG)
+
+test: $(VVP)
+	python3 -m pytest -v tests
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

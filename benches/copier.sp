@@ -1,0 +1,148 @@
+camber-copier copier: sample, hold and settle at full scale with real neighbours
+.param t_cycle=600n
+
+* supplies and bench reference
+VDDA vdda 0 {vdd}
+VSSA vssa 0 0
+IREFB 0 iref_src 20u
+RREFB iref_src 0 10meg
+CREFB iref_src 0 0.5p
+VIREF iref_src iref 0
+VPD pd 0 0
+
+* bias, reference (steered to the dump node) and rail
+XBIAS irefn pd vbn vbp vcop bn bp dump vdda vssa camber_bias
+XREF xb dump vssa vdda vssa vdda iref irefn pd vdda vssa camber_reference
+
+* copier under test A, a second holding copier H, and the sampling neighbour B
+* The keepers on A's gates only define the operating point of the noise run in hold.
+XA xa sa vbn vbp vcop bn bp vdda vssa dna dna dpa dpa gna gpa camber_copier_open
+RKN gna keep_n 1e15 noisy=0
+VKN keep_n 0 0
+RKP gpa keep_p 1e15 noisy=0
+VKP keep_p 0 0
+XH xh sh vbn vbp vcop bn bp vdda vssa camber_copier
+XB xb sb vbn vbp vcop bn bp vdda vssa camber_copier
+XTA xa xb ta vdda vssa camber_switch
+XTH xh xb th vdda vssa camber_switch
+
+* input: +20 uA in the first cycle, -20 uA in the second
+IINB 0 iin_src AC 1 PWL(0 20u {t_cycle - 50n} 20u {t_cycle - 40n} -20u)
+RINB iin_src 0 10meg
+CINB iin_src 0 0.5p
+VIIN iin_src iin 0
+XIN iin xa ein vdda vssa camber_switch
+XIND iin dump eind vdda vssa camber_switch
+
+* sequence: A samples the input for 200 ns, then holds into B, which samples for 300 ns
+VSA sa 0 PULSE(0 {vdd} 0 0.2n 0.2n 200n {t_cycle})
+VSH sh 0 PULSE(0 {vdd} 0 0.2n 0.2n 200n {t_cycle})
+VEIN ein 0 PULSE(0 {vdd} 0 0.2n 0.2n 204n {t_cycle})
+VEIND eind 0 PULSE({vdd} 0 0 0.2n 0.2n 202n {t_cycle})
+VTA ta 0 PULSE(0 {vdd} 206n 0.2n 0.2n 300n {t_cycle})
+VTH th 0 PULSE(0 {vdd} 206n 0.2n 0.2n 300n {t_cycle})
+VSB sb 0 PULSE({vdd} 0 {206n + 300n - 2n} 0.2n 0.2n 100n {t_cycle})
+
+.control
+save all @m.xa.xmn.msky130_fd_pr__nfet_01v8[vdsat] @m.xa.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xa.xmnc.msky130_fd_pr__nfet_01v8[vdsat] @m.xa.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xb.xcore.xmn.msky130_fd_pr__nfet_01v8[vdsat] @m.xb.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xb.xcore.xmnc.msky130_fd_pr__nfet_01v8[vdsat] @m.xb.xcore.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xb.xcore.xmn.msky130_fd_pr__nfet_01v8[id] @m.xb.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 0.2n 1.2u
+
+* saturation margin of every memory and cascode device, sample and hold
+let margin_a_n = v(dna) - abs(@m.xa.xmn.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_a_nc = v(xa) - v(dna) - abs(@m.xa.xmnc.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_a_p = v(vcop) - v(dpa) - abs(@m.xa.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_a_pc = v(dpa) - v(xa) - abs(@m.xa.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_b_n = v(xb.dn) - abs(@m.xb.xcore.xmn.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_b_nc = v(xb) - v(xb.dn) - abs(@m.xb.xcore.xmnc.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_b_p = v(vcop) - v(xb.dp) - abs(@m.xb.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_b_pc = v(xb.dp) - v(xb) - abs(@m.xb.xcore.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_n = (margin_a_n lt margin_b_n) * margin_a_n + (margin_a_n ge margin_b_n) * margin_b_n
+let margin_nc = (margin_a_nc lt margin_b_nc) * margin_a_nc + (margin_a_nc ge margin_b_nc) * margin_b_nc
+let margin_p = (margin_a_p lt margin_b_p) * margin_a_p + (margin_a_p ge margin_b_p) * margin_b_p
+let margin_pc = (margin_a_pc lt margin_b_pc) * margin_a_pc + (margin_a_pc ge margin_b_pc) * margin_b_pc
+meas tran sample_n_p min margin_n from=150n to=199n
+meas tran sample_nc_p min margin_nc from=150n to=199n
+meas tran hold_n_p min margin_n from=250n to=500n
+meas tran hold_nc_p min margin_nc from=250n to=500n
+meas tran sample_p_m min margin_p from=750n to=799n
+meas tran sample_pc_m min margin_pc from=750n to=799n
+meas tran hold_p_m min margin_p from=850n to=1100n
+meas tran hold_pc_m min margin_pc from=850n to=1100n
+let worst = vector(8)
+let worst[0] = sample_n_p
+let worst[1] = sample_nc_p
+let worst[2] = hold_n_p
+let worst[3] = hold_nc_p
+let worst[4] = sample_p_m
+let worst[5] = sample_pc_m
+let worst[6] = hold_p_m
+let worst[7] = hold_pc_m
+let sat_margin_mv = 1000 * vecmin(worst)
+print sat_margin_mv
+
+* transfer error of A at full scale, read as the current B samples
+let ib = @m.xb.xcore.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xb.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+meas tran iin_p avg i(viin) from=100n to=190n
+meas tran iin_m avg i(viin) from=700n to=790n
+meas tran ib_p find ib at=500n
+meas tran ib_m find ib at=1100n
+let transfer_p_lsb = (ib_p + iin_p) / 39.0625n
+let transfer_m_lsb = (ib_m + iin_m) / 39.0625n
+print transfer_p_lsb transfer_m_lsb
+
+* settling in step 3: B's memorised current 91 ns after the transfer makes, against 294 ns
+meas tran ib_early_p find ib at=297n
+meas tran ib_early_m find ib at=897n
+let settle_p_lsb = (ib_early_p - ib_p) / 39.0625n
+let settle_m_lsb = (ib_early_m - ib_m) / 39.0625n
+print settle_p_lsb settle_m_lsb
+meas tran vcop_v find v(vcop) at=190n
+meas tran vbn_v find v(vbn) at=190n
+meas tran vbp_v find v(vbp) at=190n
+
+* sampled noise, estimated from .noise: gate noise times gm in sample, then in hold into B
+alter @vsa[pulse] = [ 1.8 1.8 0 1n 1n 1 2 ]
+alter @vein[pulse] = [ 1.8 1.8 0 1n 1n 1 2 ]
+alter @veind[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter @vta[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter @vsb[pulse] = [ 1.8 1.8 0 1n 1n 1 2 ]
+alter @vsh[pulse] = [ 1.8 1.8 0 1n 1n 1 2 ]
+alter @vth[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter @iinb[pwl] = [ 0 0 1 0 ]
+op
+set gate_n = $&v(gna)
+set gate_p = $&v(gpa)
+set gm_n = $&@m.xa.xmn.msky130_fd_pr__nfet_01v8[gm]
+set gm_p = $&@m.xa.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]
+noise v(gna) iinb dec 10 100k 10g
+set noise_n = $&onoise_total
+noise v(gpa) iinb dec 10 100k 10g
+set noise_p = $&onoise_total
+let noise_sample_na = 1e9 * ($gm_n * $noise_n + $gm_p * $noise_p)
+print noise_sample_na
+
+alter vkn dc = $gate_n
+alter vkp dc = $gate_p
+alter rkn = 1e9
+alter rkp = 1e9
+alter @vsa[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter @vein[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter @veind[pulse] = [ 1.8 1.8 0 1n 1n 1 2 ]
+alter @vta[pulse] = [ 1.8 1.8 0 1n 1n 1 2 ]
+op
+set gm_n = $&@m.xb.xcore.xmn.msky130_fd_pr__nfet_01v8[gm]
+set gm_p = $&@m.xb.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]
+noise v(xb.gn) iinb dec 10 100k 10g
+set noise_n = $&onoise_total
+
+noise v(xb.gp) iinb dec 10 100k 10g
+set noise_p = $&onoise_total
+let noise_hold_na = 1e9 * ($gm_n * $noise_n + $gm_p * $noise_p)
+print noise_hold_na
+let noise_lsb = noise_hold_na / 39.0625
+print noise_lsb
+.endc

@@ -1,0 +1,15 @@
+camber-copier zero: one conversion of zero input after wake-up
+.include ../cells/camber_core.spice
+.include sequencer.inc
+.include drive.inc
+.param pd_release=200n
+
+IINB 0 iin_src DC 0
+
+.control
+save v(valid) v(ready) v(in3) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) i(viin) i(viref) i(vdda)
+tran 1n 6.6u
+set wr_singlescale
+set wr_vecnames
+wrdata zero.txt v(valid) v(ready) v(in3) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) i(viin) i(viref) i(vdda)
+.endc

@@ -1,0 +1,40 @@
+* camber_core
+.subckt camber_core IIN IREF PD STROBE BIT s1 s2 s3 t13 t23 t1c in3 rsrc rsnk VDDA VSSA VDDD VSSD
+
+* bias, rail and dump node
+XBIAS IREFN PD VBN VBP VCOP BN BP DUMP VDDA VSSA camber_bias
+
+* reference source and sink
+XREF X3 DUMP RSRC_SW RSRCD_SW RSNK_SW RSNKD_SW IREF IREFN PD VDDA VSSA camber_reference
+
+* copiers
+XC1 X1 S1_SW VBN VBP VCOP BN BP VDDA VSSA camber_copier
+XC2 X2 S2_SW VBN VBP VCOP BN BP VDDA VSSA camber_copier
+XC3 X3 S3_SW VBN VBP VCOP BN BP VDDA VSSA camber_copier
+
+* transfer and input switches
+XT13 X1 X3 T13_SW VDDA VSSA camber_switch
+XT23 X2 X3 T23_SW VDDA VSSA camber_switch
+XT1C X1 CIN T1C_SW VDDA VSSA camber_switch
+XIN3 IIN X3 IN3_SW VDDA VSSA camber_switch
+XIND IIN DUMP IND_SW VDDA VSSA camber_switch
+
+* comparator
+XCMP CIN STROBE BIT VCOP VDDA VSSA camber_comparator
+
+* switch order
+* Switch enables carry _SW: ngspice ignores case, so S1 would be the raw enable s1.
+XPHASE s1 s2 s3 t13 t23 t1c in3 rsrc rsnk S1_SW S2_SW S3_SW T13_SW T23_SW T1C_SW IN3_SW IND_SW RSRC_SW RSRCD_SW RSNK_SW RSNKD_SW VDDD VSSD camber_phase_delay
+
+* estimated wiring
+CWX1 X1 VSSA 20f
+CWX2 X2 VSSA 20f
+CWX3 X3 VSSA 30f
+CWCI CIN VSSA 10f
+CWIN IIN VSSA 20f
+CWDU DUMP VSSA 30f
+CWCO VCOP VSSA 60f
+CWBN VBN VSSA 20f
+CWBP VBP VSSA 20f
+CWRN IREFN VSSA 20f
+.ends

@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+"""Converter figures from a transient written by ngspice's wrdata"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+BITS = 10
+FULL_SCALE = 1 << BITS
+LOGIC_LEVEL = 0.5
+CODE_DELAY = 50e-9
+CONVERT_INPUTS = ("m90", "m30", "p40", "p90")
+
+
+class FigureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise FigureError(f"{path}: too few lines")
+    names = [name.lower() for name in lines[0]]
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise FigureError(f"{path}:{number}: {len(words)} fields, expected {len(names)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise FigureError(f"{path}:{number}: not a number") from None
+        if not all(map(math.isfinite, values)):
+            raise FigureError(f"{path}:{number}: value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns[names[0]]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise FigureError(f"{path}: time does not increase")
+    return columns
+
+
+def column(table, name):
+    key = name.lower()
+    if key not in table:
+        raise FigureError(f"no column {name}")
+    return table[key]
+
+
+def crossings(time, values, level, rising=True):
+    """Times where values cross level in one direction, interpolated."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def value_at(time, values, moment):
+    if not time[0] <= moment <= time[-1]:
+        raise FigureError(f"time {moment:g} s is outside the run")
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def mean_between(time, values, start, stop):
+    """Time average by the trapezoid rule."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise FigureError(f"window {start:g} to {stop:g} s is outside the run")
+    points = [start] + [moment for moment in time if start < moment < stop] + [stop]
+    samples = [value_at(time, values, moment) for moment in points]
+    area = sum((points[i] - points[i - 1]) * (samples[i] + samples[i - 1]) / 2 for i in range(1, len(points)))
+    return area / (stop - start)
+
+
+def ideal_code(input_current, reference_current):
+    if reference_current <= 0:
+        raise FigureError(f"reference current {reference_current:g} A is not positive")
+    return FULL_SCALE / 2 * (input_current / reference_current + 1) - 0.5
+
+
+def conversions(table, supply):
+    """Each finished conversion: its code, the input and reference currents over its acquisition, and the time."""
+    time = column(table, "time")
+    high = supply * LOGIC_LEVEL
+    valid = crossings(time, column(table, "v(valid)"), high)
+    starts = crossings(time, column(table, "v(in3)"), high)
+    stops = crossings(time, column(table, "v(in3)"), high, rising=False)
+    found = []
+    for moment in valid:
+        windows = [(start, stop) for start in starts for stop in stops if start < stop < moment and not any(start < other < stop for other in starts)]
+        if not windows:
+            raise FigureError(f"the code at {moment:g} s has no acquisition before it")
+        start, stop = max(windows)
+        bits = [value_at(time, column(table, f"v(code{bit})"), moment + CODE_DELAY) > high for bit in range(BITS)]
+        code = sum(1 << bit for bit, level in enumerate(bits) if level)
+        input_current = mean_between(time, column(table, "i(viin)"), start, stop)
+        reference_current = mean_between(time, column(table, "i(viref)"), start, stop)
+        found.append({"time": moment, "start": start, "code": code, "iin": input_current, "iref": reference_current,
+                      "error": code - ideal_code(input_current, reference_current)})
+    return found
+
+
+def expect(found, count, bench):
+    if len(found) < count:
+        raise FigureError(f"{bench}: {len(found)} conversions finished, {count} expected")
+
+
+def supply_current(table, start, stop):
+    """Mean current drawn from VDDA, in A."""
+    return -mean_between(column(table, "time"), column(table, "i(vdda)"), start, stop)
+
+
+def convert_figures(table, supply):
+    found = conversions(table, supply)
+    expect(found, len(CONVERT_INPUTS), "convert")
+    figures = {f"err_{name}_lsb": entry["error"] for name, entry in zip(CONVERT_INPUTS, found)}
+    figures |= {f"code_{name}": entry["code"] for name, entry in zip(CONVERT_INPUTS, found)}
+    figures["iavdd_ua"] = supply_current(table, found[0]["start"], found[len(CONVERT_INPUTS) - 1]["time"]) * 1e6
+    return figures
+
+
+def zero_figures(table, supply):
+    found = conversions(table, supply)
+    expect(found, 1, "zero")
+    return {"code": found[0]["code"], "err_lsb": found[0]["code"] - (FULL_SCALE - 1) / 2}
+
+
+def wake_figures(table, supply, release, power_down_window):
+    time = column(table, "time")
+    ready = [moment for moment in crossings(time, column(table, "v(ready)"), supply * LOGIC_LEVEL) if moment > release]
+    if not ready:
+        raise FigureError("wake: READY never rose after the release")
+    found = conversions(table, supply)
+    expect(found, 3, "wake")
+    return {"ready_us": (ready[0] - release) * 1e6, "first_code": found[0]["code"], "settled_code": found[2]["code"],
+            "first_err_lsb": found[0]["code"] - found[2]["code"],
+            "ipd_ua": supply_current(table, *power_down_window) * 1e6}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("convert", "zero", "wake"))
+    parser.add_argument("table")
+    parser.add_argument("--supply", type=float, required=True, help="logic supply in V")
+    parser.add_argument("--release", type=float, help="power-down release, s (wake)")
+    parser.add_argument("--power-down", type=float, nargs=2, help="window of the power-down current, s (wake)")
+    options = parser.parse_args(arguments)
+    try:
+        table = read_table(options.table)
+        if options.bench == "convert":
+            figures = convert_figures(table, options.supply)
+        elif options.bench == "zero":
+            figures = zero_figures(table, options.supply)
+        else:
+            if options.release is None or options.power_down is None:
+                raise FigureError("wake needs --release and --power-down")
+            figures = wake_figures(table, options.supply, options.release, options.power_down)
+    except FigureError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        print(f"Error: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
