@@ -25,12 +25,19 @@ convert: $(VVP)
 bench: $(VVP)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# block benches with no row yet, at every corner
+figures: $(VVP)
+	$(SIGNOFF) sim $(CONFIG) reference
+	$(SIGNOFF) sim $(CONFIG) comparator
+	$(SIGNOFF) sim $(CONFIG) phase
+
 signoff: $(VVP)
 	$(SIGNOFF) run $(CONFIG)
 
-test: $(VVP)
+# pytest, then every configuration in signoff/, whole
+test: all
 	python3 -m pytest -v tests
-	$(SIGNOFF) run $(CONFIG)
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:
 	rm -rf build

@@ -22,8 +22,16 @@ VKN keep_n 0 0
 RKP gpa keep_p 1e15 noisy=0
 VKP keep_p 0 0
 XH xh sh vbn vbp vcop bn bp vdda vssa camber_copier
-XB xb sb vbn vbp vcop bn bp vdda vssa camber_copier
+XB xb sb vbn vbp vcop bn bp vdda vssa dnb dnb dpb dpb gnb gpb camber_copier_open
 XTA xa xb ta vdda vssa camber_switch
+
+* noise probe: the current a copier would hold, gm_n v(GN) + gm_p v(GP), on a noiseless 1 Ohm
+GNA 0 held_a gna 0 0
+GPA 0 held_a gpa 0 0
+RHA held_a 0 1 noisy=0
+GNB 0 held_b gnb 0 0
+GPB 0 held_b gpb 0 0
+RHB held_b 0 1 noisy=0
 XTH xh xb th vdda vssa camber_switch
 
 * input: +20 uA in the first cycle, -20 uA in the second
@@ -46,9 +54,9 @@ VSB sb 0 PULSE({vdd} 0 {206n + 300n - 2n} 0.2n 0.2n 100n {t_cycle})
 .control
 save all @m.xa.xmn.msky130_fd_pr__nfet_01v8[vdsat] @m.xa.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xa.xmnc.msky130_fd_pr__nfet_01v8[vdsat] @m.xa.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xb.xcore.xmn.msky130_fd_pr__nfet_01v8[vdsat] @m.xb.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xb.xcore.xmnc.msky130_fd_pr__nfet_01v8[vdsat] @m.xb.xcore.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xb.xcore.xmn.msky130_fd_pr__nfet_01v8[id] @m.xb.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xb.xmn.msky130_fd_pr__nfet_01v8[vdsat] @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xb.xmnc.msky130_fd_pr__nfet_01v8[vdsat] @m.xb.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.2n 1.2u
 
 * saturation margin of every memory and cascode device, sample and hold
@@ -56,10 +64,10 @@ let margin_a_n = v(dna) - abs(@m.xa.xmn.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_a_nc = v(xa) - v(dna) - abs(@m.xa.xmnc.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_a_p = v(vcop) - v(dpa) - abs(@m.xa.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin_a_pc = v(dpa) - v(xa) - abs(@m.xa.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_b_n = v(xb.dn) - abs(@m.xb.xcore.xmn.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_b_nc = v(xb) - v(xb.dn) - abs(@m.xb.xcore.xmnc.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_b_p = v(vcop) - v(xb.dp) - abs(@m.xb.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_b_pc = v(xb.dp) - v(xb) - abs(@m.xb.xcore.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_b_n = v(dnb) - abs(@m.xb.xmn.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_b_nc = v(xb) - v(dnb) - abs(@m.xb.xmnc.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_b_p = v(vcop) - v(dpb) - abs(@m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_b_pc = v(dpb) - v(xb) - abs(@m.xb.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin_n = (margin_a_n lt margin_b_n) * margin_a_n + (margin_a_n ge margin_b_n) * margin_b_n
 let margin_nc = (margin_a_nc lt margin_b_nc) * margin_a_nc + (margin_a_nc ge margin_b_nc) * margin_b_nc
 let margin_p = (margin_a_p lt margin_b_p) * margin_a_p + (margin_a_p ge margin_b_p) * margin_b_p
@@ -85,7 +93,7 @@ let sat_margin_mv = 1000 * vecmin(worst)
 print sat_margin_mv
 
 * transfer error of A at full scale, read as the current B samples
-let ib = @m.xb.xcore.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xb.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+let ib = @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 meas tran iin_p avg i(viin) from=100n to=190n
 meas tran iin_m avg i(viin) from=700n to=790n
 meas tran ib_p find ib at=500n
@@ -104,7 +112,7 @@ meas tran vcop_v find v(vcop) at=190n
 meas tran vbn_v find v(vbn) at=190n
 meas tran vbp_v find v(vbp) at=190n
 
-* sampled noise, estimated from .noise: gate noise times gm in sample, then in hold into B
+* sampled noise, estimated from .noise: the held current's noise in sample, then in hold into B
 alter @vsa[pulse] = [ 1.8 1.8 0 1n 1n 1 2 ]
 alter @vein[pulse] = [ 1.8 1.8 0 1n 1n 1 2 ]
 alter @veind[pulse] = [ 0 0 0 1n 1n 1 2 ]
@@ -116,13 +124,10 @@ alter @iinb[pwl] = [ 0 0 1 0 ]
 op
 set gate_n = $&v(gna)
 set gate_p = $&v(gpa)
-set gm_n = $&@m.xa.xmn.msky130_fd_pr__nfet_01v8[gm]
-set gm_p = $&@m.xa.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]
-noise v(gna) iinb dec 10 100k 10g
-set noise_n = $&onoise_total
-noise v(gpa) iinb dec 10 100k 10g
-set noise_p = $&onoise_total
-let noise_sample_na = 1e9 * ($gm_n * $noise_n + $gm_p * $noise_p)
+alter @gna[gain] = $&@m.xa.xmn.msky130_fd_pr__nfet_01v8[gm]
+alter @gpa[gain] = $&@m.xa.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]
+noise v(held_a) iinb dec 10 100k 10g
+let noise_sample_na = 1e9 * onoise_total
 print noise_sample_na
 
 alter vkn dc = $gate_n
@@ -134,14 +139,10 @@ alter @vein[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @veind[pulse] = [ 1.8 1.8 0 1n 1n 1 2 ]
 alter @vta[pulse] = [ 1.8 1.8 0 1n 1n 1 2 ]
 op
-set gm_n = $&@m.xb.xcore.xmn.msky130_fd_pr__nfet_01v8[gm]
-set gm_p = $&@m.xb.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]
-noise v(xb.gn) iinb dec 10 100k 10g
-set noise_n = $&onoise_total
-
-noise v(xb.gp) iinb dec 10 100k 10g
-set noise_p = $&onoise_total
-let noise_hold_na = 1e9 * ($gm_n * $noise_n + $gm_p * $noise_p)
+alter @gnb[gain] = $&@m.xb.xmn.msky130_fd_pr__nfet_01v8[gm]
+alter @gpb[gain] = $&@m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]
+noise v(held_b) iinb dec 10 100k 10g
+let noise_hold_na = 1e9 * onoise_total
 print noise_hold_na
 let noise_lsb = noise_hold_na / 39.0625
 print noise_lsb

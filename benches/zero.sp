@@ -4,7 +4,8 @@ camber-copier zero: one conversion of zero input after wake-up
 .include drive.inc
 .param pd_release=200n
 
-IINB 0 iin_src DC 0
+* The source returns what the 10 MOhm shunt takes, so no current enters IIN.
+BINB 0 iin_src I=v(iin_src)/10meg
 
 .control
 save v(valid) v(ready) v(in3) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) i(viin) i(viref) i(vdda)

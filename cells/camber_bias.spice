@@ -11,40 +11,41 @@ XGG NG PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 p
 
 * PMOS bias leg
 XMBP BP NG VSSA VSSA sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.26 as=3.26 pd=23.1 ps=23.1 $ 1.5 uA, the reference unit at 0.075 of its width
-XDBP BP BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same device as the booster tails
+XDBP BP BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a booster tail, so each tail runs at 3 uA
 XUBP BP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * NMOS bias leg
 XMBN BN BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 uA
-XDBN BN BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same device as the booster tails
+XDBN BN BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a booster tail, so each tail runs at 3 uA
 XGBN BN PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * class AB replica at a quarter of J
-XMJ VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ J/4, about 0.6 uA
+XMJ VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ J/4, so J is 2 to 3 uA over the corners
 XRP RM RM VREF VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23 $ memory PMOS at a quarter width, well on VDDA
 XRN RM RM VSSA VSSA sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ memory NMOS at a quarter width
 XGJ VREF PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCREF VREF VSSA sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ filters the replica
 
 * rail regulator: error amplifier
-XRT RT BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 uA tail
+XRT RT BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 12 uA tail, so the rail recovers within a step
 XRA PG VREF RT VSSA sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRB RD VCOPS RT VSSA sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRLD RD RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRLO PG RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * rail regulator: pass device and compensation
-XPASS VCOP PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=7.2 pd=46 ps=52 $ 0.17 V dropout at 80 uA, slow and cold
-XCC PG VCOP sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ Miller, about 0.3 pF
+XPASS VCOP PG VPS VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=7.2 pd=46 ps=52 $ 0.17 V dropout at 80 uA, slow and cold
+XSLEEP VPS PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=7.2 pd=46 ps=52 $ 10 mV drop; stacks off the LVT pass in power-down
+XCC PG VCOP sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ Miller, about 0.3 pF
 XCL VCOP VSSA sky130_fd_pr__cap_mim_m3_1 W=25 L=25 $ rail decoupling
-XUPG PG PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XUPG PG PDB VPS VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XGCOP VCOP PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * booster references: VBN above VSSA, VBP below VCOP
 XMVN VBN BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2.25 uA
-XRVN VBN VSSA VSSA sky130_fd_pr__res_high_po W=0.35 L=70 $ 0.2 V at 2.25 uA
+XRVN VBN VSSA VSSA sky130_fd_pr__res_high_po W=0.35 L=90 $ 0.2 V at 2.25 uA
 XMVP VBP BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.5 L=2 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 2.25 uA
-XRVP VCOP VBP VSSA sky130_fd_pr__res_high_po W=0.35 L=70 $ 0.2 V at 2.25 uA
+XRVP VCOP VBP VSSA sky130_fd_pr__res_high_po W=0.35 L=90 $ 0.2 V at 2.25 uA
 XCVN VBN VSSA sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XCVP VBP VCOP sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 

@@ -6,12 +6,12 @@ XMN DN GN VSSA VSSA sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=3.0 as=3.6 pd=22.4 
 XMP DP GP VCOP VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=8 ad=5.8 as=6.6 pd=46.4 ps=51 $ LVT so the pair fits under VCOP; well on VDDA lifts |VtP| when VCOP is low
 
 * memory capacitors, each to its own source
-XCN GN VSSA sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ with the gate, 0.5 pF on GN
-XCP GP VCOP sky130_fd_pr__cap_mim_m3_1 W=9 L=9 $ with the gate, 0.5 pF on GP
+XCN GN VSSA sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ with the gate, 0.7 pF on GN
+XCP GP VCOP sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ with the gate, 0.85 pF on GP
 
 * cascodes
 XMNC X BNC DN VSSA sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.5 as=2.9 pd=11.5 ps=23 $ 0.1 V Vdsat at 22 uA keeps X above 0.3 V
-XMPC X BPC DP VDDA sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=3.6 pd=23 ps=28 $ LVT so its gate stays above the booster's floor
+XMPC X BPC DP VDDA sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5 nf=8 ad=9.3 as=10.4 pd=70 ps=76 $ LVT so its gate stays above the booster's floor
 
 * sample switches
 XSNN X SON GN VSSA sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ Ron*Cg under 2 ns
@@ -35,7 +35,7 @@ XD3P SDN SON VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=
 XD3N SDN SON VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * NMOS booster: PMOS input pair holds DN at VBN
-XBNT NT BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, 1.5 uA from BP
+XBNT NT BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail, 3 uA from BP, for slew in step 3
 XBNA NA VBN NT VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT, inputs near 0.2 V
 XBNB NB DNS NT VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBNDA NA NA VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,7 +47,7 @@ XBNPO BNC NM VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 p
 XBNC BNC VSSA sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ dominant pole
 
 * PMOS booster: NMOS input pair holds DP at VBP
-XBPT PT BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, 1.5 uA from BN
+XBPT PT BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, 3 uA from BN, for slew in step 3
 XBPA PA VBP PT VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBPB PB DPS PT VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBPDA PA PA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LVT loads keep the pair saturated at 1.62 V
