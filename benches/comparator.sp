@@ -1,8 +1,8 @@
 camber_comparator decision, input excursion and supply current
 
-* Ideal copier rail and node per corner, from a replica pair at 2.5 uA, until the rail regulator is built
-.param vcop = {vdd < 1.7 ? 1.32 : (vdd > 1.9 ? 0.91 : 1.11)}
-.param vnode = {vdd < 1.7 ? 0.60 : (vdd > 1.9 ? 0.49 : 0.55)}
+* Ideal copier rail and node per corner, at the values that the bias block gives, so the comparator is judged alone
+.param vcop = {vdd < 1.7 ? 1.28 : (vdd > 1.9 ? 0.97 : 1.12)}
+.param vnode = {vdd < 1.7 ? 0.60 : (vdd > 1.9 ? 0.51 : 0.55)}
 .param ihalf = 19.53n
 .param ifull = 22u
 

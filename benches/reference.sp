@@ -23,7 +23,7 @@ vsrcd srcdsrc 0 {sink_on*vdd}
 rsrcd srcdsrc srcd 1k
 
 * copier node and dump node
-* Hold DUMP with an ideal source until the bias block that drives it is placed.
+* Hold DUMP with an ideal source, so the reference is judged alone
 vx x 0 0.55
 vdump dump 0 0.55
 

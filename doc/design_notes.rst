@@ -38,6 +38,11 @@ Comparator feedback resistor
 
 With 1 MOhm of res_high_po the poly's capacitance to substrate (about 35 fF) held the shunt loop to 7 MHz and 49 degrees, and half an LSB did not settle in 44 ns. The resistor is 0.5 MOhm, with a small MIM capacitor across half of it, so half an LSB gives about 10 mV at the latch.
 
+Comparator bench rail
+---------------------
+
+The comparator bench runs on an ideal rail. With a first estimate of 0.91 V at fast_hot, +0.5 LSB was decided wrong. At the 0.97 V that the bias block gives, every decision is right at every corner, so the decision margin at half an LSB depends on the rail and is thin at fast_hot.
+
 Reference matching
 ------------------
 

@@ -57,3 +57,23 @@ The plan was reviewed before circuit work by working concrete cases through it: 
      - minor
      - STROBE is registered on the falling edge and held through the next rising edge.
      - comparator bench (decisions at 0.5 LSB), phase bench
+   * - R10
+     - Found in the copier bench: with 1 um devices the transfer switch drops 0.36 V at 20 uA at slow_cold, so the holding copier's PMOS cascode loses 155 mV of margin.
+     - blocks
+     - Transfer switch devices 4 um wide, PMOS cascode widened.
+     - copier bench (copier_headroom at slow_cold, margin at every corner)
+   * - R11
+     - Found in the wake bench: the LVT pass device of the rail regulator leaks 0.55 uA at fast_hot in power-down, and the macro draws 1.07 uA.
+     - blocks
+     - A regular-threshold PMOS in series with the pass device, off in power-down.
+     - wake bench (supply_power_down at fast_hot)
+   * - R12
+     - Found in the phase bench: the kit's transistor netlist of dlygate4sd3_1 is faster than its Liberty, so three cells per tap give td of 0.82 ns at fast_hot.
+     - costs margin
+     - Four delay cells with an inverter in the middle of each tap.
+     - phase bench (td at every corner)
+   * - R13
+     - Found in the zero bench: a zero input leaves every residue near full scale, so the zero code is set by full-scale copies, which have about 20 mV of PMOS headroom at fast_hot.
+     - blocks zero_code
+     - Open. The attempts are in the design notes.
+     - zero bench, copier bench margin at fast_hot

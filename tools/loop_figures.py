@@ -7,6 +7,8 @@ import math
 import sys
 from pathlib import Path
 
+from camber_figures import FigureError, column, read_table
+
 # figure name, and the files whose worst margin it takes
 LOOPS = {
     "pm_booster_n_deg": ("booster_n_*.txt",),
@@ -16,39 +18,16 @@ LOOPS = {
 }
 
 
-class LoopError(Exception):
-    pass
+LoopError = FigureError
 
 
 def read_loop(path):
     """Frequencies and complex loop gains from the columns f, gain_re and gain_im."""
-    path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise LoopError(f"{path}: too few lines")
-    names = [name.lower() for name in lines[0]]
-    try:
-        where = [names.index(name) for name in ("f", "gain_re", "gain_im")]
-    except ValueError:
-        raise LoopError(f"{path}: needs the columns f, gain_re and gain_im") from None
-    frequencies, gains = [], []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(names):
-            raise LoopError(f"{path}:{number}: {len(words)} fields, expected {len(names)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise LoopError(f"{path}:{number}: not a number") from None
-        frequency, real, imaginary = (values[index] for index in where)
-        if not all(map(math.isfinite, values)):
-            raise LoopError(f"{path}:{number}: value is not finite")
-        frequencies.append(frequency)
-        gains.append(complex(real, imaginary))
-    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])) or frequencies[0] <= 0:
-        raise LoopError(f"{path}: frequencies must be positive and increase")
-    return frequencies, gains
+    table = read_table(path)
+    frequencies = column(table, "f")
+    if frequencies[0] <= 0:
+        raise LoopError(f"{path}: frequencies must be positive")
+    return frequencies, [complex(real, imaginary) for real, imaginary in zip(column(table, "gain_re"), column(table, "gain_im"))]
 
 
 def unwrapped_phases(gains):
