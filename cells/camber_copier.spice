@@ -11,7 +11,7 @@ XCP GP VCOP sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ with the gate, 0.85 pF on GP
 
 * cascodes
 XMNC X BNC DN VSSA sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.5 as=2.9 pd=11.5 ps=23 $ 0.1 V Vdsat at 22 uA keeps X above 0.3 V
-XMPC X BPC DP VDDA sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5 nf=8 ad=9.3 as=10.4 pd=70 ps=76 $ LVT so its gate stays above the booster's floor
+XMPC X BPC DP VDDA sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5 nf=8 ad=9.3 as=10.4 pd=70 ps=76 $ LVT so its gate stays above the booster floor; wide for headroom at fast_hot
 
 * sample switches
 XSNN X SON GN VSSA sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ Ron*Cg under 2 ns
