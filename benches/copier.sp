@@ -24,6 +24,7 @@ VKP keep_p 0 0
 XH xh sh vbn vbp vcop bn bp vdda vssa camber_copier
 XB xb sb vbn vbp vcop bn bp vdda vssa dnb dnb dpb dpb gnb gpb camber_copier_open
 XTA xa xb ta vdda vssa camber_switch
+XTH xh xb th vdda vssa camber_switch
 
 * noise probe: the current a copier would hold, gm_n v(GN) + gm_p v(GP), on a noiseless 1 Ohm
 GNA 0 held_a gna 0 0
@@ -32,7 +33,6 @@ RHA held_a 0 1 noisy=0
 GNB 0 held_b gnb 0 0
 GPB 0 held_b gpb 0 0
 RHB held_b 0 1 noisy=0
-XTH xh xb th vdda vssa camber_switch
 
 * input: +20 uA in the first cycle, -20 uA in the second
 IINB 0 iin_src AC 1 PWL(0 20u {t_cycle - 50n} 20u {t_cycle - 40n} -20u)
@@ -113,12 +113,15 @@ meas tran vbn_v find v(vbn) at=190n
 meas tran vbp_v find v(vbp) at=190n
 
 * sampled noise, estimated from .noise: the held current's noise in sample, then in hold into B
-alter @vsa[pulse] = [ 1.8 1.8 0 1n 1n 1 2 ]
-alter @vein[pulse] = [ 1.8 1.8 0 1n 1n 1 2 ]
+* Enables are driven to this corner's supply, read from the transient.
+meas tran supply find v(vdda) at=10n
+set high = $&supply
+alter @vsa[pulse] = [ $high $high 0 1n 1n 1 2 ]
+alter @vein[pulse] = [ $high $high 0 1n 1n 1 2 ]
 alter @veind[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vta[pulse] = [ 0 0 0 1n 1n 1 2 ]
-alter @vsb[pulse] = [ 1.8 1.8 0 1n 1n 1 2 ]
-alter @vsh[pulse] = [ 1.8 1.8 0 1n 1n 1 2 ]
+alter @vsb[pulse] = [ $high $high 0 1n 1n 1 2 ]
+alter @vsh[pulse] = [ $high $high 0 1n 1n 1 2 ]
 alter @vth[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @iinb[pwl] = [ 0 0 1 0 ]
 op
@@ -136,8 +139,8 @@ alter rkn = 1e9
 alter rkp = 1e9
 alter @vsa[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vein[pulse] = [ 0 0 0 1n 1n 1 2 ]
-alter @veind[pulse] = [ 1.8 1.8 0 1n 1n 1 2 ]
-alter @vta[pulse] = [ 1.8 1.8 0 1n 1n 1 2 ]
+alter @veind[pulse] = [ $high $high 0 1n 1n 1 2 ]
+alter @vta[pulse] = [ $high $high 0 1n 1n 1 2 ]
 op
 alter @gnb[gain] = $&@m.xb.xmn.msky130_fd_pr__nfet_01v8[gm]
 alter @gpb[gain] = $&@m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]

@@ -76,6 +76,8 @@ let lsb = 39.0625n
 * sample: A takes +20 uA, E takes nothing
 alter iinb dc = 20u
 op
+* Enables are driven to this corner's supply.
+set high = $&v(vdda)
 let vga = v(gna)
 let vgp = v(gpa)
 let vge = v(gne)
@@ -90,8 +92,8 @@ alter vkpe dc = vgpe
 alter vsa dc = 0
 alter vse dc = 0
 alter vein dc = 0
-alter veind dc = 1.8
-alter vta dc = 1.8
+alter veind dc = $high
+alter vta dc = $high
 alter lbn = 1e9
 alter vbn acmag = 1
 ac dec 20 10 10g
@@ -131,8 +133,8 @@ alter vrail acmag = 0
 alter lrail = 1e-12
 
 * sample again: A takes -20 uA, C sources 20 uA
-alter vsa dc = 1.8
-alter vein dc = 1.8
+alter vsa dc = $high
+alter vein dc = $high
 alter veind dc = 0
 alter vta dc = 0
 alter iinb dc = -20u
@@ -144,8 +146,8 @@ alter vkn dc = vga
 alter vkp dc = vgp
 alter vsa dc = 0
 alter vein dc = 0
-alter veind dc = 1.8
-alter vta dc = 1.8
+alter veind dc = $high
+alter vta dc = $high
 alter lbp = 1e9
 alter vbp acmag = 1
 ac dec 20 10 10g

@@ -36,7 +36,7 @@ XRLO PG RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58
 * rail regulator: pass device and compensation
 XPASS VCOP PG VPS VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=7.2 pd=46 ps=52 $ 0.17 V dropout at 80 uA, slow and cold
 XSLEEP VPS PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=7.2 pd=46 ps=52 $ 10 mV drop; stacks off the LVT pass in power-down
-XCC PG VCOP sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ Miller, about 0.3 pF
+XCC PG VCOP sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ Miller, about 0.8 pF
 XCL VCOP VSSA sky130_fd_pr__cap_mim_m3_1 W=25 L=25 $ rail decoupling
 XUPG PG PDB VPS VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XGCOP VCOP PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
