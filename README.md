@@ -51,7 +51,7 @@ The table is the `spec/table.md` that `signoff run signoff/camber_copier.toml` (
 | first conversion after ready against the settled code of the same input | at least -2, at most 2 | 1 | LSB | slow_cold | 0 | 1 | met on the schematic |
 | mean analog supply current while converting | at most 250 | 132.46 | uA | tt | 132.46 | 132.46 | met on the schematic |
 | mean analog supply current in power-down, from a transient | at most 1 | 0.43177 | uA | fast_hot | 0.43177 | 0.43177 | met on the schematic |
-| sampled noise of one copier, rms, estimated from .noise | at most 0.25 | 0.5185 | LSB | fast_hot | 0.42083 | 0.5185 | missed on the schematic |
+| sampled noise of one copier, rms, estimated from .noise | at most 0.25 | 0.51851 | LSB | fast_hot | 0.42081 | 0.51851 | missed on the schematic |
 | least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold | at least 0 | 110.95 | mV | slow_cold | 110.95 | 110.95 | met on the schematic |
 | phase margin of the NMOS booster loop in hold | at least 55 | 77.1 | deg | slow_cold | 77.1 | 85.35 | met on the schematic |
 | phase margin of the PMOS booster loop in hold | at least 55 | 69.86 | deg | tt | 69.86 | 73.44 | met on the schematic |
