@@ -5,6 +5,10 @@ CONFIG := signoff/camber_copier.toml
 CORNER ?= tt
 VVP := build/sim/camber_sequencer.vvp
 
+# A CI container can report more cores than its CPU quota grants, and
+# oversubscribed benches then run into their time-outs.
+JOBS ?= $(shell python3 tools/usable_cores.py)
+
 .PHONY: all convert bench test signoff figures clean
 
 all: $(VVP) cells/camber_phase_delay.spice
@@ -19,25 +23,25 @@ $(VVP): rtl/camber_sequencer.sv
 
 # the main job: four DC conversions on transistors
 convert: $(VVP)
-	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER)
+	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) convert --corner $(CORNER)
 
 # one bench at one corner, e.g. make bench BENCH=copier CORNER=fast_hot
 bench: $(VVP)
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches with no row yet, at every corner
 figures: $(VVP)
-	$(SIGNOFF) sim $(CONFIG) reference
-	$(SIGNOFF) sim $(CONFIG) comparator
-	$(SIGNOFF) sim $(CONFIG) phase
+	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) reference
+	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) comparator
+	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) phase
 
 signoff: $(VVP)
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 
 # pytest, then every configuration in signoff/, whole
 test: all
 	python3 -m pytest -v tests
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do $(SIGNOFF) run $$config || exit 1; done
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do $(SIGNOFF) run -j $(JOBS) $$config || exit 1; done
 
 clean:
 	rm -rf build

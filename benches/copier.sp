@@ -11,27 +11,28 @@ VIREF iref_src iref 0
 VPD pd 0 0
 
 * bias, reference (steered to the dump node) and rail
-XBIAS irefn pd vbn vbp vcop bn bp dump vdda vssa camber_bias
+XBIAS irefn pd vbn vbp vcop vwell bn bp dump vdda vssa camber_bias
 XREF xb dump vssa vdda vssa vdda iref irefn pd vdda vssa camber_reference
 
 * copier under test A, a second holding copier H, and the sampling neighbour B
 * The keepers on A's gates only define the operating point of the noise run in hold.
-XA xa sa vbn vbp vcop bn bp vdda vssa dna dna dpa dpa gna gpa camber_copier_open
+XA xa sa vbn vbp vcop vwell bn bp vdda vssa dna dna dpa dpa gna gpa camber_copier_open
 RKN gna keep_n 1e15 noisy=0
 VKN keep_n 0 0
 RKP gpa keep_p 1e15 noisy=0
 VKP keep_p 0 0
-XH xh sh vbn vbp vcop bn bp vdda vssa camber_copier
-XB xb sb vbn vbp vcop bn bp vdda vssa dnb dnb dpb dpb gnb gpb camber_copier_open
+XH xh sh vbn vbp vcop vwell bn bp vdda vssa camber_copier
+XB xb sb vbn vbp vcop vwell bn bp vdda vssa dnb dnb dpb dpb gnb gpb camber_copier_open
 XTA xa xb ta vdda vssa camber_switch
 XTH xh xb th vdda vssa camber_switch
 
-* noise probe: the current a copier would hold, gm_n v(GN) + gm_p v(GP), on a noiseless 1 Ohm
+* noise probe: the current a copier would hold, gm_n v(GN) + gm_p v(GP, VCOP), on a noiseless 1 Ohm
+* The PMOS side is read against VCOP, because its memory capacitor holds the gate to the rail.
 GNA 0 held_a gna 0 0
-GPA 0 held_a gpa 0 0
+GPA 0 held_a gpa vcop 0
 RHA held_a 0 1 noisy=0
 GNB 0 held_b gnb 0 0
-GPB 0 held_b gpb 0 0
+GPB 0 held_b gpb vcop 0
 RHB held_b 0 1 noisy=0
 
 * input: +20 uA in the first cycle, -20 uA in the second
@@ -112,41 +113,51 @@ meas tran vcop_v find v(vcop) at=190n
 meas tran vbn_v find v(vbn) at=190n
 meas tran vbp_v find v(vbp) at=190n
 
-* sampled noise, estimated from .noise: the held current's noise in sample, then in hold into B
+* sampled noise, estimated from .noise: the held current's noise in sample, then in hold into B,
+* at held currents of -20, 0 and +20 uA, because the class AB pair's gm grows with the residue
 * Enables are driven to this corner's supply, read from the transient.
 meas tran supply find v(vdda) at=10n
 set high = $&supply
-alter @vsa[pulse] = [ $high $high 0 1n 1n 1 2 ]
-alter @vein[pulse] = [ $high $high 0 1n 1n 1 2 ]
-alter @veind[pulse] = [ 0 0 0 1n 1n 1 2 ]
-alter @vta[pulse] = [ 0 0 0 1n 1n 1 2 ]
-alter @vsb[pulse] = [ $high $high 0 1n 1n 1 2 ]
-alter @vsh[pulse] = [ $high $high 0 1n 1n 1 2 ]
-alter @vth[pulse] = [ 0 0 0 1n 1n 1 2 ]
-alter @iinb[pwl] = [ 0 0 1 0 ]
-op
-set gate_n = $&v(gna)
-set gate_p = $&v(gpa)
-alter @gna[gain] = $&@m.xa.xmn.msky130_fd_pr__nfet_01v8[gm]
-alter @gpa[gain] = $&@m.xa.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]
-noise v(held_a) iinb dec 10 100k 10g
-let noise_sample_na = 1e9 * onoise_total
-print noise_sample_na
+set noise_worst = 0
+foreach held -20u 0 20u
+  alter @vsa[pulse] = [ $high $high 0 1n 1n 1 2 ]
+  alter @vein[pulse] = [ $high $high 0 1n 1n 1 2 ]
+  alter @veind[pulse] = [ 0 0 0 1n 1n 1 2 ]
+  alter @vta[pulse] = [ 0 0 0 1n 1n 1 2 ]
+  alter @vsb[pulse] = [ $high $high 0 1n 1n 1 2 ]
+  alter @vsh[pulse] = [ $high $high 0 1n 1n 1 2 ]
+  alter @vth[pulse] = [ 0 0 0 1n 1n 1 2 ]
+  alter @iinb[pwl] = [ 0 $held 1 $held ]
+  alter rkn = 1e15
+  alter rkp = 1e15
+  op
+  set gate_n = $&v(gna)
+  set gate_p = $&v(gpa)
+  alter @gna[gain] = $&@m.xa.xmn.msky130_fd_pr__nfet_01v8[gm]
+  alter @gpa[gain] = $&@m.xa.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]
+  noise v(held_a) iinb dec 10 100k 10g
+  let noise_sample_na = 1e9 * onoise_total
+  echo held current $held A
+  print noise_sample_na
 
-alter vkn dc = $gate_n
-alter vkp dc = $gate_p
-alter rkn = 1e9
-alter rkp = 1e9
-alter @vsa[pulse] = [ 0 0 0 1n 1n 1 2 ]
-alter @vein[pulse] = [ 0 0 0 1n 1n 1 2 ]
-alter @veind[pulse] = [ $high $high 0 1n 1n 1 2 ]
-alter @vta[pulse] = [ $high $high 0 1n 1n 1 2 ]
-op
-alter @gnb[gain] = $&@m.xb.xmn.msky130_fd_pr__nfet_01v8[gm]
-alter @gpb[gain] = $&@m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]
-noise v(held_b) iinb dec 10 100k 10g
-let noise_hold_na = 1e9 * onoise_total
-print noise_hold_na
-let noise_lsb = noise_hold_na / 39.0625
+  alter vkn dc = $gate_n
+  alter vkp dc = $gate_p
+  alter rkn = 1e9
+  alter rkp = 1e9
+  alter @vsa[pulse] = [ 0 0 0 1n 1n 1 2 ]
+  alter @vein[pulse] = [ 0 0 0 1n 1n 1 2 ]
+  alter @veind[pulse] = [ $high $high 0 1n 1n 1 2 ]
+  alter @vta[pulse] = [ $high $high 0 1n 1n 1 2 ]
+  op
+  alter @gnb[gain] = $&@m.xb.xmn.msky130_fd_pr__nfet_01v8[gm]
+  alter @gpb[gain] = $&@m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]
+  noise v(held_b) iinb dec 10 100k 10g
+  let noise_hold_na = 1e9 * onoise_total
+  print noise_hold_na
+  if noise_hold_na > $noise_worst
+    set noise_worst = $&noise_hold_na
+  end
+end
+let noise_lsb = $noise_worst / 39.0625
 print noise_lsb
 .endc

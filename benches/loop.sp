@@ -13,13 +13,13 @@ VPD pd 0 0
 XREF xb dump vssa vdda vssa vdda iref irefn pd vdda vssa camber_reference
 
 * bias with the rail regulator opened at its sense input
-XBIAS irefn pd vbn vbp vcop bn bp dump vdda vssa vcop_sense camber_bias_open
+XBIAS irefn pd vbn vbp vcop vwell bn bp dump vdda vssa vcop_sense camber_bias_open
 LRAIL vcop vcop_sense 1e-12
 CRAIL rail_inject vcop_sense 1
 VRAIL rail_inject 0 DC 0 AC 0
 
 * copier A, opened at both booster inputs; its gates are kept at their sampled values in hold
-XA xa sa vbn vbp vcop bn bp vdda vssa dna dna_sense dpa dpa_sense gna gpa camber_copier_open
+XA xa sa vbn vbp vcop vwell bn bp vdda vssa dna dna_sense dpa dpa_sense gna gpa camber_copier_open
 LBN dna dna_sense 1e-12
 CBN booster_n_inject dna_sense 1
 VBN booster_n_inject 0 DC 0 AC 0
@@ -32,11 +32,11 @@ RKP gpa keep_p 1e9
 VKP keep_p 0 0
 
 * neighbour B samples what A holds
-XB xb sb vbn vbp vcop bn bp vdda vssa camber_copier
+XB xb sb vbn vbp vcop vwell bn bp vdda vssa camber_copier
 XTA xa xb ta vdda vssa camber_switch
 
 * third copier C loads the rail while it samples a sourced current
-XC xc sc vbn vbp vcop bn bp vdda vssa camber_copier
+XC xc sc vbn vbp vcop vwell bn bp vdda vssa camber_copier
 ILOAD xc 0 DC 0
 VSC sc 0 {vdd}
 
@@ -54,7 +54,7 @@ VEIN ein 0 {vdd}
 VEIND eind 0 0
 
 * comparator front end, opened at the far end of its feedback resistor, on copier E in hold
-XE xe se vbn vbp vcop bn bp vdda vssa dne dne dpe dpe gne gpe camber_copier_open
+XE xe se vbn vbp vcop vwell bn bp vdda vssa dne dne dpe dpe gne gpe camber_copier_open
 RKNE gne keep_ne 1e9
 VKNE keep_ne 0 0
 RKPE gpe keep_pe 1e9

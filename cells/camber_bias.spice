@@ -1,5 +1,5 @@
 * camber_bias
-.subckt camber_bias_open IREFN PD VBN VBP VCOP BN BP DUMP VDDA VSSA VCOPS
+.subckt camber_bias_open IREFN PD VBN VBP VCOP VWELL BN BP DUMP VDDA VSSA VCOPS
 
 * power-down control
 XIP PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -19,24 +19,29 @@ XMBN BN BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=
 XDBN BN BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a booster tail, so each tail runs at 3 uA
 XGBN BN PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* class AB replica at a quarter of J
-XMJ VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ J/4, so J is 2 to 3 uA over the corners
-XRP RM RM VREF VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23 $ memory PMOS at a quarter width, well on VDDA
-XRN RM RM VSSA VSSA sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ memory NMOS at a quarter width
+* class AB replica at full size, carrying J
+XMJ1 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ five units give J near 2.8 uA
+XMJ2 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMJ3 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMJ4 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMJ5 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XRP RM RM VREF VWELL sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=8 ad=5.8 as=6.6 pd=46.4 ps=51 $ memory PMOS, on the memory well
+XRN RM RM VSSA VSSA sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=3.0 as=3.6 pd=22.4 ps=27 $ memory NMOS
 XGJ VREF PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCREF VREF VSSA sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ filters the replica
+XCREF VREF VSSA sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ holds the replica against the input pair
 
 * rail regulator: error amplifier
-XRT RT BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 12 uA tail, so the rail recovers within a step
-XRA PG VREF RT VSSA sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB RD VCOPS RT VSSA sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRLD RD RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRLO PG RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRT RT BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 12 uA tail, for a 5 to 8 MHz loop
+XRA PG VREF RT VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate, so rail steps couple little into VREF
+XRB RD VCOPS RT VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRLD RD RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=64 L=8 nf=2 ad=9.3 as=18.6 pd=66.6 ps=133.2 $ long for a loop gain near 50 at fast_hot, wide to stay saturated 0.3 V under VDDA
+XRLO PG RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=64 L=8 nf=2 ad=9.3 as=18.6 pd=66.6 ps=133.2
 
 * rail regulator: pass device and compensation
 XPASS VCOP PG VPS VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=7.2 pd=46 ps=52 $ 0.17 V dropout at 80 uA, slow and cold
 XSLEEP VPS PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=7.2 pd=46 ps=52 $ 10 mV drop; stacks off the LVT pass in power-down
-XCC PG VCOP sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ Miller, about 0.8 pF
+XCC CZ VCOP sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ Miller, about 0.8 pF
+XRZ PG CZ VSSA sky130_fd_pr__res_high_po W=0.35 L=15 $ about 15 kOhm, puts the Miller zero in the left half-plane
 XCL VCOP VSSA sky130_fd_pr__cap_mim_m3_1 W=25 L=25 $ rail decoupling
 XUPG PG PDB VPS VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XGCOP VCOP PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -49,9 +54,19 @@ XRVP VCOP VBP VSSA sky130_fd_pr__res_high_po W=0.35 L=90 $ 0.2 V at 2.25 uA
 XCVN VBN VSSA sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XCVP VBP VCOP sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 
+* memory well: VDDA through a low-pass filter
+* A supply step between sample and hold would move every held PMOS current through the body effect,
+* so the well only follows VDDA over about 10 us. Power-down leaves it at VDDA.
+XWR VWELL VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1.5 MOhm in triode
+XWC VSSA VWELL VSSA VSSA sky130_fd_pr__nfet_01v8 W=40 L=20 nf=2 ad=2.9 as=5.8 pd=21.5 ps=43 $ about 7 pF of gate
+
 * dump node: a class AB pair that is always sampling
 XDN DUMP DUMP VSSA VSSA sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=3.0 as=3.6 pd=22.4 ps=27 $ memory NMOS, so DUMP sits at the copier node
-XDP DUMP DUMP VCOP VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=8 ad=5.8 as=6.6 pd=46.4 ps=51 $ memory PMOS
+XDP DUMP DUMP VCOP VWELL sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=8 ad=5.8 as=6.6 pd=46.4 ps=51 $ memory PMOS
+
+* input park: in power-down the input current flows through the dump switch to VSSA
+* With every mirror off, the input would otherwise pull IIN below VSSA until a junction conducts.
+XDPD DUMP PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA at about 10 mV
 
 * wiring
 CWNG NG VSSA 20f
@@ -66,6 +81,6 @@ CWDU DUMP VSSA 30f
 .ends
 
 * The regulator senses the rail through a port of its own, so the loop bench can open it.
-.subckt camber_bias IREFN PD VBN VBP VCOP BN BP DUMP VDDA VSSA
-XCORE IREFN PD VBN VBP VCOP BN BP DUMP VDDA VSSA VCOP camber_bias_open
+.subckt camber_bias IREFN PD VBN VBP VCOP VWELL BN BP DUMP VDDA VSSA
+XCORE IREFN PD VBN VBP VCOP VWELL BN BP DUMP VDDA VSSA VCOP camber_bias_open
 .ends

@@ -1,9 +1,9 @@
 * camber_copier
-.subckt camber_copier_open X S VBN VBP VCOP BN BP VDDA VSSA DN DNS DP DPS GN GP
+.subckt camber_copier_open X S VBN VBP VCOP VWELL BN BP VDDA VSSA DN DNS DP DPS GN GP
 
 * memory pair
 XMN DN GN VSSA VSSA sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=3.0 as=3.6 pd=22.4 ps=27 $ Vdsat 0.15 V at 22 uA, gm 50 uS at J
-XMP DP GP VCOP VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=8 ad=5.8 as=6.6 pd=46.4 ps=51 $ LVT so the pair fits under VCOP; well on VDDA lifts |VtP| when VCOP is low
+XMP DP GP VCOP VWELL sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=8 ad=5.8 as=6.6 pd=46.4 ps=51 $ LVT so the pair fits under VCOP; well near VDDA lifts |VtP| when VCOP is low
 
 * memory capacitors, each to its own source
 XCN GN VSSA sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ with the gate, 0.7 pF on GN
@@ -67,6 +67,6 @@ CWDP DP VSSA 5f
 .ends
 
 * The boosters sense their drains through ports of their own, so the loop bench can open them.
-.subckt camber_copier X S VBN VBP VCOP BN BP VDDA VSSA
-XCORE X S VBN VBP VCOP BN BP VDDA VSSA DN DN DP DP GN GP camber_copier_open
+.subckt camber_copier X S VBN VBP VCOP VWELL BN BP VDDA VSSA
+XCORE X S VBN VBP VCOP VWELL BN BP VDDA VSSA DN DN DP DP GN GP camber_copier_open
 .ends

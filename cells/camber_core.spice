@@ -2,15 +2,15 @@
 .subckt camber_core IIN IREF PD STROBE BIT s1 s2 s3 t13 t23 t1c in3 rsrc rsnk VDDA VSSA VDDD VSSD
 
 * bias, rail and dump node
-XBIAS IREFN PD VBN VBP VCOP BN BP DUMP VDDA VSSA camber_bias
+XBIAS IREFN PD VBN VBP VCOP VWELL BN BP DUMP VDDA VSSA camber_bias
 
 * reference source and sink
 XREF X3 DUMP RSRC_SW RSRCD_SW RSNK_SW RSNKD_SW IREF IREFN PD VDDA VSSA camber_reference
 
 * copiers
-XC1 X1 S1_SW VBN VBP VCOP BN BP VDDA VSSA camber_copier
-XC2 X2 S2_SW VBN VBP VCOP BN BP VDDA VSSA camber_copier
-XC3 X3 S3_SW VBN VBP VCOP BN BP VDDA VSSA camber_copier
+XC1 X1 S1_SW VBN VBP VCOP VWELL BN BP VDDA VSSA camber_copier
+XC2 X2 S2_SW VBN VBP VCOP VWELL BN BP VDDA VSSA camber_copier
+XC3 X3 S3_SW VBN VBP VCOP VWELL BN BP VDDA VSSA camber_copier
 
 * transfer and input switches
 XT13 X1 X3 T13_SW VDDA VSSA camber_switch
@@ -34,6 +34,7 @@ CWCI CIN VSSA 10f
 CWIN IIN VSSA 20f
 CWDU DUMP VSSA 30f
 CWCO VCOP VSSA 60f
+CWWE VWELL VSSA 40f
 CWBN VBN VSSA 20f
 CWBP VBP VSSA 20f
 CWRN IREFN VSSA 20f

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by working concrete cases through it: headroom, range, stability and start-up at the worst corner, the sequencer's order of events, and the CPU time of the longest run. Every finding below was fixed in the plan before the first circuit. The last column names the bench that shows the fix. A bench that runs at one corner only so far says so.
+The plan was reviewed before circuit work by working concrete cases through it: headroom, range, stability and start-up at the worst corner, the sequencer's order of events, and the CPU time of the longest run. Every finding R1 to R9 was fixed in the plan before the first circuit. R10 to R13 were found by the benches, and R14 to R16 by a second review of the plan, each then simulated on the circuit at one corner before it was fixed. The last column names the bench that shows the fix.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,22 @@ The plan was reviewed before circuit work by working concrete cases through it: 
      - Four delay cells with an inverter in the middle of each tap.
      - phase bench (td at every corner)
    * - R13
-     - Found in the zero bench: a zero input leaves every residue near full scale, so the zero code is set by full-scale copies, which have about 20 mV of PMOS headroom at fast_hot.
+     - Found in the zero bench: a zero input leaves every residue near full scale, so the zero code is set by full-scale copies. It read -5.5 LSB at fast_hot.
      - blocks zero_code
-     - Open. The attempts are in the design notes.
-     - zero bench, copier bench margin at fast_hot
+     - The rail regulator's gain, see R15. The zero code is now within ±3 LSB at every corner, and the mismatch samples are still open.
+     - zero bench (zero_code, zero_code_mismatch)
+   * - R14
+     - The sampled noise was budgeted at the quiescent current J, but a class AB copier holding 20 uA has several times the gm. A zero input keeps most residues near full scale, so .noise at zero residue understates the noise of normal use.
+     - blocks copier_noise
+     - The copier bench takes .noise at held currents of -20, 0 and +20 uA and reports the worst. Its PMOS half is read against VCOP, the node that its memory capacitor returns to. The model's noise must depend on the residue. The row is still missed (1.2 to 1.4 LSB at full scale) and listed.
+     - copier bench (copier_noise at every corner)
+   * - R15
+     - The memory capacitor holds the PMOS gate to VCOP, but the well stays on VDDA, so a rail change between sample and hold moves the held current through the body effect. At fast_hot 20 uA more load on VCOP moved it by 6.7 mV and a held -20 uA by -5.0 LSB, and 1 mV on VDDA moved it by -1.2 LSB (-1.7 LSB at slow_cold).
+     - blocks zero_code
+     - The regulator's loop gain went from 5 to 35 up to 50 to 130, and the memory wells sit on a copy of VDDA filtered over about 10 us. The supply step now moves a held current by 0.16 LSB or less. The load step still moves it by up to 0.7 LSB at slow_cold and fast_hot (listed).
+     - rail bench (rail_load_p, rail_load_m, rail_supply_p, rail_supply_m at every corner)
+   * - R16
+     - In power-down every mirror is off and VCOP is grounded, so nothing holds IIN. With 20 uA drawn from IIN, it went 436 mV below VSSA at fast_hot, where substrate junctions conduct.
+     - blocks
+     - An NMOS switch on PD parks the dump node at VSSA, and the input's dump switch is closed in power-down. IIN stays within 15 mV of VSSA, and the power-down supply current is taken at -20 and +20 uA.
+     - wake bench (power_down_input and supply_power_down)

@@ -15,7 +15,7 @@ STEP = 1e-9
 
 
 def write_table(path, conversions, reference=20e-6, ready_at=None, supply_current=-150e-6, power_down_current=-0.4e-6,
-                release=0.0, valid_column=True):
+                release=0.0, valid_column=True, input_voltage=lambda time: 0.5):
     """A wrdata file with one acquisition and one VALID pulse for each (input current, code) pair."""
     rows, time, start = [], 0.0, 5 * CLOCK
     windows = []
@@ -30,11 +30,16 @@ def write_table(path, conversions, reference=20e-6, ready_at=None, supply_curren
         code = finished[-1] if finished else 0
         current = [value for first, _, _, value, _ in windows if time >= first - 20 * CLOCK or first == windows[0][0]][-1]
         ready = ready_at is not None and time >= ready_at
-        supply = power_down_current if time < release else supply_current
+        if time >= release:
+            supply = supply_current
+        elif callable(power_down_current):
+            supply = power_down_current(time)
+        else:
+            supply = power_down_current
         row = [time, SUPPLY * valid, SUPPLY * ready, SUPPLY * in3] + [SUPPLY * (code >> bit & 1) for bit in range(10)]
-        rows.append(row + [current, reference, supply])
+        rows.append(row + [input_voltage(time), current, reference, supply])
         time += STEP * 10
-    names = ["time", "v(valid)", "v(ready)", "v(in3)"] + [f"v(code{bit})" for bit in range(10)] + ["i(viin)", "i(viref)", "i(vdda)"]
+    names = ["time", "v(valid)", "v(ready)", "v(in3)"] + [f"v(code{bit})" for bit in range(10)] + ["v(iin)", "i(viin)", "i(viref)", "i(vdda)"]
     if not valid_column:
         names[1] = "v(other)"
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
@@ -98,9 +103,48 @@ def test_wake_figures(tmp_path):
     assert found["ready_us"] == pytest.approx(2.2, abs=0.02)
     assert found["first_err_lsb"] == -3
     assert found["ipd_ua"] == pytest.approx(0.4, rel=1e-3)
+    assert found["pd_iin_excursion_mv"] == pytest.approx(-500, rel=1e-6)
     path = write_table(tmp_path / "wake2.txt", [(-7e-6, 336), (-7e-6, 330), (-7e-6, 333)], ready_at=release + 2.2e-6,
                        release=release)
     assert figures.wake_figures(figures.read_table(path), SUPPLY, release, (50e-9, 150e-9))["first_err_lsb"] == 3
+
+
+def test_power_down_worst_window(tmp_path):
+    print("power-down current and input excursion, worst of two windows in both orders")
+    release = 400e-9
+    for low_first in (True, False):
+        def current(time):
+            first = time < 200e-9
+            return -0.3e-6 if first == low_first else -0.9e-6
+
+        def voltage(time):
+            first = time < 200e-9
+            return -0.08 if first == low_first else SUPPLY + 0.02
+
+        path = write_table(tmp_path / "wake.txt", [(-7e-6, 330), (-7e-6, 332), (-7e-6, 333)], ready_at=release + 2.2e-6,
+                           release=release, power_down_current=current, input_voltage=voltage)
+        found = figures.wake_figures(figures.read_table(path), SUPPLY, release, (50e-9, 150e-9, 250e-9, 350e-9))
+        assert found["ipd_ua"] == pytest.approx(0.9, rel=1e-3)
+        assert found["pd_iin_excursion_mv"] == pytest.approx(80, rel=1e-3)
+
+
+def test_input_above_supply_counts(tmp_path):
+    print("an input above the supply is an excursion of the same size as one below VSSA")
+    release = 400e-9
+    path = write_table(tmp_path / "wake.txt", [(-7e-6, 330), (-7e-6, 332), (-7e-6, 333)], ready_at=release + 2.2e-6,
+                       release=release, input_voltage=lambda time: SUPPLY + 0.15)
+    found = figures.wake_figures(figures.read_table(path), SUPPLY, release, (50e-9, 150e-9))
+    assert found["pd_iin_excursion_mv"] == pytest.approx(150, rel=1e-3)
+
+
+def test_power_down_windows_are_checked(tmp_path):
+    print("an odd count of bounds, an empty window or one past the release fails")
+    release = 200e-9
+    table = figures.read_table(write_table(tmp_path / "wake.txt", [(-7e-6, 330), (-7e-6, 332), (-7e-6, 333)],
+                                           ready_at=release + 2.2e-6, release=release))
+    for bounds in ((50e-9,), (150e-9, 50e-9), (50e-9, 250e-9)):
+        with pytest.raises(figures.FigureError):
+            figures.wake_figures(table, SUPPLY, release, bounds)
 
 
 def test_crossing_direction():

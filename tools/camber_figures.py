@@ -135,8 +135,31 @@ def zero_figures(table, supply):
     return {"code": found[0]["code"], "err_lsb": found[0]["code"] - (FULL_SCALE - 1) / 2}
 
 
-def wake_figures(table, supply, release, power_down_window):
+def rail_excursion(table, supply, start, stop):
+    """Largest excursion of IIN beyond VSSA or the supply between start and stop, in V; negative inside the rails."""
     time = column(table, "time")
+    if not time[0] <= start < stop <= time[-1]:
+        raise FigureError(f"window {start:g} to {stop:g} s is outside the run")
+    points = [start] + [moment for moment in time if start < moment < stop] + [stop]
+    voltages = [value_at(time, column(table, "v(iin)"), moment) for moment in points]
+    return max(max(-voltage, voltage - supply) for voltage in voltages)
+
+
+def power_down_windows(bounds):
+    if not bounds or len(bounds) % 2:
+        raise FigureError("power-down windows need a start and a stop each")
+    windows = list(zip(bounds[0::2], bounds[1::2]))
+    for start, stop in windows:
+        if not start < stop:
+            raise FigureError(f"power-down window {start:g} to {stop:g} s is empty")
+    return windows
+
+
+def wake_figures(table, supply, release, power_down):
+    time = column(table, "time")
+    windows = power_down_windows(power_down)
+    if any(stop > release for _, stop in windows):
+        raise FigureError("a power-down window ends after the release")
     ready = [moment for moment in crossings(time, column(table, "v(ready)"), supply * LOGIC_LEVEL) if moment > release]
     if not ready:
         raise FigureError("wake: READY never rose after the release")
@@ -144,7 +167,8 @@ def wake_figures(table, supply, release, power_down_window):
     expect(found, 3, "wake")
     return {"ready_us": (ready[0] - release) * 1e6, "first_code": found[0]["code"], "settled_code": found[2]["code"],
             "first_err_lsb": found[0]["code"] - found[2]["code"],
-            "ipd_ua": supply_current(table, *power_down_window) * 1e6}
+            "ipd_ua": max(supply_current(table, *window) for window in windows) * 1e6,
+            "pd_iin_excursion_mv": max(rail_excursion(table, supply, *window) for window in windows) * 1e3}
 
 
 def main(arguments=None):
@@ -153,7 +177,7 @@ def main(arguments=None):
     parser.add_argument("table")
     parser.add_argument("--supply", type=float, required=True, help="logic supply in V")
     parser.add_argument("--release", type=float, help="power-down release, s (wake)")
-    parser.add_argument("--power-down", type=float, nargs=2, help="window of the power-down current, s (wake)")
+    parser.add_argument("--power-down", type=float, nargs="+", help="power-down windows, start and stop of each, s (wake)")
     options = parser.parse_args(arguments)
     try:
         table = read_table(options.table)

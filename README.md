@@ -22,41 +22,41 @@ camber-copier is a 10-bit current-mode cyclic ADC hard macro on SKY130, the colu
 
 | cell | what it holds |
 |---|---|
-| camber_copier | class AB memory pair (nfet_01v8 and pfet_01v8_lvt, n-well on VDDA), LVT PMOS and NMOS cascodes, one current-mirror booster per side, memory capacitors returned to each device's own source, sample switches with half-size dummies |
+| camber_copier | class AB memory pair (nfet_01v8 and pfet_01v8_lvt, n-well on the filtered memory well VWELL), LVT PMOS and NMOS cascodes, one current-mirror booster per side, memory capacitors returned to each device's own source, sample switches with half-size dummies |
 | camber_switch | transmission gate with its two-inverter driver from VDDA |
 | camber_reference | cascoded input diode on IREF, 1:1 sink and source (3,000 um2 NMOS, 1,125 um2 PMOS), make-before-break steering to X3 or DUMP |
 | camber_comparator | shunt-feedback inverter on VCOP with LVT follower clamps, matched reference inverter, StrongARM latch with set-reset output |
-| camber_bias | booster bias from IREFN, class AB replica and the VCOP regulator, booster references VBN and VBP, the dump node, power-down |
+| camber_bias | booster bias from IREFN, class AB replica and the VCOP regulator, booster references VBN and VBP, the memory well VWELL (VDDA filtered over about 10 us), the dump node and its power-down park to VSSA |
 | camber_phase_delay | sky130_fd_sc_hd delay and logic cells that order each switch enable after every clock edge |
 | camber_sequencer | step counter, bit register, CODE and VALID, READY 20 clocks after power-down release |
 | camber_core | wires the leaf cells, with estimated wire capacitance on every core net; every transistor deck includes it |
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run signoff/camber_copier.toml` (signoff 1.6c) wrote on 2026-12-21 for the sources of this revision. Every figure comes from the schematic: no layout is extracted yet, and the real-number model is not built, so its rows are not measured. Worst is the worst value over the corners (tt, slow_cold and fast_hot) and, for the mismatch row, over 10 fixed-seed samples at each. A row that is missed is listed with its reason in `signoff/pending`, which CI prints.
+The table is the `spec/table.md` that `signoff run signoff/camber_copier.toml` (signoff 1.6c) wrote on 2026-12-21 for the sources of this revision. Every figure comes from the schematic: no layout is extracted yet, and the real-number model is not built, so its rows are not measured. Worst is the worst value over the corners (tt, slow_cold and fast_hot) and, for the mismatch row, over 10 fixed-seed samples at each. The last five rows are the project's own: a held full-scale current against rail steps between sample and hold (rail bench), and the input pin in power-down (wake bench). A row that is missed is listed with its reason in `signoff/pending`, which CI prints. The sampled noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| code error at -18 uA input against the bench Iref, typical corner | at least -6, at most 6 | 1.6832 | LSB | tt | 1.6832 | 1.6832 | met on the schematic |
-| code error at -6 uA input against the bench Iref, typical corner | at least -6, at most 6 | -0.24037 | LSB | tt | -0.24037 | -0.24037 | met on the schematic |
-| code error at +8 uA input against the bench Iref, typical corner | at least -6, at most 6 | 1.6327 | LSB | tt | 1.6327 | 1.6327 | met on the schematic |
-| code error at +18 uA input against the bench Iref, typical corner | at least -6, at most 6 | -0.10136 | LSB | tt | -0.10136 | -0.10136 | met on the schematic |
-| code error at -18 uA input against the bench Iref, no trim | at least -6, at most 6 | 3.3961 | LSB | fast_hot | 1.6832 | 3.3961 | met on the schematic |
-| code error at -6 uA input against the bench Iref, no trim | at least -6, at most 6 | -0.31875 | LSB | fast_hot | -0.31875 | -0.078848 | met on the schematic |
-| code error at +8 uA input against the bench Iref, no trim | at least -6, at most 6 | 1.6327 | LSB | tt | 0.53108 | 1.6327 | met on the schematic |
-| code error at +18 uA input against the bench Iref, no trim | at least -6, at most 6 | -2.1284 | LSB | fast_hot | -2.1284 | 0.11537 | met on the schematic |
-| zero-input code against mid-scale (511.5), no trim | at least -3, at most 3 | -5.5 | LSB | fast_hot | -5.5 | 2.5 | missed on the schematic |
-| zero-input code against mid-scale (511.5), every fixed-seed mismatch sample at every corner | at least -3, at most 3 | 7.5 | LSB | fast_hot sample 1 | -6.5 | 7.5 | missed on the schematic |
+| code error at -18 uA input against the bench Iref, typical corner | at least -6, at most 6 | -1.2796 | LSB | tt | -1.2796 | -1.2796 | met on the schematic |
+| code error at -6 uA input against the bench Iref, typical corner | at least -6, at most 6 | 0.79239 | LSB | tt | 0.79239 | 0.79239 | met on the schematic |
+| code error at +8 uA input against the bench Iref, typical corner | at least -6, at most 6 | 3.6308 | LSB | tt | 3.6308 | 3.6308 | met on the schematic |
+| code error at +18 uA input against the bench Iref, typical corner | at least -6, at most 6 | 0.89235 | LSB | tt | 0.89235 | 0.89235 | met on the schematic |
+| code error at -18 uA input against the bench Iref, no trim | at least -6, at most 6 | -3.5804 | LSB | fast_hot | -3.5804 | -0.29685 | met on the schematic |
+| code error at -6 uA input against the bench Iref, no trim | at least -6, at most 6 | 1.599 | LSB | fast_hot | -0.04775 | 1.599 | met on the schematic |
+| code error at +8 uA input against the bench Iref, no trim | at least -6, at most 6 | 5.5314 | LSB | fast_hot | 2.7365 | 5.5314 | met on the schematic |
+| code error at +18 uA input against the bench Iref, no trim | at least -6, at most 6 | 2.8653 | LSB | fast_hot | 0.11499 | 2.8653 | met on the schematic |
+| zero-input code against mid-scale (511.5), no trim | at least -3, at most 3 | 2.5 | LSB | slow_cold | -0.5 | 2.5 | met on the schematic |
+| zero-input code against mid-scale (511.5), every fixed-seed mismatch sample at every corner | at least -3, at most 3 | 4.5 | LSB | tt sample 10 | -0.5 | 4.5 | missed on the schematic |
 | power-down release to the ready flag | at most 3 | 2.1508 | us | tt | 2.1508 | 2.1508 | met on the schematic |
-| first conversion after ready against the settled code of the same input | at least -2, at most 2 | 1 | LSB | slow_cold | 0 | 1 | met on the schematic |
-| mean analog supply current while converting | at most 250 | 132.46 | uA | tt | 132.46 | 132.46 | met on the schematic |
-| mean analog supply current in power-down, from a transient | at most 1 | 0.43177 | uA | fast_hot | 0.43177 | 0.43177 | met on the schematic |
-| sampled noise of one copier, rms, estimated from .noise | at most 0.25 | 0.51851 | LSB | fast_hot | 0.42081 | 0.51851 | missed on the schematic |
-| least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold | at least 0 | 110.95 | mV | slow_cold | 110.95 | 110.95 | met on the schematic |
-| phase margin of the NMOS booster loop in hold | at least 55 | 77.1 | deg | slow_cold | 77.1 | 85.35 | met on the schematic |
-| phase margin of the PMOS booster loop in hold | at least 55 | 69.86 | deg | tt | 69.86 | 73.44 | met on the schematic |
-| phase margin of the copier rail regulator at its lightest and heaviest load | at least 55 | 60.6 | deg | tt | 60.6 | 84.57 | met on the schematic |
-| phase margin of the comparator's shunt-feedback loop | at least 55 | 67.34 | deg | slow_cold | 67.34 | 125.2 | met on the schematic |
+| first conversion after ready against the settled code of the same input | at least -2, at most 2 | 1 | LSB | slow_cold | -1 | 1 | met on the schematic |
+| mean analog supply current while converting | at most 250 | 138.56 | uA | tt | 138.56 | 138.56 | met on the schematic |
+| mean analog supply current in power-down, from a transient | at most 1 | 0.43181 | uA | fast_hot | 0.43181 | 0.43181 | met on the schematic |
+| sampled noise of one copier, rms, estimated from .noise | at most 0.25 | 1.406 | LSB | fast_hot | 1.1874 | 1.406 | missed on the schematic |
+| least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold | at least 0 | 110.96 | mV | slow_cold | 110.96 | 110.96 | met on the schematic |
+| phase margin of the NMOS booster loop in hold | at least 55 | 77.09 | deg | slow_cold | 77.09 | 85.12 | met on the schematic |
+| phase margin of the PMOS booster loop in hold | at least 55 | 69.67 | deg | tt | 69.67 | 72.78 | met on the schematic |
+| phase margin of the copier rail regulator at its lightest and heaviest load | at least 55 | 73.27 | deg | fast_hot | 73.27 | 86.51 | met on the schematic |
+| phase margin of the comparator's shunt-feedback loop | at least 55 | 68.84 | deg | slow_cold | 68.84 | 85.38 | met on the schematic |
 | model ENOB from a 2,048-point coherent sine | at least 8.5 |  | bits |  |  |  | not measured |
 | model INL, highest, from a ramp histogram | at most 3 |  | LSB |  |  |  | not measured |
 | model INL, lowest, from a ramp histogram | at least -3 |  | LSB |  |  |  | not measured |
@@ -74,6 +74,11 @@ The table is the `spec/table.md` that `signoff run signoff/camber_copier.toml` (
 | worst setup slack of the routed sequencer at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed sequencer at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed sequencer at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| held +20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.33997 | LSB | fast_hot | -0.33997 | -0.13286 | met on the schematic |
+| held -20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.72013 | LSB | fast_hot | -0.72013 | -0.47821 | missed on the schematic |
+| held +20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.066048 | LSB | tt | -0.066048 | -0.05888 | met on the schematic |
+| held -20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.15155 | LSB | tt | -0.15155 | -0.1321 | met on the schematic |
+| largest excursion of IIN beyond VSSA or VDDA in power-down at -20 and +20 uA input | at most 100 | 15.049 | mV | fast_hot | 13.694 | 15.049 | met on the schematic |
 
 ## Commands
 
@@ -91,7 +96,7 @@ Run the tests (pytest on the measurement code, then `signoff run` on every confi
 make test
 ```
 
-`make bench BENCH=copier CORNER=fast_hot` runs one bench at one corner. `make figures` prints the block benches that no row reads yet (reference, comparator, phase) at every corner.
+The Makefile passes signoff `-j` with the cores that the CPU quota grants (`tools/usable_cores.py`), so a container that reports more cores than it may use does not run its benches into their time-outs. `make bench BENCH=copier CORNER=fast_hot` runs one bench at one corner. `make figures` prints the block benches that no row reads yet (reference, comparator, phase) at every corner.
 
 ## Benches
 
@@ -99,16 +104,17 @@ Each deck is a plain ngspice deck in `benches/`. The converter decks feed IIN an
 
 | bench | what it runs | time at tt, one thread |
 |---|---|---|
-| convert | wake-up, then -18, -6, +8 and +18 uA, one conversion each, in one 18.6 us transient | 4.2 min |
-| zero | wake-up, then one conversion with no current into IIN (6.6 us) | 47 s |
-| wake | 1 us of power-down, release, three conversions of -7 uA | 2.6 min |
-| copier | one copier sampling and holding ±20 uA into a sampling neighbour, a second holding copier and the reference steering on the node, settling 91 ns after the transfer, .noise in sample and hold, saturation margins | 7 s |
-| loop | loop gain of both boosters, the rail regulator (light and heavy load) and the comparator front end, each opened in hold | 6 s |
-| reference | sink and source current against the bench reference from X = 0.40 to 0.85 V, compliance, power-down | 6 s |
+| convert | wake-up, then -18, -6, +8 and +18 uA, one conversion each, in one 18.6 us transient | 1.9 min |
+| zero | wake-up, then one conversion with no current into IIN (6.6 us) | 27 s |
+| wake | 1.5 us of power-down at -20 uA and then +20 uA input, release, three conversions of -7 uA | 71 s |
+| copier | one copier sampling and holding ±20 uA into a sampling neighbour, a second holding copier and the reference steering on the node, settling 91 ns after the transfer, .noise in sample and hold at -20, 0 and +20 uA, saturation margins | 5 s |
+| rail | a copier holding ±20 uA into a sampling neighbour while VCOP takes 20 uA more load, and while VDDA steps by 1 mV | 7 s |
+| loop | loop gain of both boosters, the rail regulator (light and heavy load) and the comparator front end, each opened in hold | 4 s |
+| reference | sink and source current against the bench reference from X = 0.40 to 0.85 V, compliance, power-down | 4 s |
 | comparator | six decisions at ±0.5 LSB and ±22 uA, input excursion, supply current | 3 s |
-| phase | the sequencer and the phase delay on kit transistors: td and the order of every event | 26 s |
+| phase | the sequencer and the phase delay on kit transistors: td and the order of every event | 15 s |
 
-The times were taken with `signoff sim signoff/camber_copier.toml BENCH --corner tt --samples 0` on 2026-12-21, eight benches at once on eight cores. A whole `signoff run` took 6.6 minutes on eight cores and 43 CPU-minutes, the planted fault included.
+The times were taken with `signoff sim -j 1 CONFIG BENCH --corner tt --samples 0` on 2026-12-21, nine benches at once on eight cores. A whole `signoff run` took 4 minutes on eight cores, the planted fault included.
 
 ## Files
 
@@ -117,7 +123,7 @@ The times were taken with `signoff sim signoff/camber_copier.toml BENCH --corner
 | cells | one subcircuit per block |
 | benches | ngspice decks and the shared drive and d_cosim includes |
 | rtl | camber_sequencer and the structural camber_phase_delay |
-| tools | figures from the transients and the loop gains, and the generator of the phase delay netlist |
+| tools | figures from the transients and the loop gains, the generator of the phase delay netlist, and the count of usable cores for signoff |
 | tests | pytest cases for the tools, and the planted faults |
 | signoff | the configuration, the locked limits and the pending list |
 | doc | the design review table and the design notes |
