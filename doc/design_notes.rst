@@ -118,4 +118,4 @@ In power-down every mirror is off and VCOP is grounded, so nothing held IIN. Wit
 Sign-off time-outs in CI
 ------------------------
 
-The convert, zero and wake benches had time-outs of 20, 10 and 20 minutes. A CI run on a two-core machine failed its spec check after 49 minutes, and CI printed only the end of its log, so the failed row was not seen. A run here restricted to two cores passed, with 18 minutes of spec check. A container can report more cores than its CPU quota grants, and signoff then starts more simulations than there are cores, each slower in proportion. The benches now keep signoff's own 30-minute time-out, and the Makefile passes signoff the number of cores that the CPU quota grants.
+The convert, zero and wake benches had time-outs of 20, 10 and 20 minutes. A CI run on a two-core machine failed its spec check after 49 minutes, and CI printed only the end of its log, so the failed row was not seen. A run here restricted to two cores passed, with 18 minutes of spec check. A container can report more cores than its CPU quota grants, and signoff then starts more simulations than there are cores, each slower in proportion. The benches now keep signoff's own 30-minute time-out, doubled by patience = 2, and the Makefile passes signoff the number of cores that the CPU quota grants. Two fresh clones held to two cores both passed: one with two jobs (12 minutes of spec check), and one with eight jobs on the two cores (14 minutes).
