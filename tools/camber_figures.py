@@ -72,12 +72,17 @@ def value_at(time, values, moment):
     return values[-1]
 
 
-def mean_between(time, values, start, stop):
-    """Time average by the trapezoid rule."""
+def samples_between(time, values, start, stop):
+    """The window's ends and every time step inside it, with the values there."""
     if not time[0] <= start < stop <= time[-1]:
         raise FigureError(f"window {start:g} to {stop:g} s is outside the run")
     points = [start] + [moment for moment in time if start < moment < stop] + [stop]
-    samples = [value_at(time, values, moment) for moment in points]
+    return points, [value_at(time, values, moment) for moment in points]
+
+
+def mean_between(time, values, start, stop):
+    """Time average by the trapezoid rule."""
+    points, samples = samples_between(time, values, start, stop)
     area = sum((points[i] - points[i - 1]) * (samples[i] + samples[i - 1]) / 2 for i in range(1, len(points)))
     return area / (stop - start)
 
@@ -137,11 +142,7 @@ def zero_figures(table, supply):
 
 def rail_excursion(table, supply, start, stop):
     """Largest excursion of IIN beyond VSSA or the supply between start and stop, in V; negative inside the rails."""
-    time = column(table, "time")
-    if not time[0] <= start < stop <= time[-1]:
-        raise FigureError(f"window {start:g} to {stop:g} s is outside the run")
-    points = [start] + [moment for moment in time if start < moment < stop] + [stop]
-    voltages = [value_at(time, column(table, "v(iin)"), moment) for moment in points]
+    _, voltages = samples_between(column(table, "time"), column(table, "v(iin)"), start, stop)
     return max(max(-voltage, voltage - supply) for voltage in voltages)
 
 
