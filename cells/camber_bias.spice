@@ -20,7 +20,7 @@ XDBN BN BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=
 XGBN BN PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * class AB replica at full size, carrying J
-XMJ1 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ five units give J near 2.8 uA
+XMJ1 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ five units give the replica 2.8 uA, and J is 2.5 to 2.6 uA at tt and fast_hot
 XMJ2 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18
 XMJ3 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18
 XMJ4 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18

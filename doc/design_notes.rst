@@ -78,7 +78,7 @@ The cause was the rail, not the headroom. A full-scale copy's PMOS current follo
 
 1. The first circuit: 19 (-6.5 to +7.5 LSB).
 2. Regulator gain raised, replica at half size from three mirror units: 6 (-0.5 to +3.5 LSB).
-3. Full-size replica from five mirror units, about 20 % less J: 8 (-0.5 to +4.5 LSB). This one is kept, because J (2.8 uA) then stays in the planned 2 to 3 uA.
+3. Full-size replica from five mirror units, about 20 % less J: 8 (-0.5 to +4.5 LSB). This one is kept, because J (2.5 to 2.6 uA at tt and fast_hot) then stays in the planned 2 to 3 uA.
 
 The nominal code is -0.5 or +2.5 LSB according to the first decision. A copy of -20 uA is still 4 to 5 LSB short of settled 91 ns after its transfer in the copier bench, so the branch that runs through those copies reads high. The row stays open.
 
@@ -103,7 +103,7 @@ The error amplifier's loads are now 64 um by 8 um, for a loop gain of 50 to 130.
 Quiescent current
 -----------------
 
-With the old regulator's low gain, VCOP sat about 25 mV above its reference at fast_hot, and the copier bench's margin of 17 mV there depended on it. With the gain raised, VCOP fell to 0.937 V and the margin to -5 mV. Five mirror units now feed the replica, so J is about 2.8 uA, VCOP is 0.96 V at fast_hot and the margin is 21 mV.
+With the old regulator's low gain, VCOP sat about 25 mV above its reference at fast_hot, and the copier bench's margin of 17 mV there depended on it. With the gain raised, VCOP fell to 0.937 V and the margin to -5 mV. Five mirror units now feed a full-size replica, which carries 2.8 uA. A sampling copier at zero input then carries 2.5 to 2.6 uA at tt and fast_hot (operating point of the loop bench), VCOP is 0.96 V at fast_hot, and the margin there is 21 mV.
 
 Memory well
 -----------
