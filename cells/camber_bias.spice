@@ -31,10 +31,10 @@ XGJ VREF PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42
 XCREF VREF VSSA sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ holds the replica against the input pair
 
 * rail regulator: error amplifier
-XRT RT BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 12 uA tail, for a 5 to 8 MHz loop
+XRT RT BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 12 uA tail, for a loop of 4.5 to 6.5 MHz
 XRA PG VREF RT VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate, so rail steps couple little into VREF
 XRB RD VCOPS RT VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRLD RD RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=64 L=8 nf=2 ad=9.3 as=18.6 pd=66.6 ps=133.2 $ long for a loop gain near 50 at fast_hot, wide to stay saturated 0.3 V under VDDA
+XRLD RD RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=64 L=8 nf=2 ad=9.3 as=18.6 pd=66.6 ps=133.2 $ long for a loop gain of 35 to 60 at fast_hot, wide to stay saturated 0.3 V under VDDA
 XRLO PG RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=64 L=8 nf=2 ad=9.3 as=18.6 pd=66.6 ps=133.2
 
 * rail regulator: pass device and compensation

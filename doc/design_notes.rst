@@ -91,14 +91,14 @@ The sampled noise is taken from .noise from 100 kHz to 10 GHz, once with the cop
 2. Memory capacitors raised to 0.51 pF each: 0.68 LSB (0.58 to 0.68).
 3. J lowered to 2 to 3 uA by the replica current: 0.54 LSB with the linear sum, 0.52 LSB (0.42 to 0.52) with the correlated sum.
 
-These figures were taken at zero residue, with the PMOS gate read against ground. Both were wrong. The memory capacitor returns the PMOS gate to VCOP, so the rail's own noise moves gate and source together and is not held; read against ground, it counted in full. And a class AB copier holding 20 uA has several times the gm that it has at J, so zero residue is the quietest case, while a zero input keeps most residues near full scale. The bench now reads the PMOS gate against VCOP and takes the worst of held currents of -20, 0 and +20 uA. At zero residue the figure is about 0.3 LSB. At full scale it is 1.2 to 1.4 LSB, with the sample switch, the memory device and the bias lines each giving a similar share.
+These figures were taken at zero residue, with the PMOS gate read against ground. Both were wrong. The memory capacitor returns the PMOS gate to VCOP, so the rail's own noise moves gate and source together and is not held; read against ground, it counted in full. And a class AB copier holding 20 uA has several times the gm that it has at J, so zero residue is the quietest case, while a zero input keeps most residues near full scale. The bench now reads the PMOS gate against VCOP and takes the worst of held currents of -20, 0 and +20 uA. At zero residue the figure is about 0.3 LSB. At full scale it is 1.2 to 1.4 LSB, with the sample switch, the memory device and the bias lines each giving a similar share in a breakdown of .noise at fast_hot (-20 uA in sample, on the circuit before the regulator change).
 
 Rail regulator gain
 -------------------
 
 The memory capacitor holds the PMOS gate to VCOP, but the well does not follow VCOP, so a rail change between sample and hold moves a held PMOS current through the body effect. The first regulator had a loop gain of only 5.5 at fast_hot, because its LVT load devices (2 um by 1 um) sat in triode 0.32 V under VDDA. 20 uA more load on VCOP then moved the rail by 6.7 mV and a held -20 uA by -5.0 LSB (rail bench).
 
-The error amplifier's loads are now 64 um by 8 um, for a loop gain of 50 to 130. Two steps on the way failed. A 6 uA tail with a 1.25 pF Miller capacitor gave a 2.6 MHz loop, and the copier bench then read 13 to 27 LSB of error 91 ns after the transfer. A 16 um by 4 um input pair coupled every rail step through its gate capacitance into VREF, which moved by 9 mV. The kept amplifier has a 12 uA tail, a 4 um by 2 um input pair, and a 0.8 pF Miller capacitor with 15 kOhm in series, which puts the zero in the left half-plane (loop_rail 73 to 87 degrees, 5 to 8 MHz). The replica now carries J itself on a 0.4 pF capacitor, so VREF is stiff and charges quickly after power-down. The load step still moves a held -20 uA by up to 0.7 LSB at slow_cold and fast_hot, where the loop gain is near 50.
+The error amplifier's loads are now 64 um by 8 um, for a loop gain of 35 to 90 (loop bench, 10 Hz). Two steps on the way failed. A 6 uA tail with a 1.25 pF Miller capacitor gave a 2.6 to 3.5 MHz loop, and the copier bench then read 12 to 27 LSB of error 91 ns after the transfer. A 16 um by 4 um input pair coupled every rail step through its gate capacitance into VREF, which moved by 9 mV. The kept amplifier has a 12 uA tail, a 4 um by 2 um input pair, and a 0.8 pF Miller capacitor with 15 kOhm in series, which puts the zero in the left half-plane (loop_rail 73 to 87 degrees, 4.5 to 6.4 MHz). The replica now carries J itself on a 0.4 pF capacitor, so VREF is stiff and charges quickly after power-down. The load step still moves a held -20 uA by up to 0.7 LSB at slow_cold and fast_hot, where the loop gain is 35 to 60.
 
 Quiescent current
 -----------------
@@ -108,7 +108,7 @@ With the old regulator's low gain, VCOP sat about 25 mV above its reference at f
 Memory well
 -----------
 
-With the memory wells on VDDA, a 1 mV step on VDDA between sample and hold moved a held -20 uA by -1.2 to -1.7 LSB. The memory PMOS devices, the replica and the dump pair now share a well fed from VDDA through a long PMOS in triode (about 1.5 MOhm) and held by 7 pF of gate capacitance, so the well follows VDDA over about 10 us. Power-down leaves it at VDDA, so the wake-up is unchanged. The same step now moves a held current by 0.16 LSB or less.
+With the memory wells on VDDA, a 1 mV step on VDDA between sample and hold moved a held -20 uA by -1.2 to -1.8 LSB (rail bench on the circuit before the change). The memory PMOS devices, the replica and the dump pair now share a well fed from VDDA through a long PMOS in triode (about 1.5 MOhm) and held by 7 pF of gate capacitance, so the well follows VDDA over about 10 us. Power-down leaves it at VDDA, so the wake-up is unchanged. The same step now moves a held current by 0.16 LSB or less.
 
 Input in power-down
 -------------------

@@ -83,9 +83,9 @@ The plan was reviewed before circuit work by working concrete cases through it: 
      - The copier bench takes .noise at held currents of -20, 0 and +20 uA and reports the worst. Its PMOS half is read against VCOP, the node that its memory capacitor returns to. The model's noise must depend on the residue. The row is still missed (1.2 to 1.4 LSB at full scale) and listed.
      - copier bench (copier_noise at every corner)
    * - R15
-     - The memory capacitor holds the PMOS gate to VCOP, but the well stays on VDDA, so a rail change between sample and hold moves the held current through the body effect. At fast_hot 20 uA more load on VCOP moved it by 6.7 mV and a held -20 uA by -5.0 LSB, and 1 mV on VDDA moved it by -1.2 LSB (-1.7 LSB at slow_cold).
+     - The memory capacitor holds the PMOS gate to VCOP, but the well stays on VDDA, so a rail change between sample and hold moves the held current through the body effect. At fast_hot 20 uA more load on VCOP moved it by 6.7 mV and a held -20 uA by -5.0 LSB, and 1 mV on VDDA moved it by -1.2 LSB (-1.8 LSB at slow_cold), in the rail bench on the circuit before the change.
      - blocks zero_code
-     - The regulator's loop gain went from 5 to 35 up to 50 to 130, and the memory wells sit on a copy of VDDA filtered over about 10 us. The supply step now moves a held current by 0.16 LSB or less. The load step still moves it by up to 0.7 LSB at slow_cold and fast_hot (listed).
+     - The regulator's loop gain went from 5 to 35 up to 35 to 90, and the memory wells sit on a copy of VDDA filtered over about 10 us. The supply step now moves a held current by 0.16 LSB or less. The load step still moves it by up to 0.7 LSB at slow_cold and fast_hot (listed).
      - rail bench (rail_load_p, rail_load_m, rail_supply_p, rail_supply_m at every corner)
    * - R16
      - In power-down every mirror is off and VCOP is grounded, so nothing holds IIN. With 20 uA drawn from IIN, it went 436 mV below VSSA at fast_hot, where substrate junctions conduct.
