@@ -11,7 +11,7 @@ VIREF iref_src iref 0
 VPD pd 0 0
 
 * bias, reference (steered to the dump node) and rail
-XBIAS irefn pd vbn vbp vcop vwell bn bp dump vdda vssa camber_bias
+XBIAS irefn pd vdda vbn vbp vcop vwell bn bp dump vdda vssa camber_bias
 XREF xb dump vssa vdda vssa vdda iref irefn pd vdda vssa camber_reference
 
 * copier under test A, a second holding copier H, and the sampling neighbour B
@@ -44,10 +44,11 @@ XIN iin xa ein vdda vssa camber_switch
 XIND iin dump eind vdda vssa camber_switch
 
 * sequence: A samples the input for 200 ns, then holds into B, which samples for 300 ns
-VSA sa 0 PULSE(0 {vdd} 0 0.2n 0.2n 200n {t_cycle})
-VSH sh 0 PULSE(0 {vdd} 0 0.2n 0.2n 200n {t_cycle})
-VEIN ein 0 PULSE(0 {vdd} 0 0.2n 0.2n 204n {t_cycle})
-VEIND eind 0 PULSE({vdd} 0 0 0.2n 0.2n 202n {t_cycle})
+* The sampling enables start high, so the operating point is the sampling state.
+VSA sa 0 PULSE({vdd} 0 200n 0.2n 0.2n {t_cycle - 200.4n} {t_cycle})
+VSH sh 0 PULSE({vdd} 0 200n 0.2n 0.2n {t_cycle - 200.4n} {t_cycle})
+VEIN ein 0 PULSE({vdd} 0 204n 0.2n 0.2n {t_cycle - 204.4n} {t_cycle})
+VEIND eind 0 PULSE(0 {vdd} 202n 0.2n 0.2n {t_cycle - 202.4n} {t_cycle})
 VTA ta 0 PULSE(0 {vdd} 206n 0.2n 0.2n 300n {t_cycle})
 VTH th 0 PULSE(0 {vdd} 206n 0.2n 0.2n 300n {t_cycle})
 VSB sb 0 PULSE({vdd} 0 {206n + 300n - 2n} 0.2n 0.2n 100n {t_cycle})
@@ -58,6 +59,8 @@ save all @m.xa.xmn.msky130_fd_pr__nfet_01v8[vdsat] @m.xa.xmp.msky130_fd_pr__pfet
 + @m.xb.xmn.msky130_fd_pr__nfet_01v8[vdsat] @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xb.xmnc.msky130_fd_pr__nfet_01v8[vdsat] @m.xb.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xa.xmn.msky130_fd_pr__nfet_01v8[id] @m.xa.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xh.xcore.xmn.msky130_fd_pr__nfet_01v8[id] @m.xh.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.2n 1.2u
 
 * saturation margin of every memory and cascode device, sample and hold
@@ -104,11 +107,26 @@ let transfer_m_lsb = (ib_m + iin_m) / 39.0625n
 print transfer_p_lsb transfer_m_lsb
 
 * settling in step 3: B's memorised current 91 ns after the transfer makes, against 294 ns
-meas tran ib_early_p find ib at=297n
-meas tran ib_early_m find ib at=897n
-let settle_p_lsb = (ib_early_p - ib_p) / 39.0625n
-let settle_m_lsb = (ib_early_m - ib_m) / 39.0625n
+* The holders' own drift over that time is taken out, so the figure is B's error against what it is fed.
+let ia = @m.xa.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xa.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+let ih = @m.xh.xcore.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xh.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+let fed = ib + ia + ih
+meas tran fed_early_p find fed at=297n
+meas tran fed_late_p find fed at=500n
+meas tran fed_early_m find fed at=897n
+meas tran fed_late_m find fed at=1100n
+let settle_p_lsb = (fed_early_p - fed_late_p) / 39.0625n
+let settle_m_lsb = (fed_early_m - fed_late_m) / 39.0625n
 print settle_p_lsb settle_m_lsb
+
+* droop of A's held current over the same 203 ns
+meas tran ia_early_p find ia at=297n
+meas tran ia_late_p find ia at=500n
+meas tran ia_early_m find ia at=897n
+meas tran ia_late_m find ia at=1100n
+let droop_p_lsb = (ia_late_p - ia_early_p) / 39.0625n
+let droop_m_lsb = (ia_late_m - ia_early_m) / 39.0625n
+print droop_p_lsb droop_m_lsb
 meas tran vcop_v find v(vcop) at=190n
 meas tran vbn_v find v(vbn) at=190n
 meas tran vbp_v find v(vbp) at=190n

@@ -13,7 +13,7 @@ VPD pd 0 0
 XREF xb dump vssa vdda vssa vdda iref irefn pd vdda vssa camber_reference
 
 * bias with the rail regulator opened at its sense input
-XBIAS irefn pd vbn vbp vcop vwell bn bp dump vdda vssa vcop_sense camber_bias_open
+XBIAS irefn pd vdda vbn vbp vcop vwell bn bp dump vdda vssa vcop_sense camber_bias_open
 LRAIL vcop vcop_sense 1e-12
 CRAIL rail_inject vcop_sense 1
 VRAIL rail_inject 0 DC 0 AC 0

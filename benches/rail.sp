@@ -12,7 +12,7 @@ VIREF iref_src iref 0
 VPD pd 0 0
 
 * bias, reference (steered to the dump node) and rail
-XBIAS irefn pd vbn vbp vcop vwell bn bp dump vdda vssa camber_bias
+XBIAS irefn pd vdda vbn vbp vcop vwell bn bp dump vdda vssa camber_bias
 XREF xb dump vssa vdda vssa vdda iref irefn pd vdda vssa camber_reference
 
 * extra rail load, as copiers 1 and 2 sourcing full scale in step 3
@@ -34,10 +34,10 @@ XIN iin xa ein vdda vssa camber_switch
 XIND iin dump eind vdda vssa camber_switch
 
 * sequence: A samples for 200 ns, then holds into B for 1.3 us
-VSA sa 0 PULSE(0 {vdd} 0 0.2n 0.2n 200n {t_cycle})
-VSH sh 0 PULSE(0 {vdd} 0 0.2n 0.2n 200n {t_cycle})
-VEIN ein 0 PULSE(0 {vdd} 0 0.2n 0.2n 204n {t_cycle})
-VEIND eind 0 PULSE({vdd} 0 0 0.2n 0.2n 202n {t_cycle})
+VSA sa 0 PULSE({vdd} 0 200n 0.2n 0.2n {t_cycle - 200.4n} {t_cycle})
+VSH sh 0 PULSE({vdd} 0 200n 0.2n 0.2n {t_cycle - 200.4n} {t_cycle})
+VEIN ein 0 PULSE({vdd} 0 204n 0.2n 0.2n {t_cycle - 204.4n} {t_cycle})
+VEIND eind 0 PULSE(0 {vdd} 202n 0.2n 0.2n {t_cycle - 202.4n} {t_cycle})
 VTA ta 0 PULSE(0 {vdd} 206n 0.2n 0.2n 1300n {t_cycle})
 VTH th 0 PULSE(0 {vdd} 206n 0.2n 0.2n 1300n {t_cycle})
 VSB sb 0 PULSE({vdd} 0 {206n + 1300n - 2n} 0.2n 0.2n 100n {t_cycle})

@@ -1,5 +1,5 @@
 * camber_bias
-.subckt camber_bias_open IREFN PD VBN VBP VCOP VWELL BN BP DUMP VDDA VSSA VCOPS
+.subckt camber_bias_open IREFN PD READY VBN VBP VCOP VWELL BN BP DUMP VDDA VSSA VCOPS
 
 * power-down control
 XIP PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -19,23 +19,32 @@ XMBN BN BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=
 XDBN BN BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a booster tail, so each tail runs at 3 uA
 XGBN BN PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* bias line filters
+XFBN VSSA BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 3 pF, so the diodes' noise reaches the boosters and the regulator below 1 MHz only
+XFBP VDDA BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 3 pF
+
 * class AB replica at full size, carrying J
-XMJ1 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ five units give the replica 2.8 uA, and J is 2.5 to 2.6 uA at tt and fast_hot
+XMJ1 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ ten units give the replica 5.6 uA; a larger J starts the sampling loop faster and VCOP stays 0.27 V under VDDA at slow_cold
 XMJ2 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18
 XMJ3 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18
 XMJ4 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18
 XMJ5 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18
-XRP RM RM VREF VWELL sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=8 ad=5.8 as=6.6 pd=46.4 ps=51 $ memory PMOS, on the memory well
+XMJ6 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMJ7 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMJ8 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMJ9 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMJ10 VREF BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=4 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XRP RM RM VREF VWREF sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=8 ad=5.8 as=6.6 pd=46.4 ps=51 $ memory PMOS, on a well of its own so VCOP steps do not feed back into VREF
 XRN RM RM VSSA VSSA sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=3.0 as=3.6 pd=22.4 ps=27 $ memory NMOS
 XGJ VREF PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCREF VREF VSSA sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ holds the replica against the input pair
 
 * rail regulator: error amplifier
-XRT RT BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 12 uA tail, for a loop of 4.5 to 6.5 MHz
+XRT RT BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 24 uA tail, for a loop of 8 to 16 MHz
 XRA PG VREF RT VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate, so rail steps couple little into VREF
 XRB RD VCOPS RT VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRLD RD RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=64 L=8 nf=2 ad=9.3 as=18.6 pd=66.6 ps=133.2 $ long for a loop gain of 35 to 60 at fast_hot, wide to stay saturated 0.3 V under VDDA
-XRLO PG RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=64 L=8 nf=2 ad=9.3 as=18.6 pd=66.6 ps=133.2
+XRLD RD RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=18.6 ps=37.2 $ small mirror gate, so no slow doublet rings the rail after a load step
+XRLO PG RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=18.6 ps=37.2
 
 * rail regulator: pass device and compensation
 XPASS VCOP PG VPS VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=7.2 pd=46 ps=52 $ 0.17 V dropout at 80 uA, slow and cold
@@ -48,17 +57,24 @@ XGCOP VCOP PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=
 
 * booster references: VBN above VSSA, VBP below VCOP
 XMVN VBN BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2.25 uA
-XRVN VBN VSSA VSSA sky130_fd_pr__res_high_po W=0.35 L=90 $ 0.2 V at 2.25 uA
+XRVN VBN VSSA VSSA sky130_fd_pr__res_high_po W=0.35 L=112 $ 0.25 V at 2.25 uA, memory NMOS 0.1 V into saturation at fast_hot
 XMVP VBP BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.5 L=2 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 2.25 uA
-XRVP VCOP VBP VSSA sky130_fd_pr__res_high_po W=0.35 L=90 $ 0.2 V at 2.25 uA
-XCVN VBN VSSA sky130_fd_pr__cap_mim_m3_1 W=8 L=8
-XCVP VBP VCOP sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+XRVP VCOP VBP VSSA sky130_fd_pr__res_high_po W=0.35 L=112 $ 0.25 V at 2.25 uA, memory PMOS 70 mV into saturation at fast_hot
+XCVN VBN VSSA sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ 0.8 pF filters the resistor's noise
+XCVP VBP VCOP sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
-* memory well: VDDA through a low-pass filter
-* A supply step between sample and hold would move every held PMOS current through the body effect,
-* so the well only follows VDDA over about 10 us. Power-down leaves it at VDDA.
+* memory well: VDDA through a low-pass filter, returned to the copier rail
+* A rail step between sample and hold would move every held PMOS current through the body effect,
+* so the well follows VCOP at once and VDDA only over about 10 us.
 XWR VWELL VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1.5 MOhm in triode
-XWC VSSA VWELL VSSA VSSA sky130_fd_pr__nfet_01v8 W=40 L=20 nf=2 ad=2.9 as=5.8 pd=21.5 ps=43 $ about 7 pF of gate
+XWC VWELL VCOP sky130_fd_pr__cap_mim_m3_1 W=60 L=60 $ about 7 pF
+
+* Hold the well at VDDA until READY, because VCOP rises by 1 V on release and would lift the well above VDDA.
+XWS VWELL READY VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* replica well: VDDA through a low-pass filter
+XWRR VWREF VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1.5 MOhm in triode
+XWCR VSSA VWREF VSSA VSSA sky130_fd_pr__nfet_01v8 W=40 L=20 nf=2 ad=2.9 as=5.8 pd=21.5 ps=43 $ about 7 pF of gate
 
 * dump node: a class AB pair that is always sampling
 XDN DUMP DUMP VSSA VSSA sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=3.0 as=3.6 pd=22.4 ps=27 $ memory NMOS, so DUMP sits at the copier node
@@ -81,6 +97,6 @@ CWDU DUMP VSSA 30f
 .ends
 
 * The regulator senses the rail through a port of its own, so the loop bench can open it.
-.subckt camber_bias IREFN PD VBN VBP VCOP VWELL BN BP DUMP VDDA VSSA
-XCORE IREFN PD VBN VBP VCOP VWELL BN BP DUMP VDDA VSSA VCOP camber_bias_open
+.subckt camber_bias IREFN PD READY VBN VBP VCOP VWELL BN BP DUMP VDDA VSSA
+XCORE IREFN PD READY VBN VBP VCOP VWELL BN BP DUMP VDDA VSSA VCOP camber_bias_open
 .ends

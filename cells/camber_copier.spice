@@ -6,8 +6,8 @@ XMN DN GN VSSA VSSA sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=3.0 as=3.6 pd=22.4 
 XMP DP GP VCOP VWELL sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=8 ad=5.8 as=6.6 pd=46.4 ps=51 $ LVT so the pair fits under VCOP; well near VDDA lifts |VtP| when VCOP is low
 
 * memory capacitors, each to its own source
-XCN GN VSSA sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ with the gate, 0.7 pF on GN
-XCP GP VCOP sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ with the gate, 0.85 pF on GP
+XCN GN VSSA sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ with the gate, 1.0 pF on GN; larger costs settling at slow_cold
+XCP GP VCOP sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ with the gate, 1.15 pF on GP
 
 * cascodes
 XMNC X BNC DN VSSA sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.5 as=2.9 pd=11.5 ps=23 $ 0.1 V Vdsat at 22 uA keeps X above 0.3 V

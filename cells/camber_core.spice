@@ -1,8 +1,8 @@
 * camber_core
-.subckt camber_core IIN IREF PD STROBE BIT s1 s2 s3 t13 t23 t1c in3 rsrc rsnk VDDA VSSA VDDD VSSD
+.subckt camber_core IIN IREF PD READY STROBE BIT s1 s2 s3 t13 t23 t1c in3 rsrc rsnk VDDA VSSA VDDD VSSD
 
 * bias, rail and dump node
-XBIAS IREFN PD VBN VBP VCOP VWELL BN BP DUMP VDDA VSSA camber_bias
+XBIAS IREFN PD READY VBN VBP VCOP VWELL BN BP DUMP VDDA VSSA camber_bias
 
 * reference source and sink
 XREF X3 DUMP RSRC_SW RSRCD_SW RSNK_SW RSNKD_SW IREF IREFN PD VDDA VSSA camber_reference
