@@ -11,7 +11,7 @@ XMN4 KOUT VCN NK VSSA sky130_fd_pr__nfet_01v8 W=200 L=2 nf=10 ad=58 as=58 pd=400
 
 * leg to the PMOS diode
 XMN5 NL IREFN VSSA VSSA sky130_fd_pr__nfet_01v8 W=150 L=20 nf=10 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ matched to XMN1
-XMN6 PG VCN NL VSSA sky130_fd_pr__nfet_01v8 W=200 L=2 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ matched to XMN3
+XMN6 PGL VCN NL VSSA sky130_fd_pr__nfet_01v8 W=200 L=2 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ matched to XMN3
 
 * PMOS diode
 XMP1 NP PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=75 L=15 nf=5 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ 0.4 V overdrive, 1,125 um2, LVT for PG headroom at slow_cold
@@ -22,7 +22,7 @@ XMP2 NS PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=75 L=15 nf=5 ad=21.75 as=21.7
 XMP4 SOUT VCP NS VDDA sky130_fd_pr__pfet_01v8_lvt W=200 L=2 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ matched to XMP3
 
 * NMOS cascode bias
-XMNB PB IREFN VSSA VSSA sky130_fd_pr__nfet_01v8 W=20 L=20 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.7 uA, same L as XMN1
+XMNB PBL IREFN VSSA VSSA sky130_fd_pr__nfet_01v8 W=20 L=20 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.7 uA, same L as XMN1
 XMPB PB PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate so PB settles fast
 XMPC VCN PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with XMPB
 XMNC VCN VCN NC VSSA sky130_fd_pr__nfet_01v8 W=20 L=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ XMN3 at the same current density
@@ -38,11 +38,13 @@ XMPE NE PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 p
 XMINVP PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMINVN PDB PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* In power-down VCN is tied to IREF so XMN3 keeps carrying the bench current, and it
-* starts near its working value on release. VCP goes to VSSA, which XMPE allows.
-XMPASS IREF PDB IREFN VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few kOhm against 40 pF of mirror gates
+* In power-down IREFN stays on IREF and VCN is tied to it, so the input diode keeps carrying the bench
+* current and every mirror gate starts at its working voltage on release. The legs that would draw from
+* VDDA (the PMOS diode and the PB bias) are opened instead. VCP goes to VSSA, which XMPE allows.
+XMPASS IREF VDDA IREFN VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMHOLD IREF PD VCN VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMOFFN IREFN PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=1 for low leakage
+XMCUTL PG PDB PGL VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCUTB PB PDB PBL VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOFFC VCP PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOFFP PG PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOFFQ PB PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
