@@ -9,7 +9,7 @@ VVP := build/sim/camber_sequencer.vvp
 # oversubscribed benches then run into their time-outs.
 JOBS ?= $(shell python3 tools/usable_cores.py)
 
-.PHONY: all convert bench test signoff figures clean
+.PHONY: all convert bench test signoff figures crossings mismatch clean
 
 all: $(VVP) cells/camber_phase_delay.spice
 
@@ -31,9 +31,29 @@ bench: $(VVP)
 
 # block benches with no row yet, at every corner
 figures: $(VVP)
-	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) reference
 	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) comparator
 	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) phase
+
+# each block's shortest bench at the crossings of the supply, temperature and process ranges
+# The crossings are corners of their own configuration outside signoff/, so CI never runs them.
+CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ff_rc_high ss_rc_low
+CROSSING_BENCHES := copier loop rail reference comparator phase
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+crossings: $(VVP)
+	$(SIGNOFF) sim -j $(JOBS) --out build/crossings corners/crossings.toml $(CROSSING_BENCHES) \
+		--corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0
+	python3 tools/crossing_table.py build/crossings/spec $(CROSSINGS) \
+		--benches $(subst $(space),$(comma),$(CROSSING_BENCHES)) | tee build/crossings/table.md
+
+# the zero bench with fixed-seed mismatch samples at tt, e.g. make mismatch SAMPLES=4
+SAMPLES ?= 100
+
+mismatch: $(VVP)
+	$(SIGNOFF) sim -j $(JOBS) --out build/mismatch $(CONFIG) zero --corner tt --samples $(SAMPLES)
+	python3 tools/mismatch_spread.py build/mismatch/spec/zero --figure err_lsb --limit 3 | tee build/mismatch/spread.md
 
 signoff: $(VVP)
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
