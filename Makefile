@@ -36,6 +36,8 @@ figures: $(VVP)
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges
 # The crossings are corners of their own configuration outside signoff/, so CI never runs them.
+# signoff sim exits non-zero on any missed row, so its status is ignored; the table then fails on
+# any figure that a bench did not print.
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ff_rc_high ss_rc_low
 CROSSING_BENCHES := copier loop rail reference comparator phase
 comma := ,
@@ -43,17 +45,20 @@ empty :=
 space := $(empty) $(empty)
 
 crossings: $(VVP)
-	$(SIGNOFF) sim -j $(JOBS) --out build/crossings corners/crossings.toml $(CROSSING_BENCHES) \
+	-$(SIGNOFF) sim -j $(JOBS) --out build/crossings corners/crossings.toml $(CROSSING_BENCHES) \
 		--corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0
 	python3 tools/crossing_table.py build/crossings/spec $(CROSSINGS) \
-		--benches $(subst $(space),$(comma),$(CROSSING_BENCHES)) | tee build/crossings/table.md
+		--benches $(subst $(space),$(comma),$(CROSSING_BENCHES)) > build/crossings/table.md
+	cat build/crossings/table.md
 
 # the zero bench with fixed-seed mismatch samples at tt, e.g. make mismatch SAMPLES=4
+# As above, a missed row does not stop the spread from being printed.
 SAMPLES ?= 100
 
 mismatch: $(VVP)
-	$(SIGNOFF) sim -j $(JOBS) --out build/mismatch $(CONFIG) zero --corner tt --samples $(SAMPLES)
-	python3 tools/mismatch_spread.py build/mismatch/spec/zero --figure err_lsb --limit 3 | tee build/mismatch/spread.md
+	-$(SIGNOFF) sim -j $(JOBS) --out build/mismatch $(CONFIG) zero --corner tt --samples $(SAMPLES)
+	python3 tools/mismatch_spread.py build/mismatch/spec/zero --figure err_lsb --limit 3 > build/mismatch/spread.md
+	cat build/mismatch/spread.md
 
 signoff: $(VVP)
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
