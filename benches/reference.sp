@@ -88,7 +88,7 @@ echo "node_low_v = $&node_low_v"
 echo "vtn_v = $&vtn_v"
 echo "x_low_v = $&x_low_v"
 
-* sweep X with the sink on and the copier idle
+* sweep X down from the top of the range with the sink on
 echo "sweeping X with the sink on"
 alterparam icopy=0
 alterparam copier_on=0
@@ -114,7 +114,7 @@ if abs(vecmax(sink_err)) > abs(sink_err_pct)
 end
 echo "sink_err_pct = $&sink_err_pct"
 
-* sweep X with the source on
+* sweep X over the range with the source on
 echo "sweeping X with the source on"
 alterparam sink_on=0
 reset
