@@ -34,7 +34,7 @@ vx x 0 0.55
 .param bias_off=0
 vpdbias pdbsrc 0 dc {bias_off*vdd} pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 rpdbias pdbsrc pdbias 1k
-xbias irefn pdbias vbn vbp vcop vwell bn bp dump vdda 0 camber_bias
+xbias irefn pdbias vdda vbn vbp vcop vwell bn bp dump vdda 0 camber_bias
 vdump dump_ref dump 0
 
 * a sampling copier at full-scale input of either sign, for the node range

@@ -7,9 +7,12 @@ camber-copier zero: one conversion of zero input after wake-up
 * The source returns what the 10 MOhm shunt takes, so no current enters IIN.
 BINB 0 iin_src I=v(iin_src)/10meg
 
+* KLU and a 5 ns step ceiling halve the run time; the codes are unchanged (design notes)
+.options klu
+
 .control
 save v(valid) v(ready) v(in3) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) i(viin) i(viref) i(vdda)
-tran 1n 6.6u
+tran 1n 6.6u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata zero.txt v(valid) v(ready) v(in3) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) i(viin) i(viref) i(vdda)

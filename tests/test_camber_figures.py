@@ -11,6 +11,8 @@ import camber_figures as figures  # noqa: E402
 
 SUPPLY = 1.8
 CLOCK = 100e-9
+MID = 2.5 * 20e-6 / 512
+CONVERT_CODES = [(-18e-6, 51), (-6e-6, 358), (8e-6, 716), (18e-6, 972), (-MID, 509), (MID, 514)]
 STEP = 1e-9
 
 
@@ -61,7 +63,7 @@ def test_ideal_code_rejects_bad_reference():
 
 def test_convert_errors_from_measured_currents(tmp_path):
     print("four conversions with known codes")
-    table = figures.read_table(write_table(tmp_path / "convert.txt", [(-18e-6, 51), (-6e-6, 358), (8e-6, 716), (18e-6, 972)]))
+    table = figures.read_table(write_table(tmp_path / "convert.txt", CONVERT_CODES))
     found = figures.convert_figures(table, SUPPLY)
     assert found["code_m90"] == 51 and found["code_p90"] == 972
     assert found["err_m90_lsb"] == pytest.approx(0.3, abs=1e-3)
@@ -71,9 +73,17 @@ def test_convert_errors_from_measured_currents(tmp_path):
     assert found["iavdd_ua"] == pytest.approx(150, rel=1e-3)
 
 
+def test_mid_scale_step(tmp_path):
+    print("codes 5 LSB apart across zero, then 8 apart, then swapped")
+    for below, above, step in ((509, 514, 0.0), (508, 516, 3.0), (514, 509, -10.0)):
+        codes = CONVERT_CODES[:4] + [(-MID, below), (MID, above)]
+        table = figures.read_table(write_table(tmp_path / "convert.txt", codes))
+        assert figures.convert_figures(table, SUPPLY)["mid_step_lsb"] == pytest.approx(step, abs=1e-3)
+
+
 def test_convert_uses_the_measured_reference(tmp_path):
     print("a reference 1 % low moves the ideal code at +90 %")
-    table = figures.read_table(write_table(tmp_path / "convert.txt", [(-18e-6, 51), (-6e-6, 358), (8e-6, 716), (18e-6, 972)],
+    table = figures.read_table(write_table(tmp_path / "convert.txt", CONVERT_CODES,
                                            reference=19.8e-6))
     found = figures.convert_figures(table, SUPPLY)
     assert found["err_p90_lsb"] == pytest.approx(972 - (512 * (18 / 19.8 + 1) - 0.5), abs=1e-3)
@@ -82,9 +92,9 @@ def test_convert_uses_the_measured_reference(tmp_path):
 
 def test_bit_order_and_sign(tmp_path):
     print("codes with unequal high and low halves in both orders")
-    table = figures.read_table(write_table(tmp_path / "convert.txt", [(-18e-6, 1), (-6e-6, 512), (8e-6, 1022), (18e-6, 3)]))
+    table = figures.read_table(write_table(tmp_path / "convert.txt", [(-18e-6, 1), (-6e-6, 512), (8e-6, 1022), (18e-6, 3), (-MID, 1020), (MID, 2)]))
     found = figures.convert_figures(table, SUPPLY)
-    assert [found[f"code_{name}"] for name in figures.CONVERT_INPUTS] == [1, 512, 1022, 3]
+    assert [found[f"code_{name}"] for name in figures.CONVERT_INPUTS] == [1, 512, 1022, 3, 1020, 2]
 
 
 def test_zero_against_mid_scale(tmp_path):

@@ -10,7 +10,8 @@ BITS = 10
 FULL_SCALE = 1 << BITS
 LOGIC_LEVEL = 0.5
 CODE_DELAY = 50e-9
-CONVERT_INPUTS = ("m90", "m30", "p40", "p90")
+CONVERT_INPUTS = ("m90", "m30", "p40", "p90", "mid_m", "mid_p")
+DC_INPUTS = 4
 
 
 class FigureError(Exception):
@@ -130,7 +131,11 @@ def convert_figures(table, supply):
     expect(found, len(CONVERT_INPUTS), "convert")
     figures = {f"err_{name}_lsb": entry["error"] for name, entry in zip(CONVERT_INPUTS, found)}
     figures |= {f"code_{name}": entry["code"] for name, entry in zip(CONVERT_INPUTS, found)}
-    figures["iavdd_ua"] = supply_current(table, found[0]["start"], found[len(CONVERT_INPUTS) - 1]["time"]) * 1e6
+    figures["iavdd_ua"] = supply_current(table, found[0]["start"], found[DC_INPUTS - 1]["time"]) * 1e6
+
+    # step across mid-scale against the ideal step of the same two inputs
+    below, above = found[DC_INPUTS], found[DC_INPUTS + 1]
+    figures["mid_step_lsb"] = above["error"] - below["error"]
     return figures
 
 
