@@ -65,7 +65,7 @@ XFRONT cin front_fb front_out vcop vdda vssa camber_comparator_front
 VCINJ front_fb cin DC 0 AC 0
 ICINJ 0 cin DC 0 AC 0
 CLATCH front_out vssa 6f
-XCMP cin_idle vssa bit vcop vdda vssa camber_comparator
+XCMP cin_idle vssa vssa bit vcop vdda vssa camber_comparator
 VCIDLE cin_idle 0 0.55
 
 .control

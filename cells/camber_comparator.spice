@@ -17,13 +17,17 @@ XMCN VCOP OUT IN VSSA sky130_fd_pr__nfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd
 XMCP VSSA OUT IN VDDA sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ well on VDDA holds its leakage to a few nA at fast_hot
 .ends
 
-.subckt camber_comparator IN STROBE BIT VCOP VDDA VSSA
+.subckt camber_comparator IN TRANSFER STROBE BIT VCOP VDDA VSSA
 * signal and reference front ends
 XSIGNAL IN IN SIG VCOP VDDA VSSA camber_comparator_front
 XREFERENCE REFIN REFIN REF VCOP VDDA VSSA camber_comparator_front
 
 * Load the reference input like the holding copier so that both outputs respond alike to latch kickback and rail steps.
 XCREF REFIN VSSA sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* Close a dummy transfer switch on the reference input with the real one, because the charge that
+* the switch takes when it makes rings through the front end for tens of nanoseconds.
+XDUMMY REFIN REFIN TRANSFER VDDA VSSA camber_switch
 
 * strobe buffer
 XMSP STROBEB STROBE VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

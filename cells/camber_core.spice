@@ -20,7 +20,7 @@ XIN3 IIN X3 IN3_SW VDDA VSSA camber_switch
 XIND IIN DUMP IND_SW VDDA VSSA camber_switch
 
 * comparator
-XCMP CIN STROBE BIT VCOP VDDA VSSA camber_comparator
+XCMP CIN T1C_SW STROBE BIT VCOP VDDA VSSA camber_comparator
 
 * switch order
 * Switch enables carry _SW: ngspice ignores case, so S1 would be the raw enable s1.
