@@ -1,16 +1,23 @@
 camber_comparator decision, input excursion and supply current
 
-* Ideal copier rail and node per corner, at the values that the bias block gives, so the comparator is judged alone
-.param vcop = {vdd < 1.7 ? 1.28 : (vdd > 1.9 ? 0.97 : 1.12)}
-.param vnode = {vdd < 1.7 ? 0.60 : (vdd > 1.9 ? 0.51 : 0.55)}
 .param ihalf = 19.53n
 .param ifull = 22u
 
-* supplies
+* supplies and bench reference
 VDDA vdda 0 {vdd}
-VCOP vcop 0 {vcop}
 VDDS vdds 0 {vdd}
-VNODE vnode 0 {vnode}
+VDDC vddc 0 {vdd}
+IREFB 0 iref_src 20u
+RREFB iref_src 0 10meg
+CREFB iref_src 0 0.5p
+VIREF iref_src iref 0
+VPD pd 0 0
+
+* bias block and reference, both references steered to the dump node
+* DUMP sits at the copier's quiescent node voltage, so the holding copier is referred to it.
+XBIAS irefn pd vbn vbp vcop vwell bn bp dump vdda 0 camber_bias
+XREF dump dump 0 vdda 0 vdda iref irefn pd vdda 0 camber_reference
+VCOPSENSE vcop vcop_comparator 0
 
 * holding copier
 IHOLD 0 x PWL(0 0 200n 0 201n {ihalf} 304n {ihalf} 305n 0
@@ -20,15 +27,16 @@ IHOLD 0 x PWL(0 0 200n 0 201n {ihalf} 304n {ihalf} 305n 0
 + 1800n 0 1801n {-ifull} 1904n {-ifull} 1905n 0
 + 2200n 0 2201n {ihalf} 2304n {ihalf} 2305n 0)
 CHOLD x 0 0.25p
-RHOLD x vnode 1G
+RHOLD x dump 1G
 
 * Hold the copier node where sampling leaves it (6 kOhm times its coming current, opposing it) until 2 ns before the transfer makes.
-VPRESET preset 0 PWL(0 {vnode} 105n {vnode} 106n {vnode-6k*ihalf}
-+ 505n {vnode-6k*ihalf} 506n {vnode+6k*ihalf}
-+ 905n {vnode+6k*ihalf} 906n {vnode-6k*ifull}
-+ 1305n {vnode-6k*ifull} 1306n {vnode+6k*ihalf}
-+ 1705n {vnode+6k*ihalf} 1706n {vnode+6k*ifull}
-+ 2105n {vnode+6k*ifull} 2106n {vnode-6k*ihalf})
+EPRESET node 0 dump 0 1
+VPRESET preset node PWL(0 0 105n 0 106n {-6k*ihalf}
++ 505n {-6k*ihalf} 506n {6k*ihalf}
++ 905n {6k*ihalf} 906n {-6k*ifull}
++ 1305n {-6k*ifull} 1306n {6k*ihalf}
++ 1705n {6k*ihalf} 1706n {6k*ifull}
++ 2105n {6k*ifull} 2106n {-6k*ihalf})
 VSAMPLE sample 0 PULSE(1 0 204n 0.1n 0.1n 102n 400n)
 SPRESET x preset sample 0 presetswitch
 .model presetswitch sw vt=0.5 vh=0.1 ron=100 roff=1e12
@@ -38,77 +46,94 @@ VEN en_src 0 PULSE(0 {vdd} 205.5n 1n 1n 97n 400n)
 REN en_src en 1k
 XSWITCH x in en vdds 0 camber_switch
 
-* strobe, 50 ns after each step-2 edge and 100 ns long
-VSTROBE strobe_src 0 PULSE(0 {vdd} 249.5n 1n 1n 99n 400n)
+* Raise the strobe 40 ns after the transfer makes, the least that a td of 3 ns leaves before the falling edge.
+VSTROBE strobe_src 0 PULSE(0 {vdd} 245.5n 1n 1n 99n 400n)
 RSTROBE strobe_src strobe 1k
 
-XDUT in strobe bit vcop vdda 0 camber_comparator
+XDUT in en strobe bit vcop_comparator vddc 0 camber_comparator
 CBIT bit 0 5f
 
 .ic v(xdut.q)=0 v(xdut.qb)={vdd}
 
 .control
 set num_threads=1
-save v(in) v(bit) v(strobe) v(vdda) v(xdut.sig) v(xdut.ref) i(VDDA) i(VCOP)
-echo "running six decisions over 2.6 us"
+save v(in) v(bit) v(strobe) v(en) v(vddc) v(vcop) v(dump) v(xdut.sig) v(xdut.ref) i(VDDC) i(VCOPSENSE)
+echo "comparator: running six decisions over 2.6 us"
 tran 0.1n 2600n
-echo "transient done, measuring"
+echo "comparator: measuring"
 
-let bitn = v(bit)/v(vdda)
-let strobn = v(strobe)/v(vdda)
+let bitn = v(bit)/v(vddc)
+let strobn = v(strobe)/v(vddc)
+let enn = v(en)/v(vddc)
 let diff = v(xdut.sig) - v(xdut.ref)
 
-* Measure the quiescent input before the first step
+* quiescent input, rail and dump node before the first step
 meas tran vq find v(in) at=195n
+meas tran vcop_q find v(vcop) at=195n
+meas tran vdump_q find v(dump) at=195n
+
+* Time the first transfer and the first strobe
+meas tran make_at when enn=0.5 rise=1
+meas tran strobe_at when strobn=0.5 rise=1
 
 * Read BIT 10 ns after STROBE rises and 5 ns after the registering edge
-meas tran b0a find bitn at=260n
+meas tran b0a find bitn at=256n
 meas tran b0b find bitn at=305n
-meas tran b1a find bitn at=660n
+meas tran b1a find bitn at=656n
 meas tran b1b find bitn at=705n
-meas tran b2a find bitn at=1060n
+meas tran b2a find bitn at=1056n
 meas tran b2b find bitn at=1105n
-meas tran b3a find bitn at=1460n
+meas tran b3a find bitn at=1456n
 meas tran b3b find bitn at=1505n
-meas tran b4a find bitn at=1860n
+meas tran b4a find bitn at=1856n
 meas tran b4b find bitn at=1905n
-meas tran b5a find bitn at=2260n
+meas tran b5a find bitn at=2256n
 meas tran b5b find bitn at=2305n
 
-* Read the front-end difference just before each half-LSB strobe
-meas tran d0 find diff at=249n
-meas tran d1 find diff at=649n
-meas tran d3 find diff at=1449n
-meas tran d5 find diff at=2249n
+* Read the front-end difference at each half-LSB strobe
+meas tran d0 find diff at=246n
+meas tran d1 find diff at=646n
+meas tran d3 find diff at=1446n
+meas tran d5 find diff at=2246n
 
 * Time each BIT change from the middle of the STROBE edge
-let t0 = -1
-let t1 = -1
-let t2 = -1
-let t3 = -1
-let t5 = -1
 meas tran t0 trig strobn val=0.5 rise=1 targ bitn val=0.5 rise=1
 meas tran t1 trig strobn val=0.5 rise=2 targ bitn val=0.5 fall=1
 meas tran t2 trig strobn val=0.5 rise=3 targ bitn val=0.5 rise=2
 meas tran t3 trig strobn val=0.5 rise=4 targ bitn val=0.5 fall=2
 meas tran t5 trig strobn val=0.5 rise=6 targ bitn val=0.5 rise=3
 
-* Find the input at full scale, settled at the strobe and at its extremes
-meas tran vhigh find v(in) at=1049n
-meas tran vlow find v(in) at=1849n
+* Find the input at full scale from the strobe to the end of the hold, and its peak after the transfer makes
+meas tran vhigh max v(in) from=1046n to=1104n
+meas tran vlow min v(in) from=1846n to=1904n
 meas tran vmax max v(in) from=1006n to=1104n
 meas tran vmin min v(in) from=1806n to=1904n
 
 * Average the comparator supply over six decisions
-meas tran ivdda avg i(VDDA) from=200n to=2600n
-meas tran ivcop avg i(VCOP) from=200n to=2600n
+meas tran ivddc avg i(VDDC) from=200n to=2600n
+meas tran ivcop avg i(VCOPSENSE) from=200n to=2600n
 
-* Collect the figures
-let found = (t0 gt 0) + (t1 gt 0) + (t2 gt 0) + (t3 gt 0) + (t5 gt 0)
-let decide_p_ok = (b0a gt 0.9) * (b0b gt 0.9) * (b5a gt 0.9) * (b5b gt 0.9)
-let decide_n_ok = (b1a lt 0.1) * (b1b lt 0.1) * (b3a lt 0.1) * (b3b lt 0.1)
-let decide_full_ok = (b2a gt 0.9) * (b2b gt 0.9) * (b4a lt 0.1) * (b4b lt 0.1)
-let decide_events = found
+* Count wrong decisions; each decision is read twice
+let wrong = vector(6)
+let wrong[0] = (b0a lt 0.9) + (b0b lt 0.9)
+let wrong[1] = (b1a gt 0.1) + (b1b gt 0.1)
+let wrong[2] = (b2a lt 0.9) + (b2b lt 0.9)
+let wrong[3] = (b3a gt 0.1) + (b3b gt 0.1)
+let wrong[4] = (b4a gt 0.1) + (b4b gt 0.1)
+let wrong[5] = (b5a lt 0.9) + (b5b lt 0.9)
+let failed = wrong gt 0
+let decide_wrong = failed[0] + failed[1] + failed[2] + failed[3] + failed[4] + failed[5]
+
+* A positive held current lowers SIG, so each half-LSB difference is read with the sign that decides right.
+let margins = vector(4)
+let margins[0] = -d0
+let margins[1] = d1
+let margins[2] = d3
+let margins[3] = -d5
+let decide_margin_mv = 1e3 * vecmin(margins)
+let lsb_mv = 1e3 * (d1 + d3 - d0 - d5) / 2
+let offset_lsb = (d0 + d1 + d3 + d5) / (d1 + d3 - d0 - d5) / 2
+
 let delays = vector(5)
 let delays[0] = t0
 let delays[1] = t1
@@ -116,24 +141,19 @@ let delays[2] = t2
 let delays[3] = t3
 let delays[4] = t5
 let decide_ns = 1e9 * vecmax(delays)
-let diff_p_mv = 1e3 * d0
-let diff_n_mv = 1e3 * d1
-let diff_p_late_mv = 1e3 * d5
-let diff_n_late_mv = 1e3 * d3
+let window_ns = 1e9 * (strobe_at - make_at)
 let vq_v = vq
+let vcop_v = vcop_q
+let node_offset_mv = 1e3 * (vq - vdump_q)
 let swing_p_mv = 1e3 * (vhigh - vq)
 let swing_n_mv = 1e3 * (vlow - vq)
 let peak_p_mv = 1e3 * (vmax - vq)
 let peak_n_mv = 1e3 * (vmin - vq)
-let icomp_ua = -1e6 * (ivdda + ivcop)
-let ivdda_ua = -1e6 * ivdda
-let ivcop_ua = -1e6 * ivcop
+let icomp_ua = 1e6 * (ivcop - ivddc)
 
 * Print figures
-print decide_p_ok decide_n_ok decide_full_ok decide_events decide_ns
-print diff_p_mv diff_n_mv diff_p_late_mv diff_n_late_mv vq_v
-print swing_p_mv swing_n_mv peak_p_mv peak_n_mv
-print icomp_ua ivdda_ua ivcop_ua
+print decide_wrong decide_margin_mv lsb_mv offset_lsb decide_ns window_ns
+print vq_v vcop_v node_offset_mv swing_p_mv swing_n_mv peak_p_mv peak_n_mv icomp_ua
 .endc
 
 .end
