@@ -29,11 +29,9 @@ convert: $(VVP)
 bench: $(VVP)
 	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# block benches with no row yet, at every corner
+# the block bench with no row yet, at every corner
 figures: $(VVP)
 	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) reference
-	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) comparator
-	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) phase
 
 signoff: $(VVP)
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
