@@ -59,7 +59,7 @@ CBIT bit 0 5f
 set num_threads=1
 save v(in) v(bit) v(strobe) v(en) v(vddc) v(vcop) v(dump) v(xdut.sig) v(xdut.ref) i(VDDC) i(VCOPSENSE)
 echo "comparator: running six decisions over 2.6 us"
-tran 0.1n 2600n
+tran 0.5n 2600n
 echo "comparator: measuring"
 
 let bitn = v(bit)/v(vddc)
