@@ -84,6 +84,7 @@ def test_known_order(tmp_path):
     print("every edge in order at td = 1.3 ns")
     figures = figures_of(write_table(tmp_path / "phase.txt"))
     assert figures["misordered"] == 0
+    assert figures["gap_min_ns"] == pytest.approx(1.3, abs=0.06)
     assert figures["edges"] == len(STATES) - 1
     assert figures["td_min_ns"] == pytest.approx(1.3, abs=0.06)
     assert figures["td_max_ns"] == pytest.approx(1.3, abs=0.06)
@@ -103,19 +104,24 @@ def test_worst_in_both_orders(tmp_path, order):
     figures = figures_of(write_table(tmp_path / "phase.txt", td=tds))
     assert figures["td_min_ns"] == pytest.approx(1.2, abs=0.06)
     assert figures["td_max_ns"] == pytest.approx(1.6, abs=0.06)
+    assert figures["gap_min_ns"] == pytest.approx(1.2, abs=0.06)
     assert figures["misordered"] == 0
 
 
 def test_make_before_break_swapped(tmp_path):
     print("T13 makes before T1C breaks at the step-3 edge")
     shift = {(4, "t13_sw"): -2 * 1.3e-9}
-    assert figures_of(write_table(tmp_path / "phase.txt", shift=shift))["misordered"] == 1
+    figures = figures_of(write_table(tmp_path / "phase.txt", shift=shift))
+    assert figures["misordered"] == 1
+    assert figures["gap_min_ns"] == pytest.approx(-1.3, abs=0.06)
 
 
 def test_event_too_close(tmp_path):
     print("T23 makes 0.3 ns after T13 breaks at the step-2 edge")
     shift = {(3, "t23_sw"): -0.7 * 1.3e-9}
-    assert figures_of(write_table(tmp_path / "phase.txt", shift=shift))["misordered"] == 1
+    figures = figures_of(write_table(tmp_path / "phase.txt", shift=shift))
+    assert figures["misordered"] == 1
+    assert figures["gap_min_ns"] == pytest.approx(0.39, abs=0.06)
 
 
 def test_sample_opens_late(tmp_path):

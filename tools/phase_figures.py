@@ -83,6 +83,19 @@ def misordered(events):
     return count
 
 
+def least_gap(events):
+    """Least time from an event back to the last event of an earlier slot at its edge."""
+    gaps = []
+    for owner, moment, slot, _, _ in events:
+        earlier = [other_moment for other_owner, other_moment, other_slot, _, _ in events
+                   if other_owner == owner and owner is not None and other_slot < slot]
+        if earlier:
+            gaps.append(moment - max(earlier))
+    if not gaps:
+        raise FigureError("no edge had events in two slots")
+    return min(gaps)
+
+
 def spacings(events):
     """td from every pair of events in different slots at one edge."""
     found = []
@@ -109,7 +122,7 @@ def phase_figures(table, supply):
         raise FigureError("never seen: " + ", ".join(missing))
     td = spacings(events)
     return {"edges": len({event[0] for event in events if event[0] is not None}), "events": len(events),
-            "misordered": misordered(events), "td_min_ns": min(td) * 1e9, "td_max_ns": max(td) * 1e9}
+            "misordered": misordered(events), "gap_min_ns": least_gap(events) * 1e9, "td_min_ns": min(td) * 1e9, "td_max_ns": max(td) * 1e9}
 
 
 def main(arguments=None):
