@@ -2,7 +2,7 @@
 
 .subckt camber_comparator_front IN FB OUT VCOP VDDA VSSA
 * inverter on the copier rail
-XMN OUT IN VSSA VSSA sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ trip point within 25 mV of the copier node
+XMN OUT IN VSSA VSSA sky130_fd_pr__nfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ trip point within 3 mV of the copier node at every corner
 XMP OUT IN VCOP VDDA sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ LVT, well on VDDA as in the copier; 3.5 uA at tt
 
 * shunt feedback
