@@ -1,6 +1,7 @@
 camber_comparator decision, input excursion and supply current
 
 .param ihalf = 19.53n
+.param iquarter = 9.766n
 .param ifull = 22u
 
 * supplies and bench reference
@@ -25,7 +26,11 @@ IHOLD 0 x PWL(0 0 200n 0 201n {ihalf} 304n {ihalf} 305n 0
 + 1000n 0 1001n {ifull} 1104n {ifull} 1105n 0
 + 1400n 0 1401n {-ihalf} 1504n {-ihalf} 1505n 0
 + 1800n 0 1801n {-ifull} 1904n {-ifull} 1905n 0
-+ 2200n 0 2201n {ihalf} 2304n {ihalf} 2305n 0)
++ 2200n 0 2201n {ihalf} 2304n {ihalf} 2305n 0
++ 2600n 0 2601n {iquarter} 2704n {iquarter} 2705n 0
++ 3000n 0 3001n {-iquarter} 3104n {-iquarter} 3105n 0
++ 3400n 0 3401n {-iquarter} 3504n {-iquarter} 3505n 0
++ 3800n 0 3801n {iquarter} 3904n {iquarter} 3905n 0)
 CHOLD x 0 0.25p
 RHOLD x dump 1G
 
@@ -36,7 +41,10 @@ VPRESET preset node PWL(0 0 105n 0 106n {-6k*ihalf}
 + 905n {6k*ihalf} 906n {-6k*ifull}
 + 1305n {-6k*ifull} 1306n {6k*ihalf}
 + 1705n {6k*ihalf} 1706n {6k*ifull}
-+ 2105n {6k*ifull} 2106n {-6k*ihalf})
++ 2105n {6k*ifull} 2106n {-6k*ihalf}
++ 2505n {-6k*ihalf} 2506n {-6k*iquarter}
++ 2905n {-6k*iquarter} 2906n {6k*iquarter}
++ 3705n {6k*iquarter} 3706n {-6k*iquarter})
 VSAMPLE sample 0 PULSE(1 0 204n 0.1n 0.1n 102n 400n)
 SPRESET x preset sample 0 presetswitch
 .model presetswitch sw vt=0.5 vh=0.1 ron=100 roff=1e12
@@ -58,8 +66,8 @@ CBIT bit 0 5f
 .control
 set num_threads=1
 save v(in) v(bit) v(strobe) v(en) v(vddc) v(vcop) v(dump) v(xdut.sig) v(xdut.ref) i(VDDC) i(VCOPSENSE)
-echo "comparator: running six decisions over 2.6 us"
-tran 0.5n 2600n
+echo "comparator: running ten decisions over 4 us"
+tran 0.5n 4000n
 echo "comparator: measuring"
 
 let bitn = v(bit)/v(vddc)
@@ -89,6 +97,14 @@ meas tran b4a find bitn at=1856n
 meas tran b4b find bitn at=1905n
 meas tran b5a find bitn at=2256n
 meas tran b5b find bitn at=2305n
+meas tran b6a find bitn at=2656n
+meas tran b6b find bitn at=2705n
+meas tran b7a find bitn at=3056n
+meas tran b7b find bitn at=3105n
+meas tran b8a find bitn at=3456n
+meas tran b8b find bitn at=3505n
+meas tran b9a find bitn at=3856n
+meas tran b9b find bitn at=3905n
 
 * Read the front-end difference at each half-LSB strobe
 meas tran d0 find diff at=246n
@@ -113,7 +129,7 @@ meas tran vmin min v(in) from=1806n to=1904n
 meas tran ivddc avg i(VDDC) from=200n to=2600n
 meas tran ivcop avg i(VCOPSENSE) from=200n to=2600n
 
-* Count wrong decisions; each decision is read twice
+* Count wrong decisions at half an LSB and full scale; each decision is read twice
 let wrong = vector(6)
 let wrong[0] = (b0a lt 0.9) + (b0b lt 0.9)
 let wrong[1] = (b1a gt 0.1) + (b1b gt 0.1)
@@ -123,6 +139,15 @@ let wrong[4] = (b4a gt 0.1) + (b4b gt 0.1)
 let wrong[5] = (b5a lt 0.9) + (b5b lt 0.9)
 let failed = wrong gt 0
 let decide_wrong = failed[0] + failed[1] + failed[2] + failed[3] + failed[4] + failed[5]
+
+* Decide a quarter LSB of each sign, after a decision of either sign, for the margin at half an LSB
+let quarter = vector(4)
+let quarter[0] = (b6a lt 0.9) + (b6b lt 0.9)
+let quarter[1] = (b7a gt 0.1) + (b7b gt 0.1)
+let quarter[2] = (b8a gt 0.1) + (b8b gt 0.1)
+let quarter[3] = (b9a lt 0.9) + (b9b lt 0.9)
+let quarter_failed = quarter gt 0
+let quarter_wrong = quarter_failed[0] + quarter_failed[1] + quarter_failed[2] + quarter_failed[3]
 
 * A positive held current lowers SIG, so each half-LSB difference is read with the sign that decides right.
 let margins = vector(4)
@@ -152,7 +177,7 @@ let peak_n_mv = 1e3 * (vmin - vq)
 let icomp_ua = 1e6 * (ivcop - ivddc)
 
 * Print figures
-print decide_wrong decide_margin_mv lsb_mv offset_lsb decide_ns window_ns
+print decide_wrong quarter_wrong decide_margin_mv lsb_mv offset_lsb decide_ns window_ns
 print vq_v vcop_v node_offset_mv swing_p_mv swing_n_mv peak_p_mv peak_n_mv icomp_ua
 .endc
 
