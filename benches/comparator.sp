@@ -31,7 +31,9 @@ IHOLD 0 x PWL(0 0 200n 0 201n {ihalf} 304n {ihalf} 305n 0
 + 3000n 0 3001n {-iquarter} 3104n {-iquarter} 3105n 0
 + 3400n 0 3401n {-iquarter} 3504n {-iquarter} 3505n 0
 + 3800n 0 3801n {iquarter} 3904n {iquarter} 3905n 0)
-CHOLD x 0 0.25p
+* Load the node like copier 1 in the core: 50 fF at X in hold (a 1 uA step into a holding copier), 20 fF of wire
+CHOLD x 0 70f
+CWIN in 0 10f
 RHOLD x dump 1G
 
 * Hold the copier node where sampling leaves it (6 kOhm times its coming current, opposing it) until 2 ns before the transfer makes.

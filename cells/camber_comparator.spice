@@ -22,8 +22,9 @@ XMCP VSSA OUT IN VDDA sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd
 XSIGNAL IN IN SIG VCOP VDDA VSSA camber_comparator_front
 XREFERENCE REFIN REFIN REF VCOP VDDA VSSA camber_comparator_front
 
-* Load the reference input like the holding copier so that both outputs respond alike to latch kickback and rail steps.
-XCREF REFIN VSSA sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* Load the reference input like copier 1's node and the input wire (about 80 fF), so that both outputs respond
+* alike to the transfer, latch kickback and rail steps. The margin at a quarter LSB needs this match within about 20 %.
+XCREF REFIN VSSA sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * Close a dummy transfer switch on the reference input with the real one, because the charge that
 * the switch takes when it makes rings through the front end for tens of nanoseconds.
