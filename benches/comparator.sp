@@ -152,6 +152,8 @@ let quarter_failed = quarter gt 0
 let quarter_wrong = quarter_failed[0] + quarter_failed[1] + quarter_failed[2] + quarter_failed[3]
 
 * A positive held current lowers SIG, so each half-LSB difference is read with the sign that decides right.
+* These latch inputs are printed for the notes only. The latch keeps integrating through its own kickback,
+* and a right-signed 4 mV at the strobe has been decided wrong.
 let margins = vector(4)
 let margins[0] = -d0
 let margins[1] = d1
