@@ -9,7 +9,7 @@ VVP := build/sim/camber_sequencer.vvp
 # oversubscribed benches then run into their time-outs.
 JOBS ?= $(shell python3 tools/usable_cores.py)
 
-.PHONY: all convert bench test signoff figures crossings mismatch clean
+.PHONY: all convert bench test signoff crossings mismatch clean
 
 all: $(VVP) cells/camber_phase_delay.spice
 
@@ -28,11 +28,6 @@ convert: $(VVP)
 # one bench at one corner, e.g. make bench BENCH=copier CORNER=fast_hot
 bench: $(VVP)
 	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) $(BENCH) --corner $(CORNER)
-
-# block benches with no row yet, at every corner
-figures: $(VVP)
-	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) comparator
-	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) phase
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges
 # The crossings are corners of their own configuration outside signoff/, so CI never runs them.
