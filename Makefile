@@ -9,13 +9,20 @@ VVP := build/sim/camber_sequencer.vvp
 # oversubscribed benches then run into their time-outs.
 JOBS ?= $(shell python3 tools/usable_cores.py)
 
-.PHONY: all convert bench test signoff figures clean
+.PHONY: all layout convert bench test signoff figures clean
 
-all: $(VVP) cells/camber_phase_delay.spice
+all: $(VVP) cells/camber_phase_delay.spice layout
 
 # the phase delay netlist is generated from its structural SystemVerilog
 cells/camber_phase_delay.spice: rtl/camber_phase_delay.sv tools/phase_delay_spice.py
 	python3 tools/phase_delay_spice.py
+
+# the drawn copier and reference, from the kit's device generators
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/camber_core_layout.tcl > magic.log 2>&1 || (cat magic.log; exit 1)
+	@grep -E '^camber_' build/layout/magic.log
 
 $(VVP): rtl/camber_sequencer.sv
 	mkdir -p $(dir $@)

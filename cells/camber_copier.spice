@@ -57,13 +57,6 @@ XBPOB PM PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.5
 XBPND PM PM VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBPNO BPC PM VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the DP side, so the output reaches 0.3 V
 XBPC BPC VSSA sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ dominant pole
-
-* wiring
-CWX X VSSA 10f
-CWG GN VSSA 3f
-CWP GP VSSA 3f
-CWDN DN VSSA 5f
-CWDP DP VSSA 5f
 .ends
 
 * The boosters sense their drains through ports of their own, so the loop bench can open them.

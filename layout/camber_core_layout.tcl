@@ -1,0 +1,414 @@
+# Camber core layout
+
+# All coordinates are in Magic's internal units of 5 nm.
+snap internal
+proc u {um} { return [expr {int(round($um * 200))}] }
+
+set models {
+    nfet     sky130_fd_pr__nfet_01v8
+    pfet     sky130_fd_pr__pfet_01v8
+    pfet_lvt sky130_fd_pr__pfet_01v8_lvt
+}
+
+# Wiring rules
+set riser_width 52
+set track_width 76
+set track_pitch 160
+set trunk_width 68
+set trunk_pitch 200
+set element_gap [u 1.4]
+set channel_margin [u 0.7]
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Paint a via1 with its metal stretched along y, or m1 along x for a gate pad
+proc via1 {x y {m1 vertical}} {
+    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+    rect m2 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
+    if {$m1 eq "vertical"} {
+        rect m1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
+    } else {
+        rect m1 [expr {$x - 32}] [expr {$y - 26}] [expr {$x + 32}] [expr {$y + 26}]
+    }
+}
+
+proc mcon {x y} {
+    rect mcon [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+    rect m1 [expr {$x - 23}] [expr {$y - 29}] [expr {$x + 23}] [expr {$y + 29}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    rect m2 [expr {$x - 28}] [expr {$y - 38}] [expr {$x + 28}] [expr {$y + 38}]
+    rect m3 [expr {$x - 38}] [expr {$y - 38}] [expr {$x + 38}] [expr {$y + 38}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    rect m4 [expr {$x - 34}] [expr {$y - 34}] [expr {$x + 34}] [expr {$y + 34}]
+    rect m3 [expr {$x - 42}] [expr {$y - 32}] [expr {$x + 42}] [expr {$y + 32}]
+}
+
+# An element is a dict: cells {name x y}, paint {layer x1 y1 x2 y2},
+# pins {x y up|down net} and bbox, all relative to its own origin.
+
+# Draw one row of fingers from the kit's generator, with a via1 on every
+# source or drain stripe and every top gate contact.
+# stripes holds nf+1 nets from left to right, gates nf nets.
+proc mos_group {model w l nf stripes gates body {dummy 0}} {
+    global models
+    if {[llength $stripes] != $nf + 1 || [llength $gates] != $nf} {
+        error "mos_group: $nf fingers need [expr {$nf + 1}] stripes and $nf gates"
+    }
+    if {$nf > 1 && $l < 0.26} {
+        error "mos_group: the generator staggers gate contacts of fingers under 0.26 um"
+    }
+    set cell [magic::gencell_makecell sky130::[dict get $models $model] \
+        w $w l $l nf $nf m 1 guard 1]
+    lassign [cellname list property $cell FIXED_BBOX] gx1 gy1 gx2 gy2
+    set pitch [expr {[u $l] + 58}]
+    set gate_y [expr {[u $w] / 2 + ([string match nfet* $model] ? 55 : 64)}]
+    set paint {}
+    set pins {}
+
+    if {$dummy} {
+        # Tie every stripe and gate of a dummy row to its guard ring with one m1 plate
+        lappend paint [list m1 [expr {$gx1 - 17}] [expr {$gy1 - 17}] [expr {$gx2 + 17}] [expr {$gy2 + 17}]]
+        lappend paint [list mcon $gx1 0] [list mcon $gx2 0]
+    } else {
+        for {set k 0} {$k <= $nf} {incr k} {
+            set x [expr {(2 * $k - $nf) * $pitch / 2}]
+            lappend paint [list via1 $x 0]
+            lappend pins [list $x 0 down [lindex $stripes $k]]
+        }
+        for {set i 0} {$i < $nf} {incr i} {
+            set x [expr {(2 * $i - $nf + 1) * $pitch / 2}]
+            lappend paint [list via1g $x $gate_y]
+            # widen the unused bottom gate contact to the least m1 area
+            lappend paint [list m1 [expr {$x - 32}] [expr {-$gate_y - 26}] [expr {$x + 32}] [expr {-$gate_y + 26}]]
+            lappend pins [list $x $gate_y up [lindex $gates $i]]
+        }
+        lappend paint [list mcon $gx1 0] [list via1 $gx1 0]
+        lappend pins [list $gx1 0 down $body]
+    }
+    set grow 80
+    return [dict create cells [list [list $cell 0 0]] paint $paint pins $pins \
+        bbox [list [expr {$gx1 - $grow}] [expr {$gy1 - $grow}] [expr {$gx2 + $grow}] [expr {$gy2 + $grow}]]]
+}
+
+# A device as one group: sources on the even stripes, drains on the odd ones
+proc device {model W L nf d g s b} {
+    set stripes {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend stripes [expr {$k % 2 ? $d : $s}]
+    }
+    return [mos_group $model [expr {double($W) / $nf}] $L $nf $stripes [lrepeat $nf $g] $b]
+}
+
+# A memory device inside a ring of dummies: one dummy finger at each end,
+# tied to the source, and a dummy row above and below, tied to the well.
+# The three rows share their guard ring strips.
+proc memory_device {model W L nf d g s b} {
+    set stripes [list $s]
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend stripes [expr {$k % 2 ? $d : $s}]
+    }
+    lappend stripes $s
+    set gates [concat [list $s] [lrepeat $nf $g] [list $s]]
+    set w [expr {double($W) / $nf}]
+    set middle [mos_group $model $w $L [expr {$nf + 2}] $stripes $gates $b]
+    set ring [mos_group $model $w $L [expr {$nf + 2}] $stripes $gates $b 1]
+    lassign [cellname list property [lindex [dict get $ring cells] 0 0] FIXED_BBOX] gx1 gy1 gx2 gy2
+    set step [expr {$gy2 - $gy1}]
+    return [stack [list [shift $ring 0 $step] $middle [shift $ring 0 [expr {-$step}]]]]
+}
+
+proc shift {element dx dy} {
+    set cells {}
+    foreach c [dict get $element cells] {
+        lassign $c name x y
+        lappend cells [list $name [expr {$x + $dx}] [expr {$y + $dy}]]
+    }
+    set paint {}
+    foreach p [dict get $element paint] {
+        set kind [lindex $p 0]
+        if {$kind in {via1 via1g mcon}} {
+            lassign $p kind x y
+            lappend paint [list $kind [expr {$x + $dx}] [expr {$y + $dy}]]
+        } else {
+            lassign $p layer x1 y1 x2 y2
+            lappend paint [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+        }
+    }
+    set pins {}
+    foreach p [dict get $element pins] {
+        lassign $p x y dir net
+        lappend pins [list [expr {$x + $dx}] [expr {$y + $dy}] $dir $net]
+    }
+    lassign [dict get $element bbox] x1 y1 x2 y2
+    return [dict create cells $cells paint $paint pins $pins \
+        bbox [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]]
+}
+
+proc stack {elements} {
+    set result [dict create cells {} paint {} pins {} bbox {}]
+    foreach e $elements {
+        foreach key {cells paint pins} {
+            dict set result $key [concat [dict get $result $key] [dict get $e $key]]
+        }
+        lassign [dict get $e bbox] x1 y1 x2 y2
+        if {[dict get $result bbox] eq {}} {
+            dict set result bbox [list $x1 $y1 $x2 $y2]
+        } else {
+            lassign [dict get $result bbox] a1 b1 a2 b2
+            dict set result bbox [list [expr {min($a1, $x1)}] [expr {min($b1, $y1)}] \
+                [expr {max($a2, $x2)}] [expr {max($b2, $y2)}]]
+        }
+    }
+    return $result
+}
+
+# A MIM capacitor with both plates brought down to via2 below it.
+# The top plate leaves on m4 at the left and drops to m3 clear of the bottom plate.
+proc mim {W L top bottom} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $W l $L]
+    set hw [expr {[u $W] / 2}]
+    set hl [expr {[u $L] / 2}]
+    set plate_bottom [expr {-$hl - 40}]
+    # keep other m3 1.4 um from the bottom plate
+    set clear 280
+    set xt [expr {-$hw - 107 + 34}]
+    set xb [expr {$hw + 143}]
+    set yt3 [expr {$plate_bottom - 320}]
+    set yt2 [expr {$yt3 - 100}]
+    set yb2 [expr {$plate_bottom - 150}]
+    set paint [list \
+        [list m4 [expr {$xt - 34}] $yt3 [expr {$xt + 34}] [expr {-$hl + 39}]] \
+        [list via3 $xt $yt3] \
+        [list m3 [expr {$xt - 42}] $yt2 [expr {$xt + 42}] $yt3] \
+        [list via2 $xt $yt2] \
+        [list m3 [expr {$xb - 38}] $yb2 [expr {$xb + 38}] $plate_bottom] \
+        [list via2 $xb $yb2]]
+    set pins [list [list $xt $yt2 down $top] [list $xb $yb2 down $bottom]]
+    return [dict create cells [list [list $cell 0 0]] paint $paint pins $pins \
+        bbox [list [expr {-$hw - 186 - $clear}] [expr {$yt2 - 60}] [expr {$hw + 186 + $clear}] [expr {$hl + 40 + $clear}]]]
+}
+
+proc draw_paint {p dx dy} {
+    set kind [lindex $p 0]
+    switch $kind {
+        via1 { via1 [expr {[lindex $p 1] + $dx}] [expr {[lindex $p 2] + $dy}] }
+        via1g { via1 [expr {[lindex $p 1] + $dx}] [expr {[lindex $p 2] + $dy}] horizontal }
+        mcon { mcon [expr {[lindex $p 1] + $dx}] [expr {[lindex $p 2] + $dy}] }
+        via2 { via2 [expr {[lindex $p 1] + $dx}] [expr {[lindex $p 2] + $dy}] }
+        via3 { via3 [expr {[lindex $p 1] + $dx}] [expr {[lindex $p 2] + $dy}] }
+        default {
+            lassign $p layer x1 y1 x2 y2
+            rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+        }
+    }
+}
+
+# Place rows of elements from the bottom up, each between a channel below for
+# its down pins and a channel above for its up pins. Every channel net gets an
+# m3 track, and every net an m4 trunk to the right that joins its tracks.
+# Ports are labelled on their trunks, in the order given.
+proc build {cellname rows ports} {
+    global riser_width track_width track_pitch trunk_width trunk_pitch element_gap channel_margin
+    # start from an empty cell, not the one saved by the last run
+    file delete -force $cellname.mag
+    load $cellname
+    set y 0
+    set right 0
+    set tracks {}
+    set placed {}
+    foreach row $rows {
+        set down {}
+        set up {}
+        set height 0
+        foreach e $row {
+            foreach p [dict get $e pins] {
+                set net [lindex $p 3]
+                if {[lindex $p 2] eq "down"} {
+                    if {$net ni $down} { lappend down $net }
+                } elseif {$net ni $up} {
+                    lappend up $net
+                }
+            }
+            lassign [dict get $e bbox] x1 y1 x2 y2
+            set height [expr {max($height, $y2 - $y1)}]
+        }
+        set down_y [dict create]
+        foreach net $down {
+            dict set down_y $net $y
+            set y [expr {$y + $track_pitch}]
+        }
+        set base [expr {$y + $channel_margin}]
+        set y [expr {$base + $height + $channel_margin}]
+        set up_y [dict create]
+        foreach net [lreverse $up] {
+            dict set up_y $net $y
+            set y [expr {$y + $track_pitch}]
+        }
+        set y [expr {$y + $channel_margin}]
+
+        set x 0
+        foreach e $row {
+            lassign [dict get $e bbox] x1 y1 x2 y2
+            set dx [expr {$x - $x1}]
+            set dy [expr {$base - $y1}]
+            foreach c [dict get $e cells] {
+                lassign $c name cx cy
+                box values 0 0 0 0
+                getcell $name child 0 0 parent [expr {$cx + $dx}] [expr {$cy + $dy}]
+            }
+            foreach p [dict get $e paint] {
+                draw_paint $p $dx $dy
+            }
+            foreach p [dict get $e pins] {
+                lassign $p px py dir net
+                set px [expr {$px + $dx}]
+                set py [expr {$py + $dy}]
+                set ty [expr {$dir eq "down" ? [dict get $down_y $net] : [dict get $up_y $net]}]
+                rect m2 [expr {$px - $riser_width / 2}] [expr {min($py, $ty)}] \
+                    [expr {$px + $riser_width / 2}] [expr {max($py, $ty)}]
+                via2 $px $ty
+                dict lappend tracks "$net $ty" $px
+            }
+            set x [expr {$x + $x2 - $x1 + $element_gap}]
+        }
+        set right [expr {max($right, $x)}]
+    }
+
+    # trunks, ports first
+    set nets $ports
+    foreach key [dict keys $tracks] {
+        set net [lindex $key 0]
+        if {$net ni $nets} { lappend nets $net }
+    }
+    set trunk_x [dict create]
+    set x [expr {$right + $element_gap}]
+    foreach net $nets {
+        dict set trunk_x $net $x
+        set x [expr {$x + $trunk_pitch}]
+    }
+    set span [dict create]
+    dict for {key xs} $tracks {
+        lassign $key net ty
+        set tx [dict get $trunk_x $net]
+        rect m3 [expr {min([tcl::mathfunc::min {*}$xs]) - 38}] [expr {$ty - $track_width / 2}] \
+            [expr {$tx + 42}] [expr {$ty + $track_width / 2}]
+        via3 $tx $ty
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] lo hi
+            dict set span $net [list [expr {min($lo, $ty)}] [expr {max($hi, $ty)}]]
+        } else {
+            dict set span $net [list $ty $ty]
+        }
+    }
+    set index 1
+    foreach net $nets {
+        if {![dict exists $span $net]} {
+            error "$cellname: net $net has no pin"
+        }
+        set tx [dict get $trunk_x $net]
+        lassign [dict get $span $net] lo hi
+        set hi [expr {max($hi, $lo + 400)}]
+        rect m4 [expr {$tx - $trunk_width / 2}] [expr {$lo - 34}] [expr {$tx + $trunk_width / 2}] [expr {$hi + 34}]
+        if {$net in $ports} {
+            box values [expr {$tx - $trunk_width / 2}] [expr {$hi - 100}] [expr {$tx + $trunk_width / 2}] [expr {$hi + 34}]
+            label $net c metal4
+            port make $index
+            incr index
+        }
+    }
+    puts "$cellname: [llength $nets] nets, [expr {$x / 200.0}] x [expr {$y / 200.0}] um"
+    save $cellname
+    gds write $cellname
+}
+
+# Build each table row into elements, row by row
+proc elements {table memory} {
+    set rows [dict create]
+    foreach line [split [string trim $table] "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lassign $line name model W L nf d g s b row
+        if {$model eq "mim"} {
+            # top plate in the drain column, bottom plate in the gate column
+            dict lappend rows $row [mim $W $L $d $g]
+        } elseif {$name in $memory} {
+            dict lappend rows $row [memory_device $model $W $L $nf $d $g $s $b]
+        } else {
+            dict lappend rows $row [device $model $W $L $nf $d $g $s $b]
+        }
+    }
+    set result {}
+    foreach row [lsort -integer [dict keys $rows]] {
+        lappend result [dict get $rows $row]
+    }
+    return $result
+}
+
+# camber_copier
+# Each line is one device of cells/camber_copier.spice: edit its size here and
+# rerun make layout. Rows are placed bottom up, devices left to right.
+set copier_table {
+    # name  model    W     L     nf  drain  gate  source body  row
+    XMN     nfet     20    1     4   DN     GN    VSSA   VSSA  1
+    XCN     mim      16    16    -   GN     VSSA  -      -     1
+    XMNC    nfet     10    0.5   2   X      BNC   DN     VSSA  1
+    XSNN    nfet     0.84  0.15  1   X      SON   GN     VSSA  1
+    XSNP    pfet_lvt 0.84  0.35  1   X      SOFF  GN     VDDA  1
+    XDNN    nfet     0.42  0.15  1   GN     SDN   GN     VSSA  1
+    XDNP    pfet_lvt 0.42  0.35  1   GN     SON   GN     VDDA  1
+    XMP     pfet_lvt 40    1     8   DP     GP    VCOP   VWELL 2
+    XCP     mim      16    16    -   GP     VCOP  -      -     2
+    XMPC    pfet_lvt 64    0.5   8   X      BPC   DP     VDDA  2
+    XSPN    nfet     0.84  0.15  1   X      SON   GP     VSSA  2
+    XSPP    pfet_lvt 0.84  0.35  1   X      SOFF  GP     VDDA  2
+    XDPN    nfet     0.42  0.15  1   GP     SDN   GP     VSSA  2
+    XDPP    pfet_lvt 0.42  0.35  1   GP     SON   GP     VDDA  2
+    XD1P    pfet     0.84  0.15  1   SOFF   S     VDDA   VDDA  3
+    XD1N    nfet     0.42  0.15  1   SOFF   S     VSSA   VSSA  3
+    XD2P    pfet     0.84  0.15  1   SON    SOFF  VDDA   VDDA  3
+    XD2N    nfet     0.42  0.15  1   SON    SOFF  VSSA   VSSA  3
+    XD3P    pfet     0.84  0.15  1   SDN    SON   VDDA   VDDA  3
+    XD3N    nfet     0.42  0.15  1   SDN    SON   VSSA   VSSA  3
+    XBNT    pfet     4     2     1   NT     BP    VDDA   VDDA  3
+    XBNA    pfet_lvt 4     0.5   1   NA     VBN   NT     VDDA  3
+    XBNB    pfet_lvt 4     0.5   1   NB     DN    NT     VDDA  3
+    XBNDA   nfet     1     1     1   NA     NA    VSSA   VSSA  3
+    XBNDB   nfet     1     1     1   NB     NB    VSSA   VSSA  3
+    XBNOA   nfet     1     1     1   BNC    NA    VSSA   VSSA  3
+    XBNOB   nfet     1     1     1   NM     NB    VSSA   VSSA  3
+    XBNPD   pfet     1     1     1   NM     NM    VDDA   VDDA  3
+    XBNPO   pfet     1     1     1   BNC    NM    VDDA   VDDA  3
+    XBNC    mim      5     5     -   BNC    VSSA  -      -     3
+    XBPT    nfet     2     2     1   PT     BN    VSSA   VSSA  4
+    XBPA    nfet     4     0.5   1   PA     VBP   PT     VSSA  4
+    XBPB    nfet     4     0.5   1   PB     DP    PT     VSSA  4
+    XBPDA   pfet_lvt 1     1     1   PA     PA    VDDA   VDDA  4
+    XBPDB   pfet_lvt 1     1     1   PB     PB    VDDA   VDDA  4
+    XBPOA   pfet_lvt 1     1     1   BPC    PA    VDDA   VDDA  4
+    XBPOB   pfet_lvt 1     1     1   PM     PB    VDDA   VDDA  4
+    XBPND   nfet     1     1     1   PM     PM    VSSA   VSSA  4
+    XBPNO   nfet     1     1     1   BPC    PM    VSSA   VSSA  4
+    XBPC    mim      5     5     -   BPC    VSSA  -      -     4
+}
+
+proc draw_copier {} {
+    global copier_table
+    build camber_copier [elements $copier_table {XMN XMP}] \
+        {X S VBN VBP VCOP VWELL BN BP VDDA VSSA}
+}
+
+# Leave Magic with an error status, so make stops, rather than at its prompt
+if {[catch {draw_copier} message]} {
+    puts stderr "layout: $message"
+    exit 1
+}
+exit 0
