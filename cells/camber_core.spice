@@ -38,4 +38,10 @@ CWWE VWELL VSSA 40f
 CWBN VBN VSSA 20f
 CWBP VBP VSSA 20f
 CWRN IREFN VSSA 20f
+* the A sides of the transfer and input switches
+CWAT13 X1 VSSA 2f
+CWAT23 X2 VSSA 2f
+CWAT1C X1 VSSA 2f
+CWAIN3 IIN VSSA 2f
+CWAIND IIN VSSA 2f
 .ends

@@ -330,9 +330,26 @@ proc build {cellname rows ports} {
     gds write $cellname
 }
 
-# Build each table row into elements, row by row
-proc elements {table memory} {
+# Common-centroid rows of two-finger units that share the source stripes.
+# An end dummy finger on each side is tied to the source.
+proc matched_row {model w l units devices source body} {
+    set stripes [list $source $source]
+    set gates [list $source]
+    foreach unit $units {
+        lassign [dict get $devices $unit] drain gate
+        lappend stripes $drain $source
+        lappend gates $gate $gate
+    }
+    lappend stripes $source
+    lappend gates $source
+    return [mos_group $model $w $l [llength $gates] $stripes $gates $body]
+}
+
+# Build the table into rows of elements. A device whose row is a pattern name
+# is drawn in that pattern's matched rows, which start at the pattern's row.
+proc elements {table memory {patterns {}}} {
     set rows [dict create]
+    set matched [dict create]
     foreach line [split [string trim $table] "\n"] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
@@ -340,12 +357,42 @@ proc elements {table memory} {
         if {$model eq "mim"} {
             # top plate in the drain column, bottom plate in the gate column
             dict lappend rows $row [mim $W $L $d $g]
+        } elseif {[dict exists $patterns $row]} {
+            dict set matched $row $name [list $model $W $L $nf $d $g $s $b]
         } elseif {$name in $memory} {
             dict lappend rows $row [memory_device $model $W $L $nf $d $g $s $b]
         } else {
             dict lappend rows $row [device $model $W $L $nf $d $g $s $b]
         }
     }
+
+    # check that each pattern holds every finger of its devices
+    dict for {pattern members} $matched {
+        lassign [dict get $patterns $pattern] start pattern_rows
+        set devices [dict create]
+        set units [concat {*}$pattern_rows]
+        dict for {name line} $members {
+            lassign $line model W L nf d g s b
+            set count [llength [lsearch -all -exact $units $name]]
+            if {2 * $count != $nf} {
+                error "$pattern: $name has $nf fingers but $count two-finger units"
+            }
+            dict set devices $name [list $d $g]
+            set shape [list $model [expr {double($W) / $nf}] $L $s $b]
+            if {[info exists first] && $shape ne $first} {
+                error "$pattern: $name differs from the other devices in finger, source or body"
+            }
+            set first $shape
+        }
+        lassign $first model w l source body
+        unset first
+        set index $start
+        foreach units $pattern_rows {
+            dict lappend rows $index [matched_row $model $w $l $units $devices $source $body]
+            incr index
+        }
+    }
+
     set result {}
     foreach row [lsort -integer [dict keys $rows]] {
         lappend result [dict get $rows $row]
@@ -406,8 +453,85 @@ proc draw_copier {} {
         {X S VBN VBP VCOP VWELL BN BP VDDA VSSA}
 }
 
+# camber_reference
+# Each line is one device of cells/camber_reference.spice. The mirror devices
+# are drawn in the matched rows below, as two-finger units, so their finger
+# counts must be even and their units must appear in the pattern. The PMOS
+# mirror has 12 fingers of 6.25 um for 75 um, where the schematic says five,
+# so that both devices split into whole units.
+set reference_table {
+    # name  model    W     L     nf  drain  gate   source body  row
+    XMN1    nfet     150   20    10  NI     IREF   VSSA   VSSA  nmirror
+    XMN2    nfet     150   20    10  NK     IREFN  VSSA   VSSA  nmirror
+    XMN5    nfet     150   20    10  NL     IREFN  VSSA   VSSA  nmirror
+    XMN3    nfet     200   2     10  IREF   VCN    NI     VSSA  6
+    XMN4    nfet     200   2     10  KOUT   VCN    NK     VSSA  6
+    XMN6    nfet     200   2     10  PG     VCN    NL     VSSA  6
+    XMP3    pfet_lvt 200   2     10  PG     VCP    NP     VDDA  7
+    XMP4    pfet_lvt 200   2     10  SOUT   VCP    NS     VDDA  7
+    XMP1    pfet_lvt 75    15    12  NP     PG     VDDA   VDDA  pmirror
+    XMP2    pfet_lvt 75    15    12  NS     PG     VDDA   VDDA  pmirror
+    XMNB    nfet     20    20    2   PB     IREFN  VSSA   VSSA  12
+    XMND    nfet     20    20    2   VCP    IREFN  VSSA   VSSA  12
+    XMNC    nfet     20    2     2   VCN    VCN    NC     VSSA  12
+    XMNC2   nfet     7     20    1   NC     VCN    VSSA   VSSA  12
+    XMPASS  nfet     4     0.5   1   IREF   PDB    IREFN  VSSA  12
+    XMHOLD  nfet     4     0.5   1   IREF   PD     VCN    VSSA  12
+    XMOFFN  nfet     1     1     1   IREFN  PD     VSSA   VSSA  12
+    XMOFFC  nfet     1     1     1   VCP    PD     VSSA   VSSA  12
+    XMINVN  nfet     0.42  0.15  1   PDB    PD     VSSA   VSSA  12
+    XMPB    pfet_lvt 4     6     1   PB     PB     VDDA   VDDA  13
+    XMPC    pfet_lvt 4     6     1   VCN    PB     VDDA   VDDA  13
+    XMPD    pfet_lvt 20    2     2   VCP    VCP    NB     VDDA  13
+    XMPD2   pfet_lvt 5     15    1   NB     VCP    NE     VDDA  13
+    XMPE    pfet     4     0.5   1   NE     PD     VDDA   VDDA  13
+    XMOFFP  pfet     1     1     1   PG     PDB    VDDA   VDDA  13
+    XMOFFQ  pfet     1     1     1   PB     PDB    VDDA   VDDA  13
+    XMINVP  pfet     0.42  0.15  1   PDB    PD     VDDA   VDDA  13
+}
+
+# Matched rows, each a list of two-finger units from left to right.
+# Every device sits at the same mean column and row as the others.
+set reference_patterns {
+    nmirror {1 {
+        {XMN1 XMN2 XMN5}
+        {XMN2 XMN5 XMN1}
+        {XMN5 XMN1 XMN2}
+        {XMN1 XMN5 XMN2}
+        {XMN2 XMN5 XMN1}
+    }}
+    pmirror {8 {
+        {XMP1 XMP2 XMP1}
+        {XMP2 XMP1 XMP2}
+        {XMP2 XMP1 XMP2}
+        {XMP1 XMP2 XMP1}
+    }}
+}
+
+# Lines for one camber_switch, drawn flat with its own names for inner nets
+proc switch_lines {name a b enable row} {
+    return "
+    ${name}_MD1P pfet     0.42 0.15 1 ${name}_ENB $enable      VDDA VDDA $row
+    ${name}_MD1N nfet     0.42 0.15 1 ${name}_ENB $enable      VSSA VSSA $row
+    ${name}_MD2P pfet     0.42 0.15 1 ${name}_ON  ${name}_ENB VDDA VDDA $row
+    ${name}_MD2N nfet     0.42 0.15 1 ${name}_ON  ${name}_ENB VSSA VSSA $row
+    ${name}_MN   nfet     4    0.15 1 $a          ${name}_ON  $b   VSSA $row
+    ${name}_MP   pfet_lvt 4    0.35 1 $a          ${name}_ENB $b   VDDA $row
+"
+}
+append reference_table [switch_lines XSNK KOUT X SNK 14]
+append reference_table [switch_lines XSNKD KOUT DUMP SNKD 14]
+append reference_table [switch_lines XSRC SOUT X SRC 15]
+append reference_table [switch_lines XSRCD SOUT DUMP SRCD 15]
+
+proc draw_reference {} {
+    global reference_table reference_patterns
+    build camber_reference [elements $reference_table {} $reference_patterns] \
+        {X DUMP SRC SRCD SNK SNKD IREF IREFN PD VDDA VSSA}
+}
+
 # Leave Magic with an error status, so make stops, rather than at its prompt
-if {[catch {draw_copier} message]} {
+if {[catch {draw_copier; draw_reference} message]} {
     puts stderr "layout: $message"
     exit 1
 }
