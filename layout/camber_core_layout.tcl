@@ -214,18 +214,33 @@ proc draw_paint {p dx dy} {
 
 # Place rows of elements from the bottom up, each between a channel below for
 # its down pins and a channel above for its up pins. Every channel net gets an
-# m3 track, and every net an m4 trunk to the right that joins its tracks.
+# m3 track, and a net in more than one channel an m4 trunk to the right that
+# joins its tracks.
+# A net in shields, such as a memory gate, runs between two tracks and two
+# trunks of its shield net, so that no other signal lies beside it.
 # Ports are labelled on their trunks, in the order given.
-proc build {cellname rows ports} {
+proc build {cellname rows ports {shields {}}} {
     global riser_width track_width track_pitch trunk_width trunk_pitch element_gap channel_margin
     # start from an empty cell, not the one saved by the last run
     file delete -force $cellname.mag
     load $cellname
-    set y 0
+
+    # rows end at the right, where the trunks are
     set right 0
-    set tracks {}
-    set placed {}
     foreach row $rows {
+        set width [expr {-$element_gap}]
+        foreach e $row {
+            lassign [dict get $e bbox] x1 y1 x2 y2
+            set width [expr {$width + $x2 - $x1 + $element_gap}]
+        }
+        lappend widths $width
+        set right [expr {max($right, $width)}]
+    }
+
+    set y 0
+    set tracks {}
+    set guards {}
+    foreach row $rows width $widths {
         set down {}
         set up {}
         set height 0
@@ -241,21 +256,30 @@ proc build {cellname rows ports} {
             lassign [dict get $e bbox] x1 y1 x2 y2
             set height [expr {max($height, $y2 - $y1)}]
         }
-        set down_y [dict create]
-        foreach net $down {
-            dict set down_y $net $y
-            set y [expr {$y + $track_pitch}]
-        }
-        set base [expr {$y + $channel_margin}]
-        set y [expr {$base + $height + $channel_margin}]
-        set up_y [dict create]
-        foreach net [lreverse $up] {
-            dict set up_y $net $y
-            set y [expr {$y + $track_pitch}]
+
+        # channel below, then the row, then the channel above
+        set track_y [dict create down {} up {}]
+        foreach side {down up} {
+            if {$side eq "up"} {
+                set base [expr {$y + $channel_margin}]
+                set y [expr {$base + $height + $channel_margin}]
+            }
+            foreach net [set $side] {
+                if {[dict exists $shields $net]} {
+                    lappend guards [list [dict get $shields $net] $y "$net [expr {$y + $track_pitch}]"]
+                    set y [expr {$y + $track_pitch}]
+                }
+                dict set track_y $side $net $y
+                if {[dict exists $shields $net]} {
+                    set y [expr {$y + $track_pitch}]
+                    lappend guards [list [dict get $shields $net] $y "$net [expr {$y - $track_pitch}]"]
+                }
+                set y [expr {$y + $track_pitch}]
+            }
         }
         set y [expr {$y + $channel_margin}]
 
-        set x 0
+        set x [expr {$right - $width}]
         foreach e $row {
             lassign [dict get $e bbox] x1 y1 x2 y2
             set dx [expr {$x - $x1}]
@@ -272,7 +296,7 @@ proc build {cellname rows ports} {
                 lassign $p px py dir net
                 set px [expr {$px + $dx}]
                 set py [expr {$py + $dy}]
-                set ty [expr {$dir eq "down" ? [dict get $down_y $net] : [dict get $up_y $net]}]
+                set ty [dict get $track_y $dir $net]
                 rect m2 [expr {$px - $riser_width / 2}] [expr {min($py, $ty)}] \
                     [expr {$px + $riser_width / 2}] [expr {max($py, $ty)}]
                 via2 $px $ty
@@ -280,26 +304,42 @@ proc build {cellname rows ports} {
             }
             set x [expr {$x + $x2 - $x1 + $element_gap}]
         }
-        set right [expr {max($right, $x)}]
     }
 
-    # trunks, ports first
-    set nets $ports
+    # trunks for the ports and for nets in more than one channel, ports first,
+    # a shielded net between two trunks of its shield
+    set channels [dict create]
     foreach key [dict keys $tracks] {
-        set net [lindex $key 0]
-        if {$net ni $nets} { lappend nets $net }
+        dict lappend channels [lindex $key 0] [lindex $key 1]
+    }
+    set nets $ports
+    dict for {net ys} $channels {
+        if {[llength $ys] > 1 && $net ni $nets} { lappend nets $net }
     }
     set trunk_x [dict create]
+    set guard_x [dict create]
     set x [expr {$right + $element_gap}]
     foreach net $nets {
+        if {[dict exists $shields $net]} {
+            dict set guard_x $net [list $x [expr {$x + 2 * $trunk_pitch}]]
+            set x [expr {$x + $trunk_pitch}]
+        }
         dict set trunk_x $net $x
         set x [expr {$x + $trunk_pitch}]
+        if {[dict exists $shields $net]} {
+            set x [expr {$x + $trunk_pitch}]
+        }
     }
     set span [dict create]
     dict for {key xs} $tracks {
         lassign $key net ty
+        if {![dict exists $trunk_x $net]} {
+            rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 38}] [expr {$ty - $track_width / 2}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 38}] [expr {$ty + $track_width / 2}]
+            continue
+        }
         set tx [dict get $trunk_x $net]
-        rect m3 [expr {min([tcl::mathfunc::min {*}$xs]) - 38}] [expr {$ty - $track_width / 2}] \
+        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 38}] [expr {$ty - $track_width / 2}] \
             [expr {$tx + 42}] [expr {$ty + $track_width / 2}]
         via3 $tx $ty
         if {[dict exists $span $net]} {
@@ -309,6 +349,29 @@ proc build {cellname rows ports} {
             dict set span $net [list $ty $ty]
         }
     }
+
+    # guard tracks beside each shielded track, tied to the guard trunks and to the shield's own trunk
+    foreach g $guards {
+        lassign $g shield gy key
+        set net [lindex $key 0]
+        set xs [dict get $tracks $key]
+        set ends [concat [dict get $guard_x $net] [list [dict get $trunk_x $shield]]]
+        rect m3 [expr {min([tcl::mathfunc::min {*}$xs]) - 100}] [expr {$gy - $track_width / 2}] \
+            [expr {[tcl::mathfunc::max {*}$ends] + 42}] [expr {$gy + $track_width / 2}]
+        foreach tx $ends {
+            via3 $tx $gy
+        }
+        lassign [dict get $span $shield] lo hi
+        dict set span $shield [list [expr {min($lo, $gy)}] [expr {max($hi, $gy)}]]
+    }
+    dict for {net xs} $guard_x {
+        lassign [dict get $span $net] lo hi
+        foreach tx $xs {
+            rect m4 [expr {$tx - $trunk_width / 2}] [expr {$lo - $track_pitch - 34}] \
+                [expr {$tx + $trunk_width / 2}] [expr {$hi + $track_pitch + 34}]
+        }
+    }
+
     set index 1
     foreach net $nets {
         if {![dict exists $span $net]} {
@@ -450,7 +513,7 @@ set copier_table {
 proc draw_copier {} {
     global copier_table
     build camber_copier [elements $copier_table {XMN XMP}] \
-        {X S VBN VBP VCOP VWELL BN BP VDDA VSSA}
+        {X S VBN VBP VCOP VWELL BN BP VDDA VSSA} {GN VSSA GP VCOP}
 }
 
 # camber_reference
