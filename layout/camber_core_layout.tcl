@@ -530,8 +530,8 @@ set reference_table {
     XMN3    nfet     200   2     10  IREF   VCN    NI     VSSA  6
     XMN4    nfet     200   2     10  KOUT   VCN    NK     VSSA  6
     XMN6    nfet     200   2     10  PG     VCN    NL     VSSA  6
-    XMP3    pfet_lvt 200   2     10  PG     VCP    NP     VDDA  7
-    XMP4    pfet_lvt 200   2     10  SOUT   VCP    NS     VDDA  7
+    XMP3    pfet_lvt 200   2     10  PG     VCP    NP     VDDA  6
+    XMP4    pfet_lvt 200   2     10  SOUT   VCP    NS     VDDA  6
     XMP1    pfet_lvt 75    15    12  NP     PG     VDDA   VDDA  pmirror
     XMP2    pfet_lvt 75    15    12  NS     PG     VDDA   VDDA  pmirror
     XMNB    nfet     20    20    2   PB     IREFN  VSSA   VSSA  12
@@ -584,8 +584,8 @@ proc switch_lines {name a b enable row} {
 }
 append reference_table [switch_lines XSNK KOUT X SNK 14]
 append reference_table [switch_lines XSNKD KOUT DUMP SNKD 14]
-append reference_table [switch_lines XSRC SOUT X SRC 15]
-append reference_table [switch_lines XSRCD SOUT DUMP SRCD 15]
+append reference_table [switch_lines XSRC SOUT X SRC 14]
+append reference_table [switch_lines XSRCD SOUT DUMP SRCD 14]
 
 proc draw_reference {} {
     global reference_table reference_patterns
