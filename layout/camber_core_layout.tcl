@@ -214,8 +214,8 @@ proc draw_paint {p dx dy} {
 
 # Place rows of elements from the bottom up, each between a channel below for
 # its down pins and a channel above for its up pins. Every channel net gets an
-# m3 track, and a net in more than one channel an m4 trunk to the right that
-# joins its tracks.
+# m3 track, and a net in more than one channel an m4 trunk that joins its
+# tracks.
 # A net in shields, such as a memory gate, runs between two tracks and two
 # trunks of its shield net, so that no other signal lies beside it.
 # Ports are labelled on their trunks, in the order given.
@@ -240,6 +240,7 @@ proc build {cellname rows ports {shields {}}} {
     set y 0
     set tracks {}
     set guards {}
+    set keepout {}
     foreach row $rows width $widths {
         set down {}
         set up {}
@@ -292,6 +293,9 @@ proc build {cellname rows ports {shields {}}} {
             foreach p [dict get $e paint] {
                 draw_paint $p $dx $dy
             }
+            if {[string match *cap_mim* [lindex [dict get $e cells] 0 0]]} {
+                lappend keepout [list [expr {$x1 + $dx}] [expr {$x2 + $dx}] [expr {$y1 + $dy}] [expr {$y2 + $dy}]]
+            }
             foreach p [dict get $e pins] {
                 lassign $p px py dir net
                 set px [expr {$px + $dx}]
@@ -306,11 +310,17 @@ proc build {cellname rows ports {shields {}}} {
         }
     }
 
-    # trunks for the ports and for nets in more than one channel, ports first,
-    # a shielded net between two trunks of its shield
+    # Trunks for the ports and for nets in more than one channel. A trunk runs
+    # over the rows at one of its net's risers, clear of the capacitors and of
+    # other trunks, so that its tracks stay short. A shielded net, or one with
+    # no clear riser, gets a trunk to the right of the rows, between two
+    # trunks of its shield in the first case.
     set channels [dict create]
-    foreach key [dict keys $tracks] {
-        dict lappend channels [lindex $key 0] [lindex $key 1]
+    set pin_x [dict create]
+    dict for {key xs} $tracks {
+        lassign $key net ty
+        dict lappend channels $net $ty
+        foreach px $xs { dict lappend pin_x $net $px }
     }
     set nets $ports
     dict for {net ys} $channels {
@@ -318,8 +328,38 @@ proc build {cellname rows ports {shields {}}} {
     }
     set trunk_x [dict create]
     set guard_x [dict create]
+    set taken {}
     set x [expr {$right + $element_gap}]
     foreach net $nets {
+        if {![dict exists $channels $net]} {
+            error "$cellname: net $net has no pin"
+        }
+        set ys [dict get $channels $net]
+        set lo [expr {[tcl::mathfunc::min {*}$ys] - $track_pitch}]
+        set hi [expr {max([tcl::mathfunc::max {*}$ys], [tcl::mathfunc::min {*}$ys] + 400) + $track_pitch}]
+        if {![dict exists $shields $net]} {
+            set xs [lsort -integer -unique [dict get $pin_x $net]]
+            set middle [lindex $xs [expr {[llength $xs] / 2}]]
+            set order {}
+            foreach px $xs { lappend order [list [expr {abs($px - $middle)}] $px] }
+            foreach candidate [lsort -integer -index 0 $order] {
+                set px [lindex $candidate 1]
+                set clear 1
+                foreach t [concat $taken $keepout] {
+                    lassign $t x1 x2 y1 y2
+                    if {$px > $x1 - $trunk_pitch && $px < $x2 + $trunk_pitch && $hi > $y1 && $lo < $y2} {
+                        set clear 0
+                        break
+                    }
+                }
+                if {$clear} {
+                    dict set trunk_x $net $px
+                    lappend taken [list $px $px $lo $hi]
+                    break
+                }
+            }
+            if {[dict exists $trunk_x $net]} continue
+        }
         if {[dict exists $shields $net]} {
             dict set guard_x $net [list $x [expr {$x + 2 * $trunk_pitch}]]
             set x [expr {$x + $trunk_pitch}]
@@ -333,14 +373,15 @@ proc build {cellname rows ports {shields {}}} {
     set span [dict create]
     dict for {key xs} $tracks {
         lassign $key net ty
-        if {![dict exists $trunk_x $net]} {
-            rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 38}] [expr {$ty - $track_width / 2}] \
-                [expr {[tcl::mathfunc::max {*}$xs] + 38}] [expr {$ty + $track_width / 2}]
-            continue
+        if {[dict exists $trunk_x $net]} {
+            lappend xs [dict get $trunk_x $net]
         }
+        # at least 0.7 um long, for the least m3 area
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 42}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 42, $x1 + 140)}]
+        rect m3 $x1 [expr {$ty - $track_width / 2}] $x2 [expr {$ty + $track_width / 2}]
+        if {![dict exists $trunk_x $net]} continue
         set tx [dict get $trunk_x $net]
-        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 38}] [expr {$ty - $track_width / 2}] \
-            [expr {$tx + 42}] [expr {$ty + $track_width / 2}]
         via3 $tx $ty
         if {[dict exists $span $net]} {
             lassign [dict get $span $net] lo hi
@@ -356,7 +397,7 @@ proc build {cellname rows ports {shields {}}} {
         set net [lindex $key 0]
         set xs [dict get $tracks $key]
         set ends [concat [dict get $guard_x $net] [list [dict get $trunk_x $shield]]]
-        rect m3 [expr {min([tcl::mathfunc::min {*}$xs]) - 100}] [expr {$gy - $track_width / 2}] \
+        rect m3 [expr {min([tcl::mathfunc::min {*}$xs] - 100, [tcl::mathfunc::min {*}$ends] - 42)}] [expr {$gy - $track_width / 2}] \
             [expr {[tcl::mathfunc::max {*}$ends] + 42}] [expr {$gy + $track_width / 2}]
         foreach tx $ends {
             via3 $tx $gy
