@@ -63,6 +63,10 @@ proc mos_group {model w l nf stripes gates body {dummy 0}} {
     if {[llength $stripes] != $nf + 1 || [llength $gates] != $nf} {
         error "mos_group: $nf fingers need [expr {$nf + 1}] stripes and $nf gates"
     }
+    # the generator centres each finger, so half its width must lie on the 5 nm grid
+    if {abs($w * 100 - round($w * 100)) > 1e-6} {
+        error "mos_group: a finger of $w um is not a multiple of 0.01 um; change nf"
+    }
     if {$nf > 1 && $l < 0.26} {
         error "mos_group: the generator staggers gate contacts of fingers under 0.26 um"
     }
