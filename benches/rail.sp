@@ -19,9 +19,11 @@ XREF xb dump vssa vdda vssa vdda iref irefn pd vdda vssa camber_reference
 ILOAD vcop vssa PWL(0 0 1 0)
 
 * holding copier A, a second holding copier H, and the sampling neighbour B
+* B's memorised current is read from its devices, which an extracted copier renumbers,
+* so B is the opened copier's schematic with its boosters closed.
 XA xa sa vbn vbp vcop vwell bn bp vdda vssa camber_copier
 XH xh sh vbn vbp vcop vwell bn bp vdda vssa camber_copier
-XB xb sb vbn vbp vcop vwell bn bp vdda vssa camber_copier
+XB xb sb vbn vbp vcop vwell bn bp vdda vssa dnb dnb dpb dpb gnb gpb camber_copier_open
 XTA xa xb ta vdda vssa camber_switch
 XTH xh xb th vdda vssa camber_switch
 
@@ -43,11 +45,11 @@ VTH th 0 PULSE(0 {vdd} 206n 0.2n 0.2n 1300n {t_cycle})
 VSB sb 0 PULSE({vdd} 0 {206n + 1300n - 2n} 0.2n 0.2n 100n {t_cycle})
 
 .control
-save all @m.xb.xcore.xmn.msky130_fd_pr__nfet_01v8[id] @m.xb.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+save all @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * reference run, no step
 tran 0.5n 3.2u
-let ib = @m.xb.xcore.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xb.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+let ib = @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 meas tran ib_p_ref find ib at=1100n
 meas tran ib_m_ref find ib at=2700n
 meas tran vcop_ref find v(vcop) at=1100n
@@ -56,7 +58,7 @@ set plot_ref = $curplot
 * 1 mV on VDDA once A holds, read 600 ns later
 alter @vstep[pwl] = [ 0 0 500n 0 501n 1m 1.2u 1m 1.201u 0 2.1u 0 2.101u 1m 2.8u 1m 2.801u 0 ]
 tran 0.5n 3.2u
-let ib = @m.xb.xcore.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xb.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+let ib = @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 meas tran ib_p_vdda find ib at=1100n
 meas tran ib_m_vdda find ib at=2700n
 let vdda_p_lsb = (ib_p_vdda - {$plot_ref}.ib_p_ref) / 39.0625n
@@ -67,7 +69,7 @@ print vdda_p_lsb vdda_m_lsb
 alter @vstep[pwl] = [ 0 0 1 0 ]
 alter @iload[pwl] = [ 0 0 500n 0 510n 20u 1.2u 20u 1.21u 0 2.1u 0 2.11u 20u 2.8u 20u 2.81u 0 ]
 tran 0.5n 3.2u
-let ib = @m.xb.xcore.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xb.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+let ib = @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 meas tran ib_p_load find ib at=1100n
 meas tran ib_m_load find ib at=2700n
 meas tran vcop_load find v(vcop) at=1100n

@@ -510,49 +510,50 @@ proc elements {table memory {patterns {}}} {
 
 # camber_copier
 # Each line is one device of cells/camber_copier.spice: edit its size here and
-# rerun make layout. Rows are placed bottom up, devices left to right.
+# rerun make layout. Rows are placed bottom up, devices left to right: the NMOS
+# booster, the NMOS side, the switch driver, the PMOS side, the PMOS booster.
 set copier_table {
     # name  model    W     L     nf  drain  gate  source body  row
-    XMN     nfet     20    1     4   DN     GN    VSSA   VSSA  1
-    XCN     mim      16    16    -   GN     VSSA  -      -     1
-    XMNC    nfet     10    0.5   2   X      BNC   DN     VSSA  1
-    XSNN    nfet     0.84  0.15  1   X      SON   GN     VSSA  1
-    XSNP    pfet_lvt 0.84  0.35  1   X      SOFF  GN     VDDA  1
-    XDNN    nfet     0.42  0.15  1   GN     SDN   GN     VSSA  1
-    XDNP    pfet_lvt 0.42  0.35  1   GN     SON   GN     VDDA  1
-    XMP     pfet_lvt 40    1     8   DP     GP    VCOP   VWELL 2
-    XCP     mim      16    16    -   GP     VCOP  -      -     2
-    XMPC    pfet_lvt 64    0.5   8   X      BPC   DP     VDDA  2
-    XSPN    nfet     0.84  0.15  1   X      SON   GP     VSSA  2
-    XSPP    pfet_lvt 0.84  0.35  1   X      SOFF  GP     VDDA  2
-    XDPN    nfet     0.42  0.15  1   GP     SDN   GP     VSSA  2
-    XDPP    pfet_lvt 0.42  0.35  1   GP     SON   GP     VDDA  2
-    XD1P    pfet     0.84  0.15  1   SOFF   S     VDDA   VDDA  3
-    XD1N    nfet     0.42  0.15  1   SOFF   S     VSSA   VSSA  3
-    XD2P    pfet     0.84  0.15  1   SON    SOFF  VDDA   VDDA  3
-    XD2N    nfet     0.42  0.15  1   SON    SOFF  VSSA   VSSA  3
-    XD3P    pfet     0.84  0.15  1   SDN    SON   VDDA   VDDA  3
-    XD3N    nfet     0.42  0.15  1   SDN    SON   VSSA   VSSA  3
-    XBNT    pfet     4     2     1   NT     BP    VDDA   VDDA  3
-    XBNA    pfet_lvt 4     0.5   1   NA     VBN   NT     VDDA  3
-    XBNB    pfet_lvt 4     0.5   1   NB     DN    NT     VDDA  3
-    XBNDA   nfet     1     1     1   NA     NA    VSSA   VSSA  3
-    XBNDB   nfet     1     1     1   NB     NB    VSSA   VSSA  3
-    XBNOA   nfet     1     1     1   BNC    NA    VSSA   VSSA  3
-    XBNOB   nfet     1     1     1   NM     NB    VSSA   VSSA  3
-    XBNPD   pfet     1     1     1   NM     NM    VDDA   VDDA  3
-    XBNPO   pfet     1     1     1   BNC    NM    VDDA   VDDA  3
-    XBNC    mim      5     5     -   BNC    VSSA  -      -     3
-    XBPT    nfet     2     2     1   PT     BN    VSSA   VSSA  4
-    XBPA    nfet     4     0.5   1   PA     VBP   PT     VSSA  4
-    XBPB    nfet     4     0.5   1   PB     DP    PT     VSSA  4
-    XBPDA   pfet_lvt 1     1     1   PA     PA    VDDA   VDDA  4
-    XBPDB   pfet_lvt 1     1     1   PB     PB    VDDA   VDDA  4
-    XBPOA   pfet_lvt 1     1     1   BPC    PA    VDDA   VDDA  4
-    XBPOB   pfet_lvt 1     1     1   PM     PB    VDDA   VDDA  4
-    XBPND   nfet     1     1     1   PM     PM    VSSA   VSSA  4
-    XBPNO   nfet     1     1     1   BPC    PM    VSSA   VSSA  4
-    XBPC    mim      5     5     -   BPC    VSSA  -      -     4
+    XMN     nfet     20    1     4   DN     GN    VSSA   VSSA   2
+    XCN     mim      16    16    -   GN     VSSA  -      -      2
+    XMNC    nfet     10    0.5   2   X      BNC   DN     VSSA   2
+    XSNN    nfet     0.84  0.15  1   X      SON   GN     VSSA   2
+    XSNP    pfet_lvt 0.84  0.35  1   X      SOFF  GN     VDDA   2
+    XDNN    nfet     0.42  0.15  1   GN     SDN   GN     VSSA   2
+    XDNP    pfet_lvt 0.42  0.35  1   GN     SON   GN     VDDA   2
+    XMP     pfet_lvt 40    1     8   DP     GP    VCOP   VWELL  4
+    XCP     mim      16    16    -   GP     VCOP  -      -      4
+    XMPC    pfet_lvt 64    0.5   8   X      BPC   DP     VDDA   4
+    XSPN    nfet     0.84  0.15  1   X      SON   GP     VSSA   4
+    XSPP    pfet_lvt 0.84  0.35  1   X      SOFF  GP     VDDA   4
+    XDPN    nfet     0.42  0.15  1   GP     SDN   GP     VSSA   4
+    XDPP    pfet_lvt 0.42  0.35  1   GP     SON   GP     VDDA   4
+    XD1P    pfet     0.84  0.15  1   SOFF   S     VDDA   VDDA   3
+    XD1N    nfet     0.42  0.15  1   SOFF   S     VSSA   VSSA   3
+    XD2P    pfet     0.84  0.15  1   SON    SOFF  VDDA   VDDA   3
+    XD2N    nfet     0.42  0.15  1   SON    SOFF  VSSA   VSSA   3
+    XD3P    pfet     0.84  0.15  1   SDN    SON   VDDA   VDDA   3
+    XD3N    nfet     0.42  0.15  1   SDN    SON   VSSA   VSSA   3
+    XBNT    pfet     4     2     1   NT     BP    VDDA   VDDA   1
+    XBNA    pfet_lvt 4     0.5   1   NA     VBN   NT     VDDA   1
+    XBNB    pfet_lvt 4     0.5   1   NB     DN    NT     VDDA   1
+    XBNDA   nfet     1     1     1   NA     NA    VSSA   VSSA   1
+    XBNDB   nfet     1     1     1   NB     NB    VSSA   VSSA   1
+    XBNOA   nfet     1     1     1   BNC    NA    VSSA   VSSA   1
+    XBNOB   nfet     1     1     1   NM     NB    VSSA   VSSA   1
+    XBNPD   pfet     1     1     1   NM     NM    VDDA   VDDA   1
+    XBNPO   pfet     1     1     1   BNC    NM    VDDA   VDDA   1
+    XBNC    mim      5     5     -   BNC    VSSA  -      -      1
+    XBPT    nfet     2     2     1   PT     BN    VSSA   VSSA   5
+    XBPA    nfet     4     0.5   1   PA     VBP   PT     VSSA   5
+    XBPB    nfet     4     0.5   1   PB     DP    PT     VSSA   5
+    XBPDA   pfet_lvt 1     1     1   PA     PA    VDDA   VDDA   5
+    XBPDB   pfet_lvt 1     1     1   PB     PB    VDDA   VDDA   5
+    XBPOA   pfet_lvt 1     1     1   BPC    PA    VDDA   VDDA   5
+    XBPOB   pfet_lvt 1     1     1   PM     PB    VDDA   VDDA   5
+    XBPND   nfet     1     1     1   PM     PM    VSSA   VSSA   5
+    XBPNO   nfet     1     1     1   BPC    PM    VSSA   VSSA   5
+    XBPC    mim      5     5     -   BPC    VSSA  -      -      5
 }
 
 proc draw_copier {} {
