@@ -93,6 +93,16 @@ The sampled noise is taken from .noise from 100 kHz to 10 GHz, once with the cop
 
 These figures were taken at zero residue, with the PMOS gate read against ground. Both were wrong. The memory capacitor returns the PMOS gate to VCOP, so the rail's own noise moves gate and source together and is not held; read against ground, it counted in full. And a class AB copier holding 20 uA has several times the gm that it has at J, so zero residue is the quietest case, while a zero input keeps most residues near full scale. The bench now reads the PMOS gate against VCOP and takes the worst of held currents of -20, 0 and +20 uA. At zero residue the figure is about 0.3 LSB. At full scale it is 1.2 to 1.4 LSB, with the sample switch, the memory device and the bias lines each giving a similar share in a breakdown of .noise at fast_hot (-20 uA in sample, on the circuit before the regulator change).
 
+Three attempts were then made at the row as it is now defined, each run in the copier bench at every corner (figures tt, slow_cold, fast_hot, in LSB, from 1.28, 1.19 and 1.41):
+
+1. Bias line filters (see Bias line noise): 1.07, 0.92 and 1.14.
+2. The faster rail regulator and the memory well returned to the rail (see Rail ringing and the sampling copier): 1.02, 0.86 and 1.12. A breakdown at fast_hot then gave the memory devices of the sampler and of the holder 27 and 13 nA, the sample switches 13 and 9 nA, the boosters 8 nA and the regulator 7 nA.
+3. Larger memory capacitors. At 24 um by 24 um the figures were 0.79, 0.66 and 0.90, but the sampler was still 1.1 to 2.7 LSB from settled 91 ns after the transfer. At 32 um by 32 um they were 0.67, 0.55 and 0.78, with 1.9 to 3.8 LSB unsettled.
+
+Sample switches three times wider, longer booster mirror devices, and a larger regulator input pair with a larger VREF capacitor did not lower the figure (the longer mirror devices also cut the booster's output swing). The circuit keeps 20 um by 20 um capacitors, twice the quiescent current (the replica carries 5.6 uA, which starts the sampling loop faster) and booster references of 0.25 V, which keep the memory devices 50 to 70 mV further into saturation at fast_hot.
+
+The row is out of reach with this copier at this clock. In sample a class AB copier charges both gate capacitors, while at full scale only one device carries the current, so the settling time constant is (Cn + Cp)/gm and the held noise is about gm sqrt(gamma kT/C) for the conducting device, plus the holding copier's channel noise over the sampler's bandwidth. With gm near 290 uS at 22 uA (Vdsat 0.15 V, close to the 0.19 V that fast_hot headroom allows) and 1.0 pF on each gate, the sampler alone gives about 23 nA at fast_hot with the gamma of 1.3 that the breakdown implies. A quarter LSB (9.8 nA) for sampler and holder together needs about 5 times the capacitance at the same gm, a time constant near 38 ns, and 2.4 time constants in the 91 ns window. The figure is also above the 0.5 LSB per full-scale transfer that the binding ENOB row needs by the earlier estimate, which the model must now show.
+
 Rail regulator gain
 -------------------
 
@@ -105,10 +115,39 @@ Quiescent current
 
 With the old regulator's low gain, VCOP sat about 25 mV above its reference at fast_hot, and the copier bench's margin of 17 mV there depended on it. With the gain raised, VCOP fell to 0.937 V and the margin to -5 mV. Five mirror units now feed a full-size replica, which carries 2.8 uA. A sampling copier at zero input then carries 2.5 to 2.6 uA at tt and fast_hot (operating point of the loop bench), VCOP is 0.96 V at fast_hot, and the margin there is 21 mV.
 
+The replica now has ten mirror units and carries 5.6 uA. A sampling copier's loop starts from the quiescent gm, so the larger current shortens the start of every transfer, and VCOP rises to 1.35 V at slow_cold, still 0.27 V under the supply (copier bench).
+
 Memory well
 -----------
 
 With the memory wells on VDDA, a 1 mV step on VDDA between sample and hold moved a held -20 uA by -1.2 to -1.8 LSB (rail bench on the circuit before the change). The memory PMOS devices, the replica and the dump pair now share a well fed from VDDA through a long PMOS in triode (about 1.5 MOhm) and held by 7 pF of gate capacitance, so the well follows VDDA over about 10 us. Power-down leaves it at VDDA, so the wake-up is unchanged. The same step now moves a held current by 0.16 LSB or less.
+
+That well still stood still while VCOP moved, so every load step on the rail moved the held PMOS currents through the body effect, at about 60 nA per mV for a held -20 uA. The well's 7 pF is now a MIM capacitor returned to VCOP, so the well follows the rail at once and VDDA only over about 10 us. The replica must not see this: with its PMOS on the same well, a rail step lifted VREF through the replica's own body effect, and the loop bench read the rail loop's phase as more than 360 degrees. The replica sits on a well of its own, filtered from VDDA to VSSA as before. On release from power-down VCOP rises by about 1 V, which the capacitor would carry onto the well, so a PMOS switch holds the well at VDDA until READY (bias block port READY from the sequencer). With the well on the rail, rail_load_m went from -0.70 to -0.72 LSB at slow_cold and fast_hot to within ±0.5 LSB at every corner (rail bench).
+
+Bias line noise
+---------------
+
+A .noise breakdown of the held current at fast_hot (held -20 uA, B sampling from A) gave the bias diodes of BN and BP (XDBN, XMBP, XMBN, XDBP) 20, 17, 11 and 10 nA of the 54 nA, more than the memory devices. Those lines carried only their wiring and the mirror gates, so their noise reached the boosters, the replica and the regulator tail over tens of megahertz. About 3 pF of MOS gate now sits on BN and on BP, and the booster references VBN and VBP have 0.8 pF in place of 0.13 pF. The bias devices left the top of the breakdown, and the figure fell from 1.41 to 1.14 LSB at fast_hot.
+
+Rail ringing and the sampling copier
+------------------------------------
+
+With the rail regulator's 64 um by 8 um mirror loads, the mirror node carried about 5.6 pF, and its pole and zero near 2 MHz made the rail ring for 150 to 200 ns after each step load (a sampling copier that starts to source 20 uA dips VCOP by 30 to 45 mV). A class AB copier in sample holds both gates on its node, so when the rail moves the node follows the conducting side and the other gate's capacitor takes the difference: the memorised current is off by about C dVCOP/dt at the moment the switch opens (0.7 pF and 0.14 mV/ns gave 2.4 LSB at tt). With an ideal rail the same copier was within 0.5 LSB 55 ns after the transfer. Larger decoupling capacitors (5 and 10 pF) made the ringing slower, as before. The mirror loads are now 16 um by 2 um and the tail 24 uA, for a loop of 8 to 16 MHz with 100 to 124 degrees in hold (loop bench); the rail settles without overshoot, and copier_settle_p and copier_settle_m are within ±0.5 LSB. The lower DC gain costs load regulation, which the well's return to the rail makes harmless to the held currents.
+
+Copier bench operating point
+----------------------------
+
+The copier bench's sampling enables started low, so its operating point had every sample switch open and every memory gate floating. The first nanoseconds then moved the well and the rail by several millivolts, which relaxed over microseconds and read as settling error in the next cycles. The sampling enables now start high, so the operating point is the sampling state.
+
+Settling figure
+---------------
+
+The settling figure compared the sampling copier's current 91 ns after the transfer with its current 294 ns after it. At fast_hot the holding copier's current droops by up to 0.5 LSB over those 203 ns (sample switch leakage), and the sampler follows it, so the droop read as settling error. The figure now takes the sampler's current less what the two holding copiers carry, at both times, and the bench prints the droop apart (droop_p_lsb, droop_m_lsb) for the model.
+
+Run time of the converter decks
+-------------------------------
+
+The converter decks are dominated by the phase delay's 600 kit-cell transistors (of 863 in the core), which switch at every clock edge. On this machine a zero run took 580 CPU-seconds at tt under load, against 27 s in the earlier bench table. KLU (.options klu) cut it to 358 s and a 5 ns ceiling on the time step to 273 s, with the same code (zero bench at tt, 6.6 us). KLU breaks .noise, so it is set only in the converter decks.
 
 Input in power-down
 -------------------
@@ -119,3 +158,38 @@ Sign-off time-outs in CI
 ------------------------
 
 The convert, zero and wake benches had time-outs of 20, 10 and 20 minutes. A CI run on a two-core machine failed its spec check after 49 minutes, and CI printed only the end of its log, so the failed row was not seen. A run here restricted to two cores passed, with 18 minutes of spec check. A container can report more cores than its CPU quota grants, and signoff then starts more simulations than there are cores, each slower in proportion. The benches now keep signoff's own 30-minute time-out, doubled by patience = 2, and the Makefile passes signoff the number of cores that the CPU quota grants. Two fresh clones held to two cores both passed: one with two jobs (12 minutes of spec check), and one with eight jobs on the two cores (14 minutes).
+
+Reference wake-up
+-----------------
+
+In power-down IREFN was grounded and cut off from IREF. On release the bench current first had to charge about 57 pF of NMOS mirror gate up from the 0.35 V that charge sharing left, while VCN drooped because the PB leg that biases it was still off. The input cascode then starved and IREFN overshot its working voltage by about 80 mV. At slow_cold the currents at their first use, 3.4 us after release, were +0.22 % (sink) and +0.37 % (source), and they reached 0.1 % only after 3.6 and 3.9 us (reference bench). IREFN now stays on IREF in power-down, so the bench current holds every NMOS mirror gate at its working voltage, and two switches open the PMOS diode leg and the PB bias leg instead. The sink now settles in 1.0 to 1.7 us and the source in 1.3 to 1.8 us, and the macro's power-down current is unchanged (wake bench). This also brought the bias block up in time: with the 3 pF bias line filters and the old reference, VCOP rose only 2.1 us after release, just before READY, and the first conversion read -41 LSB at -18 uA.
+
+Reference node range and figure accuracy
+----------------------------------------
+
+The reference rows were to start at VtN - 50 mV, but a copier sampling -20 uA sits at 0.346 V at fast_hot, 53 mV lower, so the reference bench measures both ends of the range itself and starts at the lower. Judged against the DC operating point, the wake-up error moved by up to 0.05 % with ngspice's tolerances, because the transient's final current differed from the operating point by 0.02 to 0.04 %. Each current is now judged against its own value 6 us after release, with reltol = 1e-5.
+
+Transfer switch charge at the comparator
+----------------------------------------
+
+When T1C made, camber_switch drew charge from the comparator input, and only the signal front end rang, for tens of nanoseconds. At zero input the latch saw 5.2 mV 44 ns after the make at tt, and with a node sized like copier 1 two quarter-LSB decisions went wrong at tt and one at slow_cold. A dummy camber_switch with both ends on the reference input now closes with T1C, which leaves 0.3 mV and every quarter-LSB decision right.
+
+Comparator trip point and reference load
+----------------------------------------
+
+The front end's trip point sat 3 to 7 mV above the copier's quiescent node, so copier 1's node shared charge with the input at the make, an offset of up to 0.16 LSB at fast_hot. The front NMOS is now 30 um wide, and the trip point is within 2.1 mV of DUMP at every corner. The reference input carried 0.26 pF, sized to the 0.25 pF that the comparator bench put on the copier node, while copier 1's node in hold is about 50 fF plus 20 fF of wire. The capacitor is now 7 um by 7 um. A first margin row used the latch's differential input at the strobe, but a correctly signed 4.3 mV was decided wrong at fast_hot, because the latch integrates through its own kickback. The margin row is four decisions at a quarter LSB instead.
+
+Phase bench run time
+--------------------
+
+With 0.2 ns steps the phase bench took 3 minutes at tt for 3.7 us and saw only five edges. Each switching edge costs about 200 time points on the kit's cell netlists, and each quiet clock period about 28. The bench now allows 20 ns steps and holds the phase delay's inputs at their step-1 values from bit cycle 2 to bit cycle 9, so all ten kinds of edge run in one transient. A hold step that fell on a clock edge stopped ngspice with "time reversal in Icarus Shim VPI", so the hold changes between edges.
+
+Layout
+------
+
+The second drawing loaded the camber_copier.mag that the first had saved and drew on top of it, so DRC reported licon and implant overlaps and LVS found every port shorted to the substrate. The script now deletes the cell before drawing, and make layout empties build/layout. The generator puts a bottom poly contact on every finger, and at gate lengths of 0.15 to 0.35 um its first-metal pad is under 0.083 um2 (met1.6), so each unused pad is widened. The MIM top plate's via3 landing sat inside capm.2b_a and channel tracks inside capm.11, so every capacitor now keeps 1.4 um free of other metal 3. A single-finger 1 um by 0.5 um NMOS in the reference's bias row drew contacts over its neighbour (difftap.3, licon.5); the switch is 1 um by 1 um.
+
+The first drawing ran every net on a long metal-3 track to a metal-4 trunk beside the rows. Extraction gave 5 fF from X and 5 fF from the NMOS booster output onto GN, and the zero bench read +20.5 LSB at tt against -0.5 LSB on the schematic. GN and GP now run between VSSA and VCOP guard tracks and trunks, trunks run over the rows at their own risers, and each booster sits beside its side of the copier. X to GN fell to 1.2 fF and the booster nodes from 35 to 45 fF to about 10 fF.
+
+LVS refuses the estimated wire capacitors, so they left the drawn cells, and the switch's 2 fF moved to the core-level switch nodes in camber_core. Once camber_copier has a layout, signoff replaces its whole file by the extraction, so the opened copier (camber_copier_open) is listed as a cell of its own with its schematic, and the rail bench reads its sampling copier from that schematic, because extraction renumbers the devices that the bench probes.
+

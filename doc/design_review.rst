@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by working concrete cases through it: headroom, range, stability and start-up at the worst corner, the sequencer's order of events, and the CPU time of the longest run. Every finding R1 to R9 was fixed in the plan before the first circuit. R10 to R13 were found by the benches, and R14 to R16 by a second review of the plan, each then simulated on the circuit at one corner before it was fixed. The last column names the bench that shows the fix.
+The plan was reviewed before circuit work by working concrete cases through it: headroom, range, stability and start-up at the worst corner, the sequencer's order of events, and the CPU time of the longest run. Every finding R1 to R9 was fixed in the plan before the first circuit. R10 to R13 were found by the benches, and R14 to R16 by a second review of the plan, each then simulated on the circuit at one corner before it was fixed. C1 to C5 come from a review of the copier at full-scale residue, and R17 to R21 were found while the corners were closed and the core was drawn. The last column names the bench that shows the fix.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,53 @@ The plan was reviewed before circuit work by working concrete cases through it: 
      - blocks
      - An NMOS switch on PD parks the dump node at VSSA, and the input's dump switch is closed in power-down. IIN stays within 15 mV of VSSA, and the power-down supply current is taken at -20 and +20 uA.
      - wake bench (power_down_input and supply_power_down)
+   * - C1
+     - Noise was budgeted at the quiescent current, but a zero input keeps most residues near full scale, where the class AB pair has several times its gm. The copier bench read 1.19 to 1.41 LSB against 0.25.
+     - blocks copier_noise
+     - The copier bench takes the worst of held -20, 0 and +20 uA with both holding copiers and the reference on the node. The model's noise must follow the held current. The row stays missed (see C2).
+     - copier bench (copier_noise, every corner)
+   * - C2
+     - The sampled noise floor at full scale is about gm sqrt(gamma kT/C) for the conducting device plus the holder's channel noise, with the time constant set by both gate capacitors. At 91 ns a quarter LSB is out of reach.
+     - blocks copier_noise
+     - Three attempts at the row's definition are recorded in the design notes (1.14, 1.12 and 0.90 LSB at fast_hot, the last unsettled). The row is listed with its best settled figure and this analysis.
+     - copier bench; design notes (Sampled noise)
+   * - C3
+     - VCOP plus the regulator's dropout must stay under 1.62 V at slow_cold, which caps the quiescent current.
+     - blocks
+     - The quiescent current was doubled (replica 5.6 uA), which puts VCOP at 1.35 V at slow_cold, 0.27 V under the supply.
+     - copier bench (vcop_v), loop bench (loop_rail)
+   * - C4
+     - A held -20 uA copy was 4.3 to 5.0 LSB short 91 ns after its transfer. The cause was the rail ringing after each step load (R17), not the booster's slew: three times the booster tail current changed nothing.
+     - blocks dc_code, zero_code_mismatch
+     - A faster rail regulator without a slow mirror pole, and the memory well returned to the rail.
+     - copier bench (copier_settle_p, copier_settle_m, every corner)
+   * - C5
+     - At full scale the memory devices sat 20 to 80 mV from saturation, and the bias lines carried tens of nanoamperes of noise into the held current.
+     - costs margin
+     - About 3 pF on each bias line, 0.8 pF on each booster reference, and booster references raised to 0.25 V (memory devices 50 to 70 mV further into saturation at fast_hot).
+     - copier bench (.noise breakdown in the design notes, copier_margin)
+   * - R17
+     - Found in the copier bench: the rail regulator's large mirror loads put a pole and zero near 2 MHz, so the rail rang for 150 to 200 ns after each step load, and a class AB sampler memorised about C dVCOP/dt of error (2.4 LSB at tt).
+     - blocks
+     - Mirror loads of 16 um by 2 um and a 24 uA tail, a loop of 8 to 16 MHz. The lower DC gain is made harmless by R18.
+     - copier bench (settling rows), loop bench (loop_rail), rail bench
+   * - R18
+     - Found in the rail bench: with the memory well on filtered VDDA, every rail step moved the held PMOS currents through the body effect (60 nA per mV at -20 uA). Returned to the rail, the well would be lifted 1 V above VDDA on release, and the replica's body would feed the rail back into VREF.
+     - blocks
+     - The well's 7 pF returns to VCOP, a switch holds the well at VDDA until READY, and the replica has a well of its own.
+     - rail bench (rail_load_m), wake bench (first_code), loop bench (loop_rail)
+   * - R19
+     - Found in the reference bench: in power-down IREFN was grounded, and on release the bench current recharged 57 pF of mirror gate, so the reference was 0.22 to 0.37 % off at its first use at slow_cold.
+     - blocks
+     - IREFN stays on IREF in power-down, and the legs from VDDA are opened instead.
+     - reference bench (reference_wake_sink, reference_wake_source)
+   * - R20
+     - Found in the comparator bench: the transfer switch's charge rang only the signal front end, so quarter-LSB decisions went wrong at tt and slow_cold.
+     - costs margin
+     - A dummy switch on the reference input closes with T1C, and the front's trip point meets the copier's quiescent node.
+     - comparator bench (comparator_decisions, comparator_margin)
+   * - R21
+     - Found by extraction: the first drawing coupled 5 fF from X and from the booster output onto the NMOS memory gate, and the zero code moved by 21 LSB.
+     - blocks zero_code
+     - Guard tracks and trunks of VSSA and VCOP around GN and GP, trunks at their own risers, boosters beside their side.
+     - zero bench on the extracted core (zero_code)
