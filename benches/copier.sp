@@ -60,7 +60,6 @@ save all @m.xa.xmn.msky130_fd_pr__nfet_01v8[vdsat] @m.xa.xmp.msky130_fd_pr__pfet
 + @m.xb.xmnc.msky130_fd_pr__nfet_01v8[vdsat] @m.xb.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xa.xmn.msky130_fd_pr__nfet_01v8[id] @m.xa.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xh.xcore.xmn.msky130_fd_pr__nfet_01v8[id] @m.xh.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.2n 1.2u
 
 * saturation margin of every memory and cascode device, sample and hold
@@ -107,10 +106,9 @@ let transfer_m_lsb = (ib_m + iin_m) / 39.0625n
 print transfer_p_lsb transfer_m_lsb
 
 * settling in step 3: B's memorised current 91 ns after the transfer makes, against 294 ns
-* The holders' own drift over that time is taken out, so the figure is B's error against what it is fed.
+* A's own droop over that time is taken out, so the figure is B's error against what A feeds it.
 let ia = @m.xa.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xa.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
-let ih = @m.xh.xcore.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xh.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
-let fed = ib + ia + ih
+let fed = ib + ia
 meas tran fed_early_p find fed at=297n
 meas tran fed_late_p find fed at=500n
 meas tran fed_early_m find fed at=897n
