@@ -223,7 +223,7 @@ proc draw_paint {p dx dy} {
 # A net in shields, such as a memory gate, runs between two tracks and two
 # trunks of its shield net, so that no other signal lies beside it.
 # Ports are labelled on their trunks, in the order given.
-proc build {cellname rows ports {shields {}}} {
+proc build {cellname rows ports {shields {}} {quiet {}} {noisy {}}} {
     global riser_width track_width track_pitch trunk_width trunk_pitch element_gap channel_margin
     # start from an empty cell, not the one saved by the last run
     file delete -force $cellname.mag
@@ -245,6 +245,7 @@ proc build {cellname rows ports {shields {}}} {
     set tracks {}
     set guards {}
     set keepout {}
+    set quiet_risers {}
     foreach row $rows width $widths {
         set down {}
         set up {}
@@ -305,6 +306,9 @@ proc build {cellname rows ports {shields {}}} {
                 set px [expr {$px + $dx}]
                 set py [expr {$py + $dy}]
                 set ty [dict get $track_y $dir $net]
+                if {[dict exists $shields $net] || $net in $quiet} {
+                    lappend quiet_risers [list $px $px [expr {min($py, $ty, $y1 + $dy)}] [expr {max($py, $ty, $y2 + $dy)}] $net]
+                }
                 rect m2 [expr {$px - $riser_width / 2}] [expr {min($py, $ty)}] \
                     [expr {$px + $riser_width / 2}] [expr {max($py, $ty)}]
                 via2 $px $ty
@@ -315,10 +319,13 @@ proc build {cellname rows ports {shields {}}} {
     }
 
     # Trunks for the ports and for nets in more than one channel. A trunk runs
-    # over the rows at one of its net's risers, clear of the capacitors and of
-    # other trunks, so that its tracks stay short. A shielded net, or one with
-    # no clear riser, gets a trunk to the right of the rows, between two
-    # trunks of its shield in the first case.
+    # over the rows at one of its net's risers, clear of the capacitors, of
+    # other trunks and of the risers of shielded and quiet nets, so that its
+    # tracks stay short. A quiet trunk keeps three pitches from the others.
+    # A net with no clear riser gets a trunk to the right of the rows. A
+    # shielded net gets its trunk to the left of the rows, between two trunks
+    # of its shield, so that its tracks end before the switches and their
+    # drivers at the right of its row.
     set channels [dict create]
     set pin_x [dict create]
     dict for {key xs} $tracks {
@@ -334,6 +341,8 @@ proc build {cellname rows ports {shields {}}} {
     set guard_x [dict create]
     set taken {}
     set x [expr {$right + $element_gap}]
+    set left [expr {-$element_gap}]
+    set outside {}
     foreach net $nets {
         if {![dict exists $channels $net]} {
             error "$cellname: net $net has no pin"
@@ -349,30 +358,41 @@ proc build {cellname rows ports {shields {}}} {
             foreach candidate [lsort -integer -index 0 $order] {
                 set px [lindex $candidate 1]
                 set clear 1
-                foreach t [concat $taken $keepout] {
-                    lassign $t x1 x2 y1 y2
-                    if {$px > $x1 - $trunk_pitch && $px < $x2 + $trunk_pitch && $hi > $y1 && $lo < $y2} {
+                foreach t [concat $taken $keepout $quiet_risers] {
+                    lassign $t x1 x2 y1 y2 owner
+                    if {$owner eq $net || ([dict exists $shields $owner] && [dict get $shields $owner] eq $net)} continue
+                    set gap [expr {$owner in $quiet ? 3 * $trunk_pitch : $trunk_pitch}]
+                    if {$px > $x1 - $gap && $px < $x2 + $gap && $hi > $y1 && $lo < $y2} {
                         set clear 0
                         break
                     }
                 }
                 if {$clear} {
                     dict set trunk_x $net $px
-                    lappend taken [list $px $px $lo $hi]
+                    lappend taken [list $px $px $lo $hi $net]
                     break
                 }
             }
             if {[dict exists $trunk_x $net]} continue
         }
         if {[dict exists $shields $net]} {
-            dict set guard_x $net [list $x [expr {$x + 2 * $trunk_pitch}]]
-            set x [expr {$x + $trunk_pitch}]
+            dict set guard_x $net [list $left [expr {$left - 2 * $trunk_pitch}]]
+            dict set trunk_x $net [expr {$left - $trunk_pitch}]
+            set left [expr {$left - 3 * $trunk_pitch}]
+            continue
         }
-        dict set trunk_x $net $x
+        lappend outside $net
+    }
+
+    # Order the trunks right of the rows with the ports between the others
+    # and the noisy nets, so that a supply trunk parts the two.
+    set order {}
+    foreach net $outside {
+        lappend order [list [expr {$net in $noisy ? 2 : ($net in $ports ? 1 : 0)}] $net]
+    }
+    foreach item [lsort -integer -index 0 $order] {
+        dict set trunk_x [lindex $item 1] $x
         set x [expr {$x + $trunk_pitch}]
-        if {[dict exists $shields $net]} {
-            set x [expr {$x + $trunk_pitch}]
-        }
     }
     set span [dict create]
     dict for {key xs} $tracks {
@@ -402,7 +422,7 @@ proc build {cellname rows ports {shields {}}} {
         set xs [dict get $tracks $key]
         set ends [concat [dict get $guard_x $net] [list [dict get $trunk_x $shield]]]
         rect m3 [expr {min([tcl::mathfunc::min {*}$xs] - 100, [tcl::mathfunc::min {*}$ends] - 42)}] [expr {$gy - $track_width / 2}] \
-            [expr {[tcl::mathfunc::max {*}$ends] + 42}] [expr {$gy + $track_width / 2}]
+            [expr {max([tcl::mathfunc::max {*}$xs] + 100, [tcl::mathfunc::max {*}$ends] + 42)}] [expr {$gy + $track_width / 2}]
         foreach tx $ends {
             via3 $tx $gy
         }
@@ -433,7 +453,7 @@ proc build {cellname rows ports {shields {}}} {
             incr index
         }
     }
-    puts "$cellname: [llength $nets] nets, [expr {$x / 200.0}] x [expr {$y / 200.0}] um"
+    puts "$cellname: [llength $nets] nets, [expr {($x - $left) / 200.0}] x [expr {$y / 200.0}] um"
     save $cellname
     gds write $cellname
 }
@@ -559,7 +579,7 @@ set copier_table {
 proc draw_copier {} {
     global copier_table
     build camber_copier [elements $copier_table {XMN XMP}] \
-        {X S VBN VBP VCOP VWELL BN BP VDDA VSSA} {GN VSSA GP VCOP}
+        {X S VBN VBP VCOP VWELL BN BP VDDA VSSA} {GN VSSA GP VCOP} {X} {S SON SOFF SDN}
 }
 
 # camber_reference
