@@ -388,7 +388,7 @@ proc build {cellname rows ports {shields {}} {quiet {}} {noisy {}}} {
     # and the noisy nets, so that a supply trunk parts the two.
     set order {}
     foreach net $outside {
-        lappend order [list [expr {$net in $noisy ? 2 : ($net in $ports ? 1 : 0)}] $net]
+        lappend order [list [expr {$net in $noisy ? 2 : ($net in $ports && $noisy ne {} ? 1 : 0)}] $net]
     }
     foreach item [lsort -integer -index 0 $order] {
         dict set trunk_x [lindex $item 1] $x
@@ -453,7 +453,7 @@ proc build {cellname rows ports {shields {}} {quiet {}} {noisy {}}} {
             incr index
         }
     }
-    puts "$cellname: [llength $nets] nets, [expr {($x - $left) / 200.0}] x [expr {$y / 200.0}] um"
+    puts "$cellname: [llength $nets] nets, [expr {($x - min(0, $left + $element_gap)) / 200.0}] x [expr {$y / 200.0}] um"
     save $cellname
     gds write $cellname
 }
