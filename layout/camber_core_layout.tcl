@@ -270,7 +270,13 @@ proc build {cellname rows ports {shields {}} {quiet {}} {noisy {}}} {
                 set base [expr {$y + $channel_margin}]
                 set y [expr {$base + $height + $channel_margin}]
             }
-            foreach net [set $side] {
+            # Put a quiet net's track next to the row below it, so that its
+            # risers run the shortest way beside the gate risers of a switch.
+            set nets [set $side]
+            if {$side eq "down"} {
+                set nets [concat [lmap n $nets {expr {$n in $quiet ? [continue] : $n}}] [lmap n $nets {expr {$n in $quiet ? $n : [continue]}}]]
+            }
+            foreach net $nets {
                 if {[dict exists $shields $net]} {
                     lappend guards [list [dict get $shields $net] $y "$net [expr {$y + $track_pitch}]"]
                     set y [expr {$y + $track_pitch}]
