@@ -103,13 +103,33 @@ proc mos_group {model w l nf stripes gates body {dummy 0}} {
         bbox [list [expr {$gx1 - $grow}] [expr {$gy1 - $grow}] [expr {$gx2 + $grow}] [expr {$gy2 + $grow}]]]
 }
 
-# A device as one group: sources on the even stripes, drains on the odd ones
-proc device {model W L nf d g s b} {
+# A device as one group: sources on the even stripes, drains on the odd ones.
+# The riser of an outboard net leaves its stripe sideways on m2 and drops at
+# the right edge of the group, away from the riser of the next stripe.
+proc device {model W L nf d g s b {outboard {}}} {
     set stripes {}
     for {set k 0} {$k <= $nf} {incr k} {
         lappend stripes [expr {$k % 2 ? $d : $s}]
     }
-    return [mos_group $model [expr {double($W) / $nf}] $L $nf $stripes [lrepeat $nf $g] $b]
+    set group [mos_group $model [expr {double($W) / $nf}] $L $nf $stripes [lrepeat $nf $g] $b]
+    if {$outboard eq {}} {
+        return $group
+    }
+    if {[lindex $stripes end] ne $outboard || $outboard in [lrange $stripes 0 end-1]} {
+        error "device: outboard net $outboard must be on the last stripe alone"
+    }
+    set edge [expr {[lindex [dict get $group bbox] 2] - 40}]
+    set pins {}
+    foreach p [dict get $group pins] {
+        lassign $p x y dir net
+        if {$net eq $outboard && $dir eq "down"} {
+            dict lappend group paint [list m2 [expr {$x - 26}] [expr {$y - 26}] [expr {$edge + 26}] [expr {$y + 26}]]
+            set x $edge
+        }
+        lappend pins [list $x $y $dir $net]
+    }
+    dict set group pins $pins
+    return $group
 }
 
 # A memory device inside a ring of dummies: one dummy finger at each end,
@@ -481,7 +501,7 @@ proc matched_row {model w l units devices source body} {
 
 # Build the table into rows of elements. A device whose row is a pattern name
 # is drawn in that pattern's matched rows, which start at the pattern's row.
-proc elements {table memory {patterns {}}} {
+proc elements {table memory {patterns {}} {outboard {}}} {
     set rows [dict create]
     set matched [dict create]
     foreach line [split [string trim $table] "\n"] {
@@ -496,7 +516,8 @@ proc elements {table memory {patterns {}}} {
         } elseif {$name in $memory} {
             dict lappend rows $row [memory_device $model $W $L $nf $d $g $s $b]
         } else {
-            dict lappend rows $row [device $model $W $L $nf $d $g $s $b]
+            set net [expr {[dict exists $outboard $name] ? [dict get $outboard $name] : {}}]
+            dict lappend rows $row [device $model $W $L $nf $d $g $s $b $net]
         }
     }
 
@@ -584,7 +605,7 @@ set copier_table {
 
 proc draw_copier {} {
     global copier_table
-    build camber_copier [elements $copier_table {XMN XMP}] \
+    build camber_copier [elements $copier_table {XMN XMP} {} {XSNN X XSNP X XSPN X XSPP X}] \
         {X S VBN VBP VCOP VWELL BN BP VDDA VSSA} {GN VSSA GP VCOP} {X} {S SON SOFF SDN}
 }
 
