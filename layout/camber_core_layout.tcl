@@ -58,7 +58,7 @@ proc via3 {x y} {
 # Draw one row of fingers from the kit's generator, with a via1 on every
 # source or drain stripe and every top gate contact.
 # stripes holds nf+1 nets from left to right, gates nf nets.
-proc mos_group {model w l nf stripes gates body {dummy 0}} {
+proc mos_group {model w l nf stripes gates body {dummy 0} {tap left}} {
     global models
     if {[llength $stripes] != $nf + 1 || [llength $gates] != $nf} {
         error "mos_group: $nf fingers need [expr {$nf + 1}] stripes and $nf gates"
@@ -95,8 +95,9 @@ proc mos_group {model w l nf stripes gates body {dummy 0}} {
             lappend paint [list m1 [expr {$x - 32}] [expr {-$gate_y - 26}] [expr {$x + 32}] [expr {-$gate_y + 26}]]
             lappend pins [list $x $gate_y up [lindex $gates $i]]
         }
-        lappend paint [list mcon $gx1 0] [list via1 $gx1 0]
-        lappend pins [list $gx1 0 down $body]
+        set gx [expr {$tap eq "left" ? $gx1 : $gx2}]
+        lappend paint [list mcon $gx 0] [list via1 $gx 0]
+        lappend pins [list $gx 0 down $body]
     }
     set grow 80
     return [dict create cells [list [list $cell 0 0]] paint $paint pins $pins \
@@ -105,25 +106,35 @@ proc mos_group {model w l nf stripes gates body {dummy 0}} {
 
 # A device as one group: sources on the even stripes, drains on the odd ones.
 # The riser of an outboard net leaves its stripe sideways on m2 and drops at
-# the right edge of the group, away from the riser of the next stripe.
+# one edge of the group, away from the riser of the next stripe. On the left
+# edge the stripes are reversed and the body tap moves to the right.
 proc device {model W L nf d g s b {outboard {}}} {
     set stripes {}
     for {set k 0} {$k <= $nf} {incr k} {
         lappend stripes [expr {$k % 2 ? $d : $s}]
     }
-    set group [mos_group $model [expr {double($W) / $nf}] $L $nf $stripes [lrepeat $nf $g] $b]
+    lassign $outboard net side
+    if {$side eq "left"} {
+        set stripes [lreverse $stripes]
+        set group [mos_group $model [expr {double($W) / $nf}] $L $nf $stripes [lrepeat $nf $g] $b 0 right]
+    } else {
+        set group [mos_group $model [expr {double($W) / $nf}] $L $nf $stripes [lrepeat $nf $g] $b]
+    }
     if {$outboard eq {}} {
         return $group
     }
-    if {[lindex $stripes end] ne $outboard || $outboard in [lrange $stripes 0 end-1]} {
-        error "device: outboard net $outboard must be on the last stripe alone"
+    set outboard $net
+    set outer [expr {$side eq "left" ? [lindex $stripes 0] : [lindex $stripes end]}]
+    if {$outer ne $outboard || [llength [lsearch -all -exact $stripes $outboard]] != 1} {
+        error "device: outboard net $outboard must be on the $side stripe alone"
     }
-    set edge [expr {[lindex [dict get $group bbox] 2] - 40}]
+    lassign [dict get $group bbox] x1 y1 x2 y2
+    set edge [expr {$side eq "left" ? $x1 + 40 : $x2 - 40}]
     set pins {}
     foreach p [dict get $group pins] {
         lassign $p x y dir net
         if {$net eq $outboard && $dir eq "down"} {
-            dict lappend group paint [list m2 [expr {$x - 26}] [expr {$y - 26}] [expr {$edge + 26}] [expr {$y + 26}]]
+            dict lappend group paint [list m2 [expr {min($x, $edge) - 26}] [expr {$y - 26}] [expr {max($x, $edge) + 26}] [expr {$y + 26}]]
             set x $edge
         }
         lappend pins [list $x $y $dir $net]
@@ -290,11 +301,22 @@ proc build {cellname rows ports {shields {}} {quiet {}} {noisy {}}} {
                 set base [expr {$y + $channel_margin}]
                 set y [expr {$base + $height + $channel_margin}]
             }
-            # Put a quiet net's track next to the row below it, so that its
-            # risers run the shortest way beside the gate risers of a switch.
+            # Put a quiet net's track next to the row, where the risers of
+            # other nets cross it the least, and keep the noisy nets' tracks
+            # one pitch further off from the rest.
             set nets [set $side]
+            set loud [lmap n $nets {expr {$n in $noisy ? $n : [continue]}}]
+            set others [lmap n $nets {expr {$n in $noisy || $n in $quiet ? [continue] : $n}}]
+            set near [lmap n $nets {expr {$n in $quiet ? $n : [continue]}}]
             if {$side eq "down"} {
-                set nets [concat [lmap n $nets {expr {$n in $quiet ? [continue] : $n}}] [lmap n $nets {expr {$n in $quiet ? $n : [continue]}}]]
+                set nets [concat $loud $others $near]
+                set parted [lindex $loud end]
+            } else {
+                set nets [concat $near $others $loud]
+                set parted [lindex $others end]
+            }
+            if {$loud eq {} || [llength $loud] == [llength $nets]} {
+                set parted {}
             }
             foreach net $nets {
                 if {[dict exists $shields $net]} {
@@ -307,6 +329,9 @@ proc build {cellname rows ports {shields {}} {quiet {}} {noisy {}}} {
                     lappend guards [list [dict get $shields $net] $y "$net [expr {$y - $track_pitch}]"]
                 }
                 set y [expr {$y + $track_pitch}]
+                if {$net eq $parted} {
+                    set y [expr {$y + $track_pitch}]
+                }
             }
         }
         set y [expr {$y + $channel_margin}]
@@ -563,15 +588,15 @@ set copier_table {
     # name  model    W     L     nf  drain  gate  source body  row
     XMN     nfet     20    1     4   DN     GN    VSSA   VSSA   2
     XCN     mim      20    20    -   GN     VSSA  -      -      2
-    XMNC    nfet     10    0.5   2   X      BNC   DN     VSSA   2
     XSNN    nfet     0.84  0.15  1   X      SON   GN     VSSA   2
+    XMNC    nfet     10    0.5   2   X      BNC   DN     VSSA   2
     XSNP    pfet_lvt 0.84  0.35  1   X      SOFF  GN     VDDA   2
     XDNN    nfet     0.42  0.15  1   GN     SDN   GN     VSSA   2
     XDNP    pfet_lvt 0.42  0.35  1   GN     SON   GN     VDDA   2
     XMP     pfet_lvt 40    1     8   DP     GP    VCOP   VWELL  4
     XCP     mim      20    20    -   GP     VCOP  -      -      4
-    XMPC    pfet_lvt 64    0.5   8   X      BPC   DP     VDDA   4
     XSPN    nfet     0.84  0.15  1   X      SON   GP     VSSA   4
+    XMPC    pfet_lvt 64    0.5   8   X      BPC   DP     VDDA   4
     XSPP    pfet_lvt 0.84  0.35  1   X      SOFF  GP     VDDA   4
     XDPN    nfet     0.42  0.15  1   GP     SDN   GP     VSSA   4
     XDPP    pfet_lvt 0.42  0.35  1   GP     SON   GP     VDDA   4
@@ -605,7 +630,7 @@ set copier_table {
 
 proc draw_copier {} {
     global copier_table
-    build camber_copier [elements $copier_table {XMN XMP} {} {XSNN X XSNP X XSPN X XSPP X}] \
+    build camber_copier [elements $copier_table {XMN XMP} {} {XSNN {X right} XSNP {X left} XSPN {X right} XSPP {X left}}] \
         {X S VBN VBP VCOP VWELL BN BP VDDA VSSA} {GN VSSA GP VCOP} {X} {S SON SOFF SDN}
 }
 
