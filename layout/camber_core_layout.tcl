@@ -435,11 +435,12 @@ proc build {cellname rows ports {shields {}} {quiet {}} {noisy {}}} {
         lappend outside $net
     }
 
-    # Order the trunks right of the rows with the ports between the others
-    # and the noisy nets, so that a supply trunk parts the two.
+    # Order the trunks right of the rows with the noisy nets nearest, so that
+    # their tracks stop short of the other trunks, and the ports between them
+    # and the rest, so that a supply trunk parts the two.
     set order {}
     foreach net $outside {
-        lappend order [list [expr {$net in $noisy ? 2 : ($net in $ports && $noisy ne {} ? 1 : 0)}] $net]
+        lappend order [list [expr {$net in $noisy ? 0 : ($net in $ports && $noisy ne {} ? 1 : 2)}] $net]
     }
     foreach item [lsort -integer -index 0 $order] {
         dict set trunk_x [lindex $item 1] $x
