@@ -109,6 +109,7 @@ proc mos_group {model w l nf stripes gates body {dummy 0} {tap left}} {
 # one edge of the group, away from the riser of the next stripe. On the left
 # edge the stripes are reversed and the body tap moves to the right.
 proc device {model W L nf d g s b {outboard {}}} {
+    global element_gap
     set stripes {}
     for {set k 0} {$k <= $nf} {incr k} {
         lappend stripes [expr {$k % 2 ? $d : $s}]
@@ -129,7 +130,7 @@ proc device {model W L nf d g s b {outboard {}}} {
         error "device: outboard net $outboard must be on the $side stripe alone"
     }
     lassign [dict get $group bbox] x1 y1 x2 y2
-    set edge [expr {$side eq "left" ? $x1 + 40 : $x2 - 40}]
+    set edge [expr {$side eq "left" ? $x1 - $element_gap / 2 : $x2 + $element_gap / 2}]
     set pins {}
     foreach p [dict get $group pins] {
         lassign $p x y dir net
