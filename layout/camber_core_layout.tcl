@@ -105,9 +105,10 @@ proc mos_group {model w l nf stripes gates body {dummy 0} {tap left}} {
 }
 
 # A device as one group: sources on the even stripes, drains on the odd ones.
-# The riser of an outboard net leaves its stripe sideways on m2 and drops at
-# one edge of the group, away from the riser of the next stripe. On the left
-# edge the stripes are reversed and the body tap moves to the right.
+# The riser of an outboard net leaves its stripe sideways on m2 and drops
+# halfway across the gap beside the group, away from the riser of the next
+# stripe. To leave on the left the stripes are reversed and the body tap
+# moves to the right.
 proc device {model W L nf d g s b {outboard {}}} {
     global element_gap
     set stripes {}
@@ -528,6 +529,7 @@ proc matched_row {model w l units devices source body} {
 
 # Build the table into rows of elements. A device whose row is a pattern name
 # is drawn in that pattern's matched rows, which start at the pattern's row.
+# outboard maps a device to the net and side of its outboard riser.
 proc elements {table memory {patterns {}} {outboard {}}} {
     set rows [dict create]
     set matched [dict create]
@@ -586,6 +588,9 @@ proc elements {table memory {patterns {}} {outboard {}}} {
 # Each line is one device of cells/camber_copier.spice: edit its size here and
 # rerun make layout. Rows are placed bottom up, devices left to right: the NMOS
 # booster, the NMOS side, the switch driver, the PMOS side, the PMOS booster.
+# The two sample switches of each side sit either side of its cascode, with
+# their X risers turned toward it, so that the X track ends short of their
+# gate risers.
 set copier_table {
     # name  model    W     L     nf  drain  gate  source body  row
     XMN     nfet     20    1     4   DN     GN    VSSA   VSSA   2
