@@ -58,7 +58,7 @@ proc via3 {x y} {
 # Draw one row of fingers from the kit's generator, with a via1 on every
 # source or drain stripe and every top gate contact.
 # stripes holds nf+1 nets from left to right, gates nf nets.
-proc mos_group {model w l nf stripes gates body {dummy 0}} {
+proc mos_group {model w l nf stripes gates body {dummy 0} {tap left}} {
     global models
     if {[llength $stripes] != $nf + 1 || [llength $gates] != $nf} {
         error "mos_group: $nf fingers need [expr {$nf + 1}] stripes and $nf gates"
@@ -95,21 +95,54 @@ proc mos_group {model w l nf stripes gates body {dummy 0}} {
             lappend paint [list m1 [expr {$x - 32}] [expr {-$gate_y - 26}] [expr {$x + 32}] [expr {-$gate_y + 26}]]
             lappend pins [list $x $gate_y up [lindex $gates $i]]
         }
-        lappend paint [list mcon $gx1 0] [list via1 $gx1 0]
-        lappend pins [list $gx1 0 down $body]
+        set gx [expr {$tap eq "left" ? $gx1 : $gx2}]
+        lappend paint [list mcon $gx 0] [list via1 $gx 0]
+        lappend pins [list $gx 0 down $body]
     }
     set grow 80
     return [dict create cells [list [list $cell 0 0]] paint $paint pins $pins \
         bbox [list [expr {$gx1 - $grow}] [expr {$gy1 - $grow}] [expr {$gx2 + $grow}] [expr {$gy2 + $grow}]]]
 }
 
-# A device as one group: sources on the even stripes, drains on the odd ones
-proc device {model W L nf d g s b} {
+# A device as one group: sources on the even stripes, drains on the odd ones.
+# The riser of an outboard net leaves its stripe sideways on m2 and drops
+# halfway across the gap beside the group, away from the riser of the next
+# stripe. To leave on the left the stripes are reversed and the body tap
+# moves to the right.
+proc device {model W L nf d g s b {outboard {}}} {
+    global element_gap
     set stripes {}
     for {set k 0} {$k <= $nf} {incr k} {
         lappend stripes [expr {$k % 2 ? $d : $s}]
     }
-    return [mos_group $model [expr {double($W) / $nf}] $L $nf $stripes [lrepeat $nf $g] $b]
+    lassign $outboard net side
+    if {$side eq "left"} {
+        set stripes [lreverse $stripes]
+        set group [mos_group $model [expr {double($W) / $nf}] $L $nf $stripes [lrepeat $nf $g] $b 0 right]
+    } else {
+        set group [mos_group $model [expr {double($W) / $nf}] $L $nf $stripes [lrepeat $nf $g] $b]
+    }
+    if {$outboard eq {}} {
+        return $group
+    }
+    set outboard $net
+    set outer [expr {$side eq "left" ? [lindex $stripes 0] : [lindex $stripes end]}]
+    if {$outer ne $outboard || [llength [lsearch -all -exact $stripes $outboard]] != 1} {
+        error "device: outboard net $outboard must be on the $side stripe alone"
+    }
+    lassign [dict get $group bbox] x1 y1 x2 y2
+    set edge [expr {$side eq "left" ? $x1 - $element_gap / 2 : $x2 + $element_gap / 2}]
+    set pins {}
+    foreach p [dict get $group pins] {
+        lassign $p x y dir net
+        if {$net eq $outboard && $dir eq "down"} {
+            dict lappend group paint [list m2 [expr {min($x, $edge) - 26}] [expr {$y - 26}] [expr {max($x, $edge) + 26}] [expr {$y + 26}]]
+            set x $edge
+        }
+        lappend pins [list $x $y $dir $net]
+    }
+    dict set group pins $pins
+    return $group
 }
 
 # A memory device inside a ring of dummies: one dummy finger at each end,
@@ -223,7 +256,7 @@ proc draw_paint {p dx dy} {
 # A net in shields, such as a memory gate, runs between two tracks and two
 # trunks of its shield net, so that no other signal lies beside it.
 # Ports are labelled on their trunks, in the order given.
-proc build {cellname rows ports {shields {}}} {
+proc build {cellname rows ports {shields {}} {quiet {}} {noisy {}}} {
     global riser_width track_width track_pitch trunk_width trunk_pitch element_gap channel_margin
     # start from an empty cell, not the one saved by the last run
     file delete -force $cellname.mag
@@ -245,6 +278,7 @@ proc build {cellname rows ports {shields {}}} {
     set tracks {}
     set guards {}
     set keepout {}
+    set quiet_risers {}
     foreach row $rows width $widths {
         set down {}
         set up {}
@@ -269,7 +303,24 @@ proc build {cellname rows ports {shields {}}} {
                 set base [expr {$y + $channel_margin}]
                 set y [expr {$base + $height + $channel_margin}]
             }
-            foreach net [set $side] {
+            # Put a quiet net's track next to the row, where the risers of
+            # other nets cross it the least, and keep the noisy nets' tracks
+            # one pitch further off from the rest.
+            set nets [set $side]
+            set loud [lmap n $nets {expr {$n in $noisy ? $n : [continue]}}]
+            set others [lmap n $nets {expr {$n in $noisy || $n in $quiet ? [continue] : $n}}]
+            set near [lmap n $nets {expr {$n in $quiet ? $n : [continue]}}]
+            if {$side eq "down"} {
+                set nets [concat $loud $others $near]
+                set parted [lindex $loud end]
+            } else {
+                set nets [concat $near $others $loud]
+                set parted [lindex $others end]
+            }
+            if {$loud eq {} || [llength $loud] == [llength $nets]} {
+                set parted {}
+            }
+            foreach net $nets {
                 if {[dict exists $shields $net]} {
                     lappend guards [list [dict get $shields $net] $y "$net [expr {$y + $track_pitch}]"]
                     set y [expr {$y + $track_pitch}]
@@ -280,6 +331,9 @@ proc build {cellname rows ports {shields {}}} {
                     lappend guards [list [dict get $shields $net] $y "$net [expr {$y - $track_pitch}]"]
                 }
                 set y [expr {$y + $track_pitch}]
+                if {$net eq $parted} {
+                    set y [expr {$y + $track_pitch}]
+                }
             }
         }
         set y [expr {$y + $channel_margin}]
@@ -305,6 +359,9 @@ proc build {cellname rows ports {shields {}}} {
                 set px [expr {$px + $dx}]
                 set py [expr {$py + $dy}]
                 set ty [dict get $track_y $dir $net]
+                if {[dict exists $shields $net] || $net in $quiet} {
+                    lappend quiet_risers [list $px $px [expr {min($py, $ty, $y1 + $dy)}] [expr {max($py, $ty, $y2 + $dy)}] $net]
+                }
                 rect m2 [expr {$px - $riser_width / 2}] [expr {min($py, $ty)}] \
                     [expr {$px + $riser_width / 2}] [expr {max($py, $ty)}]
                 via2 $px $ty
@@ -315,10 +372,13 @@ proc build {cellname rows ports {shields {}}} {
     }
 
     # Trunks for the ports and for nets in more than one channel. A trunk runs
-    # over the rows at one of its net's risers, clear of the capacitors and of
-    # other trunks, so that its tracks stay short. A shielded net, or one with
-    # no clear riser, gets a trunk to the right of the rows, between two
-    # trunks of its shield in the first case.
+    # over the rows at one of its net's risers, clear of the capacitors, of
+    # other trunks and of the risers of shielded and quiet nets, so that its
+    # tracks stay short. A quiet trunk keeps three pitches from the others.
+    # A net with no clear riser gets a trunk to the right of the rows. A
+    # shielded net gets its trunk to the left of the rows, between two trunks
+    # of its shield, so that its tracks end before the switches and their
+    # drivers at the right of its row.
     set channels [dict create]
     set pin_x [dict create]
     dict for {key xs} $tracks {
@@ -334,6 +394,8 @@ proc build {cellname rows ports {shields {}}} {
     set guard_x [dict create]
     set taken {}
     set x [expr {$right + $element_gap}]
+    set left [expr {-$element_gap}]
+    set outside {}
     foreach net $nets {
         if {![dict exists $channels $net]} {
             error "$cellname: net $net has no pin"
@@ -349,30 +411,42 @@ proc build {cellname rows ports {shields {}}} {
             foreach candidate [lsort -integer -index 0 $order] {
                 set px [lindex $candidate 1]
                 set clear 1
-                foreach t [concat $taken $keepout] {
-                    lassign $t x1 x2 y1 y2
-                    if {$px > $x1 - $trunk_pitch && $px < $x2 + $trunk_pitch && $hi > $y1 && $lo < $y2} {
+                foreach t [concat $taken $keepout $quiet_risers] {
+                    lassign $t x1 x2 y1 y2 owner
+                    if {$owner eq $net || ([dict exists $shields $owner] && [dict get $shields $owner] eq $net)} continue
+                    set gap [expr {$owner in $quiet ? 3 * $trunk_pitch : $trunk_pitch}]
+                    if {$px > $x1 - $gap && $px < $x2 + $gap && $hi > $y1 && $lo < $y2} {
                         set clear 0
                         break
                     }
                 }
                 if {$clear} {
                     dict set trunk_x $net $px
-                    lappend taken [list $px $px $lo $hi]
+                    lappend taken [list $px $px $lo $hi $net]
                     break
                 }
             }
             if {[dict exists $trunk_x $net]} continue
         }
         if {[dict exists $shields $net]} {
-            dict set guard_x $net [list $x [expr {$x + 2 * $trunk_pitch}]]
-            set x [expr {$x + $trunk_pitch}]
+            dict set guard_x $net [list $left [expr {$left - 2 * $trunk_pitch}]]
+            dict set trunk_x $net [expr {$left - $trunk_pitch}]
+            set left [expr {$left - 3 * $trunk_pitch}]
+            continue
         }
-        dict set trunk_x $net $x
+        lappend outside $net
+    }
+
+    # Order the trunks right of the rows with the noisy nets nearest, so that
+    # their tracks stop short of the other trunks, and the ports between them
+    # and the rest, so that a supply trunk parts the two.
+    set order {}
+    foreach net $outside {
+        lappend order [list [expr {$net in $noisy ? 0 : ($net in $ports && $noisy ne {} ? 1 : 2)}] $net]
+    }
+    foreach item [lsort -integer -index 0 $order] {
+        dict set trunk_x [lindex $item 1] $x
         set x [expr {$x + $trunk_pitch}]
-        if {[dict exists $shields $net]} {
-            set x [expr {$x + $trunk_pitch}]
-        }
     }
     set span [dict create]
     dict for {key xs} $tracks {
@@ -402,7 +476,7 @@ proc build {cellname rows ports {shields {}}} {
         set xs [dict get $tracks $key]
         set ends [concat [dict get $guard_x $net] [list [dict get $trunk_x $shield]]]
         rect m3 [expr {min([tcl::mathfunc::min {*}$xs] - 100, [tcl::mathfunc::min {*}$ends] - 42)}] [expr {$gy - $track_width / 2}] \
-            [expr {[tcl::mathfunc::max {*}$ends] + 42}] [expr {$gy + $track_width / 2}]
+            [expr {max([tcl::mathfunc::max {*}$xs] + 100, [tcl::mathfunc::max {*}$ends] + 42)}] [expr {$gy + $track_width / 2}]
         foreach tx $ends {
             via3 $tx $gy
         }
@@ -433,7 +507,7 @@ proc build {cellname rows ports {shields {}}} {
             incr index
         }
     }
-    puts "$cellname: [llength $nets] nets, [expr {$x / 200.0}] x [expr {$y / 200.0}] um"
+    puts "$cellname: [llength $nets] nets, [expr {($x - min(0, $left + $element_gap)) / 200.0}] x [expr {$y / 200.0}] um"
     save $cellname
     gds write $cellname
 }
@@ -455,7 +529,8 @@ proc matched_row {model w l units devices source body} {
 
 # Build the table into rows of elements. A device whose row is a pattern name
 # is drawn in that pattern's matched rows, which start at the pattern's row.
-proc elements {table memory {patterns {}}} {
+# outboard maps a device to the net and side of its outboard riser.
+proc elements {table memory {patterns {}} {outboard {}}} {
     set rows [dict create]
     set matched [dict create]
     foreach line [split [string trim $table] "\n"] {
@@ -470,7 +545,8 @@ proc elements {table memory {patterns {}}} {
         } elseif {$name in $memory} {
             dict lappend rows $row [memory_device $model $W $L $nf $d $g $s $b]
         } else {
-            dict lappend rows $row [device $model $W $L $nf $d $g $s $b]
+            set net [expr {[dict exists $outboard $name] ? [dict get $outboard $name] : {}}]
+            dict lappend rows $row [device $model $W $L $nf $d $g $s $b $net]
         }
     }
 
@@ -512,19 +588,22 @@ proc elements {table memory {patterns {}}} {
 # Each line is one device of cells/camber_copier.spice: edit its size here and
 # rerun make layout. Rows are placed bottom up, devices left to right: the NMOS
 # booster, the NMOS side, the switch driver, the PMOS side, the PMOS booster.
+# The two sample switches of each side sit either side of its cascode, with
+# their X risers turned toward it, so that the X track ends short of their
+# gate risers.
 set copier_table {
     # name  model    W     L     nf  drain  gate  source body  row
     XMN     nfet     20    1     4   DN     GN    VSSA   VSSA   2
     XCN     mim      20    20    -   GN     VSSA  -      -      2
-    XMNC    nfet     10    0.5   2   X      BNC   DN     VSSA   2
     XSNN    nfet     0.84  0.15  1   X      SON   GN     VSSA   2
+    XMNC    nfet     10    0.5   2   X      BNC   DN     VSSA   2
     XSNP    pfet_lvt 0.84  0.35  1   X      SOFF  GN     VDDA   2
     XDNN    nfet     0.42  0.15  1   GN     SDN   GN     VSSA   2
     XDNP    pfet_lvt 0.42  0.35  1   GN     SON   GN     VDDA   2
     XMP     pfet_lvt 40    1     8   DP     GP    VCOP   VWELL  4
     XCP     mim      20    20    -   GP     VCOP  -      -      4
-    XMPC    pfet_lvt 64    0.5   8   X      BPC   DP     VDDA   4
     XSPN    nfet     0.84  0.15  1   X      SON   GP     VSSA   4
+    XMPC    pfet_lvt 64    0.5   8   X      BPC   DP     VDDA   4
     XSPP    pfet_lvt 0.84  0.35  1   X      SOFF  GP     VDDA   4
     XDPN    nfet     0.42  0.15  1   GP     SDN   GP     VSSA   4
     XDPP    pfet_lvt 0.42  0.35  1   GP     SON   GP     VDDA   4
@@ -558,8 +637,8 @@ set copier_table {
 
 proc draw_copier {} {
     global copier_table
-    build camber_copier [elements $copier_table {XMN XMP}] \
-        {X S VBN VBP VCOP VWELL BN BP VDDA VSSA} {GN VSSA GP VCOP}
+    build camber_copier [elements $copier_table {XMN XMP} {} {XSNN {X right} XSNP {X left} XSPN {X right} XSPP {X left}}] \
+        {X S VBN VBP VCOP VWELL BN BP VDDA VSSA} {GN VSSA GP VCOP} {X} {S SON SOFF SDN}
 }
 
 # camber_reference
