@@ -10,13 +10,13 @@ XGP IREFN PDB NG VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1
 XGG NG PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PMOS bias leg
-XMBP BP NG VSSA VSSA sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.26 as=3.26 pd=23.1 ps=23.1 $ 1.5 uA, the reference unit at 0.075 of its width
-XDBP BP BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a booster tail, so each tail runs at 3 uA
+XMBP BP NG VSSA VSSA sky130_fd_pr__nfet_01v8 W=45 L=20 nf=2 ad=6.5 as=13 pd=47 ps=94 $ 6 uA, the reference unit at 0.3 of its width; charges the BP filter within 0.3 us of release
+XDBP BP BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice a booster tail, so each tail runs at 3 uA
 XUBP BP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * NMOS bias leg
-XMBN BN BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 uA
-XDBN BN BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a booster tail, so each tail runs at 3 uA
+XMBN BN BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 6 uA
+XDBN BN BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice a booster tail, so each tail runs at 3 uA
 XGBN BN PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bias line filters

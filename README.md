@@ -15,6 +15,7 @@ camber-copier is a 10-bit current-mode cyclic ADC hard macro on SKY130, the colu
                     ^              ^ IREFN
                     │              │
    IREF ──> camber_reference input diode ──> camber_bias: VCOP rail, VBN, VBP, booster bias, DUMP
+                                                   ^ READY (memory well held at VDDA until READY)
 
    CLK, PD ──> camber_sequencer (Icarus, d_cosim) ──> step enables ──> camber_phase_delay ──> *_SW
                CODE[9:0], VALID, READY <──┘   BIT ──> bit register
@@ -22,14 +23,14 @@ camber-copier is a 10-bit current-mode cyclic ADC hard macro on SKY130, the colu
 
 | cell | what it holds |
 |---|---|
-| camber_copier | class AB memory pair (nfet_01v8 and pfet_01v8_lvt, n-well on the filtered memory well VWELL), LVT PMOS and NMOS cascodes, one current-mirror booster per side, memory capacitors returned to each device's own source, sample switches with half-size dummies |
+| camber_copier | class AB memory pair (nfet_01v8 and pfet_01v8_lvt, n-well on the memory well VWELL), LVT PMOS and NMOS cascodes, one current-mirror booster per side, 1 pF memory capacitors returned to each device's own source, sample switches with half-size dummies; drawn, and simulated from its extraction |
 | camber_switch | transmission gate with its two-inverter driver from VDDA |
-| camber_reference | cascoded input diode on IREF, 1:1 sink and source (3,000 um2 NMOS, 1,125 um2 PMOS), make-before-break steering to X3 or DUMP |
-| camber_comparator | shunt-feedback inverter on VCOP with LVT follower clamps, matched reference inverter, StrongARM latch with set-reset output |
-| camber_bias | booster bias from IREFN, class AB replica and the VCOP regulator, booster references VBN and VBP, the memory well VWELL (VDDA filtered over about 10 us), the dump node and its power-down park to VSSA |
+| camber_reference | cascoded input diode on IREF, 1:1 sink and source (3,000 um2 NMOS, 1,125 um2 PMOS) in common-centroid rows, make-before-break steering to X3 or DUMP, mirror gates held at their working voltage in power-down; drawn, and simulated from its extraction |
+| camber_comparator | shunt-feedback inverter on VCOP with LVT follower clamps, matched reference inverter with a dummy transfer switch closed by T1C, StrongARM latch with set-reset output |
+| camber_bias | filtered booster bias from IREFN, class AB replica on a well of its own and the VCOP regulator (8 to 16 MHz), booster references VBN and VBP, the memory well VWELL (returned to VCOP, filtered from VDDA over about 10 us, held at VDDA until READY), the dump node and its power-down park to VSSA |
 | camber_phase_delay | sky130_fd_sc_hd delay and logic cells that order each switch enable after every clock edge |
 | camber_sequencer | step counter, bit register, CODE and VALID, READY 20 clocks after power-down release |
-| camber_core | wires the leaf cells, with estimated wire capacitance on every core net; every transistor deck includes it |
+| camber_core | wires the leaf cells, with estimated wire capacitance on the nets between them; every transistor deck includes it |
 
 ## Results
 
