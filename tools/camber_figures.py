@@ -177,6 +177,19 @@ def wake_figures(table, supply, release, power_down):
             "pd_iin_excursion_mv": max(rail_excursion(table, supply, *window) for window in windows) * 1e3}
 
 
+def report(compute):
+    """Print the figures that compute returns, one "name = value" a line; a FigureError prints and returns 1."""
+    try:
+        figures = compute()
+    except FigureError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        print(f"Error: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=("convert", "zero", "wake"))
@@ -185,23 +198,18 @@ def main(arguments=None):
     parser.add_argument("--release", type=float, help="power-down release, s (wake)")
     parser.add_argument("--power-down", type=float, nargs="+", help="power-down windows, start and stop of each, s (wake)")
     options = parser.parse_args(arguments)
-    try:
+    # compute the bench's figures from its table
+    def compute():
         table = read_table(options.table)
         if options.bench == "convert":
-            figures = convert_figures(table, options.supply)
-        elif options.bench == "zero":
-            figures = zero_figures(table, options.supply)
-        else:
-            if options.release is None or options.power_down is None:
-                raise FigureError("wake needs --release and --power-down")
-            figures = wake_figures(table, options.supply, options.release, options.power_down)
-    except FigureError as error:
-        print(f"Error: {error}", file=sys.stderr)
-        print(f"Error: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+            return convert_figures(table, options.supply)
+        if options.bench == "zero":
+            return zero_figures(table, options.supply)
+        if options.release is None or options.power_down is None:
+            raise FigureError("wake needs --release and --power-down")
+        return wake_figures(table, options.supply, options.release, options.power_down)
+
+    return report(compute)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@
 import argparse
 import sys
 
-from camber_figures import FigureError, column, crossings, read_table
+from camber_figures import FigureError, column, crossings, read_table, report
 
 LOGIC_LEVEL = 0.5
 
@@ -131,15 +131,7 @@ def main(arguments=None):
     parser.add_argument("--supply", type=float, required=True, help="logic supply in V")
     options = parser.parse_args(arguments)
     print(f"reading {options.table}")
-    try:
-        figures = phase_figures(read_table(options.table), options.supply)
-    except FigureError as error:
-        print(f"Error: {error}", file=sys.stderr)
-        print(f"Error: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(lambda: phase_figures(read_table(options.table), options.supply))
 
 
 if __name__ == "__main__":
