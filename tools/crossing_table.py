@@ -14,8 +14,8 @@ FIGURES = {
     "rail": ["load_p_lsb", "load_m_lsb", "vdda_p_lsb", "vdda_m_lsb"],
     "reference": ["sink_compliance_mv", "sink_err_pct", "src_err_pct", "wake_sink_pct", "wake_source_pct",
                   "x_low_v", "node_high_v"],
-    "comparator": ["decide_p_ok", "decide_n_ok", "decide_full_ok", "decide_ns", "peak_p_mv", "peak_n_mv"],
-    "phase": ["td_ns", "min_gap_ns", "order_ok", "ready_us"],
+    "comparator": ["decide_wrong", "quarter_wrong", "swing_p_mv", "swing_n_mv"],
+    "phase": ["td_min_ns", "td_max_ns", "misordered"],
 }
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
