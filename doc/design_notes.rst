@@ -82,6 +82,8 @@ The cause was the rail, not the headroom. A full-scale copy's PMOS current follo
 
 The nominal code is -0.5 or +2.5 LSB according to the first decision. A copy of -20 uA is still 4 to 5 LSB short of settled 91 ns after its transfer in the copier bench, so the branch that runs through those copies reads high. The row stays open.
 
+With the rail regulator and the memory well reworked (see Rail ringing and the sampling copier), copies settle within 0.5 LSB at every corner. On the extracted core the zero code then depends on the drawn copier's full-scale transfer errors (see Layout): the nominal code is -2.5, -2.5 and -1.5 LSB at tt, slow_cold and fast_hot, and 2 of the 30 mismatch samples are outside ±3 LSB (+3.5 and -3.5 at slow_cold). The same errors open the codes either side of mid-scale by 2 to 4 LSB (mid_scale_step, listed).
+
 Sampled noise
 -------------
 
@@ -122,7 +124,7 @@ Memory well
 
 With the memory wells on VDDA, a 1 mV step on VDDA between sample and hold moved a held -20 uA by -1.2 to -1.8 LSB (rail bench on the circuit before the change). The memory PMOS devices, the replica and the dump pair now share a well fed from VDDA through a long PMOS in triode (about 1.5 MOhm) and held by 7 pF of gate capacitance, so the well follows VDDA over about 10 us. Power-down leaves it at VDDA, so the wake-up is unchanged. The same step now moves a held current by 0.16 LSB or less.
 
-That well still stood still while VCOP moved, so every load step on the rail moved the held PMOS currents through the body effect, at about 60 nA per mV for a held -20 uA. The well's 7 pF is now a MIM capacitor returned to VCOP, so the well follows the rail at once and VDDA only over about 10 us. The replica must not see this: with its PMOS on the same well, a rail step lifted VREF through the replica's own body effect, and the loop bench read the rail loop's phase as more than 360 degrees. The replica sits on a well of its own, filtered from VDDA to VSSA as before. On release from power-down VCOP rises by about 1 V, which the capacitor would carry onto the well, so a PMOS switch holds the well at VDDA until READY (bias block port READY from the sequencer). With the well on the rail, rail_load_m went from -0.70 to -0.72 LSB at slow_cold and fast_hot to within ±0.5 LSB at every corner (rail bench).
+That well still stood still while VCOP moved, so every load step on the rail moved the held PMOS currents through the body effect, at about 60 nA per mV for a held -20 uA. The well's 7 pF is now a MIM capacitor returned to VCOP, so the well follows the rail at once and VDDA only over about 10 us. The replica must not see this: with its PMOS on the same well, a rail step lifted VREF through the replica's own body effect, and the loop bench read the rail loop's phase as more than 360 degrees. The replica sits on a well of its own, filtered from VDDA to VSSA as before. On release from power-down VCOP rises by about 1 V, which the capacitor would carry onto the well, so a PMOS switch holds the well at VDDA until READY (bias block port READY from the sequencer). With the well on the rail, rail_load_m went from -0.70 and -0.72 LSB at slow_cold and fast_hot to -0.26 and -0.49 LSB (rail bench, schematic copiers). In the final run, on the extracted copiers and with the bias change below, rail_load_p and rail_load_m read -0.59 and -0.60 LSB at fast_hot (listed), and -0.27 LSB or less at tt and slow_cold.
 
 Bias line noise
 ---------------
@@ -132,7 +134,7 @@ A .noise breakdown of the held current at fast_hot (held -20 uA, B sampling from
 Rail ringing and the sampling copier
 ------------------------------------
 
-With the rail regulator's 64 um by 8 um mirror loads, the mirror node carried about 5.6 pF, and its pole and zero near 2 MHz made the rail ring for 150 to 200 ns after each step load (a sampling copier that starts to source 20 uA dips VCOP by 30 to 45 mV). A class AB copier in sample holds both gates on its node, so when the rail moves the node follows the conducting side and the other gate's capacitor takes the difference: the memorised current is off by about C dVCOP/dt at the moment the switch opens (0.7 pF and 0.14 mV/ns gave 2.4 LSB at tt). With an ideal rail the same copier was within 0.5 LSB 55 ns after the transfer. Larger decoupling capacitors (5 and 10 pF) made the ringing slower, as before. The mirror loads are now 16 um by 2 um and the tail 24 uA, for a loop of 8 to 16 MHz with 100 to 124 degrees in hold (loop bench); the rail settles without overshoot, and copier_settle_p and copier_settle_m are within ±0.5 LSB. The lower DC gain costs load regulation, which the well's return to the rail makes harmless to the held currents.
+With the rail regulator's 64 um by 8 um mirror loads, the mirror node carried about 5.6 pF, and its pole and zero near 2 MHz made the rail ring for 150 to 200 ns after each step load (a sampling copier that starts to source 20 uA dips VCOP by 30 to 45 mV). A class AB copier in sample holds both gates on its node, so when the rail moves the node follows the conducting side and the other gate's capacitor takes the difference: the memorised current is off by about C dVCOP/dt at the moment the switch opens (0.7 pF and 0.14 mV/ns gave 2.4 LSB at tt). With an ideal rail the same copier was within 0.5 LSB 55 ns after the transfer. Larger decoupling capacitors (5 and 10 pF) made the ringing slower, as before. The mirror loads are now 16 um by 2 um and the tail 24 uA, for a loop of 8 to 16 MHz with 100 to 124 degrees in hold (loop bench); the rail settles without overshoot, and copier_settle_p and copier_settle_m are within ±0.5 LSB. The lower DC gain costs load regulation, which the well's return to the rail makes mostly harmless to the held currents (see Memory well).
 
 Copier bench operating point
 ----------------------------
@@ -149,6 +151,8 @@ Run time of the converter decks
 
 The converter decks are dominated by the phase delay's 600 kit-cell transistors (of 863 in the core), which switch at every clock edge. On this machine a zero run took 580 CPU-seconds at tt under load, against 27 s in the earlier bench table. KLU (.options klu) cut it to 358 s and a 5 ns ceiling on the time step to 273 s, with the same code (zero bench at tt, 6.6 us). KLU breaks .noise, so it is set only in the converter decks.
 
+The whole signoff run of the models configuration took 60 minutes wall and 388 CPU-minutes on this machine's eight cores (2026-12-22, 01:42 to 02:43 UTC), with one more simulation job beside it. The zero bench took 7 to 9 minutes a run, so its 33 runs took about two thirds, and the convert bench 41 to 45 minutes a corner after the step across mid-scale was added to it. Within CI's 120 minutes this fits on eight cores but not on two. The earlier estimate of 27 s a zero run came from a faster machine; a lighter phase delay (fewer cells switching at each edge) is the way to bring the converter decks back near the 30 minutes that CI aims at.
+
 Input in power-down
 -------------------
 
@@ -163,6 +167,11 @@ Reference wake-up
 -----------------
 
 In power-down IREFN was grounded and cut off from IREF. On release the bench current first had to charge about 57 pF of NMOS mirror gate up from the 0.35 V that charge sharing left, while VCN drooped because the PB leg that biases it was still off. The input cascode then starved and IREFN overshot its working voltage by about 80 mV. At slow_cold the currents at their first use, 3.4 us after release, were +0.22 % (sink) and +0.37 % (source), and they reached 0.1 % only after 3.6 and 3.9 us (reference bench). IREFN now stays on IREF in power-down, so the bench current holds every NMOS mirror gate at its working voltage, and two switches open the PMOS diode leg and the PB bias leg instead. The sink now settles in 1.0 to 1.7 us and the source in 1.3 to 1.8 us, and the macro's power-down current is unchanged (wake bench). This also brought the bias block up in time: with the 3 pF bias line filters and the old reference, VCOP rose only 2.1 us after release, just before READY, and the first conversion read -41 LSB at -18 uA.
+
+Bias start-up
+-------------
+
+With 3 pF on each bias line and 1.5 uA in each bias leg, BP and BN took about 1.2 us each to leave their rails after release, and at slow_cold VCOP rose only when READY released the well, 2.2 us after release. The well then rose 0.7 V above VDDA and relaxed through the first conversion, which read -18.5 LSB at -18 uA (convert bench on the extracted core). The bias legs now carry 6 uA with four-times-wider diodes, so the mirrored currents are unchanged, and VCOP is up 1.3 us after release at slow_cold, 0.8 us before READY. The wider BP leg mirror (45 um by 20 um) loads IREFN at release, and the reference is now 0.11 to 0.13 % from settled at its first use at slow_cold (reference bench; 0.000 % with the old 11.25 um mirror). That row is listed.
 
 Reference node range and figure accuracy
 ----------------------------------------
@@ -191,5 +200,202 @@ The second drawing loaded the camber_copier.mag that the first had saved and dre
 
 The first drawing ran every net on a long metal-3 track to a metal-4 trunk beside the rows. Extraction gave 5 fF from X and 5 fF from the NMOS booster output onto GN, and the zero bench read +20.5 LSB at tt against -0.5 LSB on the schematic. GN and GP now run between VSSA and VCOP guard tracks and trunks, trunks run over the rows at their own risers, and each booster sits beside its side of the copier. X to GN fell to 1.2 fF and the booster nodes from 35 to 45 fF to about 10 fF.
 
+With that drawing the extracted copier still moved the zero code from -0.5 to -5.5 LSB at every corner. A bench with an extracted copier holding into a schematic one gave transfer errors of +0.99 and -3.26 LSB at ±20 uA (schematic -0.52 and +0.25 at tt). Deleting the extracted X-to-gate capacitors (1.17 and 1.34 fF) or the switch-driver-to-gate capacitors (0.09 to 0.45 fF each) from that netlist each removed about half of the difference: X swings about 0.27 V between sample and hold and the drivers the full supply, onto about 1 pF per gate with up to 290 uS of gm, so 0.1 fF from a driver is about 0.7 LSB. The gate trunks now run left of the rows between shield trunks, no other trunk stands within one pitch of a gate riser, shield tracks reach past the gate track's last riser, driver trunks keep three pitches from the X trunk, and each sample switch's X riser steps sideways into the gap beside the switch, with the two switches of each side either side of the cascode. X to the gates fell to 0.46 and 0.53 fF and the drivers to 0.04 to 0.15 fF, and the transfer errors to -0.10 and -0.64 LSB at tt. About 0.3 fF per gate is inside the switch's own stripes. Taking the switches' X risers up to the next channel cut X to the gates further but coupled 1.2 to 3.1 fF from X to the drivers, and the errors went to -8.3 and -6.7 LSB, so it was not kept.
+
 LVS refuses the estimated wire capacitors, so they left the drawn cells, and the switch's 2 fF moved to the core-level switch nodes in camber_core. Once camber_copier has a layout, signoff replaces its whole file by the extraction, so the opened copier (camber_copier_open) is listed as a cell of its own with its schematic, and the rail bench reads its sampling copier from that schematic, because extraction renumbers the devices that the bench probes.
 
+Corner crossings
+----------------
+
+Each block's shortest bench was run once on the final circuit at five crossings of the ranges, with ``make crossings JOBS=1`` on 2026-12-22 (01:42 to 02:27 UTC, one job, on the schematic of camber_bias and the extracted copier and reference). The crossings are ss at 1.62 V and 85 C with high passives (ss_hot_low), ff at 1.62 V and 85 C (ff_hot_low), ff at 1.62 V and -20 C (ff_cold_low), ff at 1.98 V and 85 C with high passives (ff_rc_high), and ss at 1.62 V and -20 C with low passives (ss_rc_low). The table step stopped at the loop bench at ff_hot_low, where the comparator front end's loop gain is 0.56 at 10 Hz and no phase margin exists, so the loop figures are given for the other four crossings. The table was then made with ``tools/crossing_table.py`` per bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_hot_low
+     - ff_hot_low
+     - ff_cold_low
+     - ff_rc_high
+     - ss_rc_low
+   * - copier.sat_margin_mv
+     - 11.51
+     - 20.38
+     - 70.17
+     - -47.13
+     - 53.9
+   * - copier.transfer_p_lsb
+     - -0.2954
+     - -1.773
+     - -0.9789
+     - -0.1869
+     - -0.3528
+   * - copier.transfer_m_lsb
+     - -0.8253
+     - -2.24
+     - -1.526
+     - -0.7342
+     - -1.091
+   * - copier.settle_p_lsb
+     - -0.7847
+     - -0.1298
+     - -0.03988
+     - -0.5917
+     - -0.02623
+   * - copier.settle_m_lsb
+     - 0.4695
+     - 0.1602
+     - 0.07885
+     - 0.3828
+     - 0.2546
+   * - copier.noise_lsb
+     - 0.8679
+     - 1.033
+     - 1.019
+     - 0.9829
+     - 0.9135
+   * - copier.vcop_v
+     - 1.159
+     - 1.002
+     - 1.214
+     - 1.058
+     - 1.373
+   * - rail.load_p_lsb
+     - -0.1252
+     - -0.4337
+     - -0.1564
+     - -0.4833
+     - -0.1582
+   * - rail.load_m_lsb
+     - -0.2348
+     - -0.49
+     - -0.07347
+     - -0.5348
+     - -0.3103
+   * - rail.vdda_p_lsb
+     - -0.09574
+     - -0.1546
+     - -0.1861
+     - -0.1339
+     - -0.1636
+   * - rail.vdda_m_lsb
+     - -0.1293
+     - -0.1833
+     - 0.3436
+     - -0.191
+     - -0.1695
+   * - reference.sink_compliance_mv
+     - 332.8
+     - 329
+     - 308.2
+     - 327.1
+     - 312.2
+   * - reference.sink_err_pct
+     - -0.04511
+     - -0.04874
+     - -0.03715
+     - -0.04656
+     - -0.03912
+   * - reference.src_err_pct
+     - 0.01739
+     - 0.0497
+     - 0.02071
+     - 0.1096
+     - -0.04258
+   * - reference.wake_sink_pct
+     - 0.0008028
+     - -0.0003512
+     - 0.0006022
+     - 0.003363
+     - -0.111
+   * - reference.wake_source_pct
+     - -0.001104
+     - -0.0002507
+     - -0.0006522
+     - -0.001503
+     - -0.1251
+   * - reference.x_low_v
+     - 0.4286
+     - 0.3993
+     - 0.5077
+     - 0.3993
+     - 0.537
+   * - reference.node_high_v
+     - 0.6527
+     - 0.623
+     - 0.6754
+     - 0.6229
+     - 0.7079
+   * - comparator.decide_wrong
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - comparator.quarter_wrong
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - comparator.swing_p_mv
+     - 72.64
+     - 51.56
+     - 43.52
+     - 74.72
+     - 111
+   * - comparator.swing_n_mv
+     - -72.64
+     - -126.1
+     - -69.32
+     - -89.76
+     - -36.58
+   * - phase.td_min_ns
+     - 1.334
+     - 1.607
+     - 1.63
+     - 1.095
+     - 1.142
+   * - phase.td_max_ns
+     - 1.636
+     - 1.758
+     - 1.809
+     - 1.197
+     - 1.522
+   * - phase.misordered
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_hot_low
+     - ff_cold_low
+     - ff_rc_high
+     - ss_rc_low
+   * - loop.pm_booster_n_deg
+     - 79.07
+     - 74.91
+     - 85.06
+     - 71.84
+   * - loop.pm_booster_p_deg
+     - 73.55
+     - 69.23
+     - 76.05
+     - 70.82
+   * - loop.pm_rail_deg
+     - 116.2
+     - 113.5
+     - 115.8
+     - 112.2
+   * - loop.pm_comparator_deg
+     - 98.31
+     - 82.06
+     - 85.01
+     - 76.34
+
+The misses, each listed in the pending list: the copier's saturation margin is -47 mV at ff_rc_high, where high poly resistance lifts the booster references into the cascodes' room; settle_p is -0.78 LSB at ss_hot_low; rail_load_m is -0.53 LSB at ff_rc_high; rail_supply_m is +0.34 LSB at ff_cold_low; the reference is 0.11 to 0.13 % from settled at its first use at ss_rc_low; and at ff_hot_low, where VCOP is 1.00 V, the loop bench reads the comparator front end's loop gain as 0.56 at 10 Hz, so it has no phase margin to give, although the comparator bench decides right there. Every other row of these benches holds at every crossing.

@@ -75,17 +75,17 @@ The plan was reviewed before circuit work by working concrete cases through it: 
    * - R13
      - Found in the zero bench: a zero input leaves every residue near full scale, so the zero code is set by full-scale copies. It read -5.5 LSB at fast_hot.
      - blocks zero_code
-     - The rail regulator's gain, see R15. The zero code is now within ±3 LSB at every corner, and the mismatch samples are still open.
+     - The rail regulator's gain, see R15. The zero code is within ±3 LSB at every corner on the extracted core (-2.5 to -1.5 LSB); 2 of 30 mismatch samples are outside (listed), see R21.
      - zero bench (zero_code, zero_code_mismatch)
    * - R14
      - The sampled noise was budgeted at the quiescent current J, but a class AB copier holding 20 uA has several times the gm. A zero input keeps most residues near full scale, so .noise at zero residue understates the noise of normal use.
      - blocks copier_noise
-     - The copier bench takes .noise at held currents of -20, 0 and +20 uA and reports the worst. Its PMOS half is read against VCOP, the node that its memory capacitor returns to. The model's noise must depend on the residue. The row is still missed (1.2 to 1.4 LSB at full scale) and listed.
+     - The copier bench takes .noise at held currents of -20, 0 and +20 uA and reports the worst. Its PMOS half is read against VCOP, the node that its memory capacitor returns to. The model's noise must depend on the residue. The row is still missed (0.79 to 1.07 LSB at full scale) and listed, see C2.
      - copier bench (copier_noise at every corner)
    * - R15
      - The memory capacitor holds the PMOS gate to VCOP, but the well stays on VDDA, so a rail change between sample and hold moves the held current through the body effect. At fast_hot 20 uA more load on VCOP moved it by 6.7 mV and a held -20 uA by -5.0 LSB, and 1 mV on VDDA moved it by -1.2 LSB (-1.8 LSB at slow_cold), in the rail bench on the circuit before the change.
      - blocks zero_code
-     - The regulator's loop gain went from 5 to 35 up to 35 to 90, and the memory wells sit on a copy of VDDA filtered over about 10 us. The supply step now moves a held current by 0.16 LSB or less. The load step still moves it by up to 0.7 LSB at slow_cold and fast_hot (listed).
+     - The regulator's loop gain went from 5 to 35 up to 35 to 90, and the memory wells sit on a copy of VDDA filtered over about 10 us. The supply step now moves a held current by 0.16 LSB or less. The well now returns to the rail (R18); the load step still moves a held current by up to 0.6 LSB at fast_hot (listed).
      - rail bench (rail_load_p, rail_load_m, rail_supply_p, rail_supply_m at every corner)
    * - R16
      - In power-down every mirror is off and VCOP is grounded, so nothing holds IIN. With 20 uA drawn from IIN, it went 436 mV below VSSA at fast_hot, where substrate junctions conduct.
@@ -140,5 +140,5 @@ The plan was reviewed before circuit work by working concrete cases through it: 
    * - R21
      - Found by extraction: the first drawing coupled 5 fF from X and from the booster output onto the NMOS memory gate, and the zero code moved by 21 LSB.
      - blocks zero_code
-     - Guard tracks and trunks of VSSA and VCOP around GN and GP, trunks at their own risers, boosters beside their side.
+     - Guard tracks and trunks of VSSA and VCOP around GN and GP, gate trunks left of the rows, driver and X tracks kept apart from the gate risers. The copier's full-scale transfer errors fell from +0.99 and -3.26 to -0.10 and -0.64 LSB at tt, and the zero code to -2.5 LSB; the mid-scale step and two mismatch samples stay listed.
      - zero bench on the extracted core (zero_code)

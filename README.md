@@ -34,30 +34,30 @@ camber-copier is a 10-bit current-mode cyclic ADC hard macro on SKY130, the colu
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run signoff/camber_copier.toml` (signoff 1.6c) wrote on 2026-12-21 for the sources of this revision. Every figure comes from the schematic: no layout is extracted yet, and the real-number model is not built, so its rows are not measured. Worst is the worst value over the corners (tt, slow_cold and fast_hot) and, for the mismatch row, over 10 fixed-seed samples at each. The last five rows are the project's own: a held full-scale current against rail steps between sample and hold (rail bench), and the input pin in power-down (wake bench). A row that is missed is listed with its reason in `signoff/pending`, which CI prints. The sampled noise is an estimate from .noise, because ngspice has no periodic noise analysis.
+The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.toml` (signoff 1.6c) on 2026-12-22, from 01:42 to 02:43 UTC, wrote for the sources of this revision. The copier and the reference are simulated from their extracted layouts in every transistor bench, except where a bench opens a copier's loops (the opened copier, camber_copier_open, stays a schematic). The status column reads "on the schematic" because the bias block, the switches, the comparator and the phase delay are not drawn and are simulated from their netlists in the same benches. The real-number model and the sequencer's own checks are not built, so their rows are not measured. Worst is the worst value over the corners (tt, slow_cold and fast_hot) and, for the mismatch row, over 10 fixed-seed samples at each. The rows after the locked ones are the project's own. A row that is missed is listed with its reason in `signoff/pending`, which CI prints. The sampled noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| code error at -18 uA input against the bench Iref, typical corner | at least -6, at most 6 | -1.2796 | LSB | tt | -1.2796 | -1.2796 | met on the schematic |
-| code error at -6 uA input against the bench Iref, typical corner | at least -6, at most 6 | 0.79239 | LSB | tt | 0.79239 | 0.79239 | met on the schematic |
-| code error at +8 uA input against the bench Iref, typical corner | at least -6, at most 6 | 3.6308 | LSB | tt | 3.6308 | 3.6308 | met on the schematic |
-| code error at +18 uA input against the bench Iref, typical corner | at least -6, at most 6 | 0.89235 | LSB | tt | 0.89235 | 0.89235 | met on the schematic |
-| code error at -18 uA input against the bench Iref, no trim | at least -6, at most 6 | -3.5804 | LSB | fast_hot | -3.5804 | -0.29685 | met on the schematic |
-| code error at -6 uA input against the bench Iref, no trim | at least -6, at most 6 | 1.599 | LSB | fast_hot | -0.04775 | 1.599 | met on the schematic |
-| code error at +8 uA input against the bench Iref, no trim | at least -6, at most 6 | 5.5314 | LSB | fast_hot | 2.7365 | 5.5314 | met on the schematic |
-| code error at +18 uA input against the bench Iref, no trim | at least -6, at most 6 | 2.8653 | LSB | fast_hot | 0.11499 | 2.8653 | met on the schematic |
-| zero-input code against mid-scale (511.5), no trim | at least -3, at most 3 | 2.5 | LSB | slow_cold | -0.5 | 2.5 | met on the schematic |
-| zero-input code against mid-scale (511.5), every fixed-seed mismatch sample at every corner | at least -3, at most 3 | 4.5 | LSB | tt sample 10 | -0.5 | 4.5 | missed on the schematic |
+| code error at -18 uA input against the bench Iref, typical corner | at least -6, at most 6 | 0.080411 | LSB | tt | 0.080411 | 0.080411 | met on the schematic |
+| code error at -6 uA input against the bench Iref, typical corner | at least -6, at most 6 | -0.9847 | LSB | tt | -0.9847 | -0.9847 | met on the schematic |
+| code error at +8 uA input against the bench Iref, typical corner | at least -6, at most 6 | -0.37503 | LSB | tt | -0.37503 | -0.37503 | met on the schematic |
+| code error at +18 uA input against the bench Iref, typical corner | at least -6, at most 6 | -1.1291 | LSB | tt | -1.1291 | -1.1291 | met on the schematic |
+| code error at -18 uA input against the bench Iref, no trim | at least -6, at most 6 | -1.1686 | LSB | fast_hot | -1.1686 | 0.25434 | met on the schematic |
+| code error at -6 uA input against the bench Iref, no trim | at least -6, at most 6 | -1.1234 | LSB | fast_hot | -1.1234 | -0.84517 | met on the schematic |
+| code error at +8 uA input against the bench Iref, no trim | at least -6, at most 6 | -0.45452 | LSB | fast_hot | -0.45452 | -0.26275 | met on the schematic |
+| code error at +18 uA input against the bench Iref, no trim | at least -6, at most 6 | -1.1291 | LSB | tt | -1.1291 | -0.16021 | met on the schematic |
+| zero-input code against mid-scale (511.5), no trim | at least -3, at most 3 | -2.5 | LSB | tt | -2.5 | -1.5 | met on the schematic |
+| zero-input code against mid-scale (511.5), every fixed-seed mismatch sample at every corner | at least -3, at most 3 | 3.5 | LSB | slow_cold sample 8 | -3.5 | 3.5 | missed on the schematic |
 | power-down release to the ready flag | at most 3 | 2.1508 | us | tt | 2.1508 | 2.1508 | met on the schematic |
-| first conversion after ready against the settled code of the same input | at least -2, at most 2 | 1 | LSB | slow_cold | -1 | 1 | met on the schematic |
-| mean analog supply current while converting | at most 250 | 138.56 | uA | tt | 138.56 | 138.56 | met on the schematic |
-| mean analog supply current in power-down, from a transient | at most 1 | 0.43181 | uA | fast_hot | 0.43181 | 0.43181 | met on the schematic |
-| sampled noise of one copier, rms, estimated from .noise | at most 0.25 | 1.406 | LSB | fast_hot | 1.1874 | 1.406 | missed on the schematic |
-| least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold | at least 0 | 110.96 | mV | slow_cold | 110.96 | 110.96 | met on the schematic |
-| phase margin of the NMOS booster loop in hold | at least 55 | 77.09 | deg | slow_cold | 77.09 | 85.12 | met on the schematic |
-| phase margin of the PMOS booster loop in hold | at least 55 | 69.67 | deg | tt | 69.67 | 72.78 | met on the schematic |
-| phase margin of the copier rail regulator at its lightest and heaviest load | at least 55 | 73.27 | deg | fast_hot | 73.27 | 86.51 | met on the schematic |
-| phase margin of the comparator's shunt-feedback loop | at least 55 | 68.84 | deg | slow_cold | 68.84 | 85.38 | met on the schematic |
+| first conversion after ready against the settled code of the same input | at least -2, at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| mean analog supply current while converting | at most 250 | 195.17 | uA | tt | 195.17 | 195.17 | met on the schematic |
+| mean analog supply current in power-down, from a transient | at most 1 | 0.53059 | uA | fast_hot | 0.53059 | 0.53059 | met on the schematic |
+| sampled noise of one copier, rms, estimated from .noise | at most 0.25 | 1.0671 | LSB | fast_hot | 0.79097 | 1.0671 | missed on the schematic |
+| least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold | at least 0 | 114.71 | mV | slow_cold | 114.71 | 114.71 | met on the schematic |
+| phase margin of the NMOS booster loop in hold | at least 55 | 75.15 | deg | tt | 75.15 | 78.99 | met on the schematic |
+| phase margin of the PMOS booster loop in hold | at least 55 | 69.99 | deg | fast_hot | 69.99 | 72.49 | met on the schematic |
+| phase margin of the copier rail regulator at its lightest and heaviest load | at least 55 | 105.3 | deg | fast_hot | 105.3 | 121 | met on the schematic |
+| phase margin of the comparator's shunt-feedback loop | at least 55 | 79.02 | deg | slow_cold | 79.02 | 82.66 | met on the schematic |
 | model ENOB from a 2,048-point coherent sine | at least 8.5 |  | bits |  |  |  | not measured |
 | model INL, highest, from a ramp histogram | at most 3 |  | LSB |  |  |  | not measured |
 | model INL, lowest, from a ramp histogram | at least -3 |  | LSB |  |  |  | not measured |
@@ -75,17 +75,33 @@ The table is the `spec/table.md` that `signoff run signoff/camber_copier.toml` (
 | worst setup slack of the routed sequencer at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed sequencer at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed sequencer at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| held +20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.33997 | LSB | fast_hot | -0.33997 | -0.13286 | met on the schematic |
-| held -20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.72013 | LSB | fast_hot | -0.72013 | -0.47821 | missed on the schematic |
-| held +20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.066048 | LSB | tt | -0.066048 | -0.05888 | met on the schematic |
-| held -20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.15155 | LSB | tt | -0.15155 | -0.1321 | met on the schematic |
-| largest excursion of IIN beyond VSSA or VDDA in power-down at -20 and +20 uA input | at most 100 | 15.049 | mV | fast_hot | 13.694 | 15.049 | met on the schematic |
+| held +20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.58624 | LSB | fast_hot | -0.58624 | -0.13773 | missed on the schematic |
+| held -20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.60365 | LSB | fast_hot | -0.60365 | -0.2688 | missed on the schematic |
+| held +20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.16512 | LSB | fast_hot | -0.16512 | -0.13619 | met on the schematic |
+| held -20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.22554 | LSB | fast_hot | -0.22554 | -0.15002 | met on the schematic |
+| sampling copier against what a copier holding +20 uA feeds it, 91 ns after the transfer makes | at least -0.5, at most 0.5 | -0.37421 | LSB | slow_cold | -0.37421 | -0.069012 | met on the schematic |
+| sampling copier against what a copier holding -20 uA feeds it, 91 ns after the transfer makes | at least -0.5, at most 0.5 | 0.46663 | LSB | slow_cold | 0.1232 | 0.46663 | met on the schematic |
+| least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold, every corner | at least 0 | 55.938 | mV | fast_hot | 55.938 | 114.71 | met on the schematic |
+| step between the codes of inputs 2.5 LSB either side of zero, against the ideal step | at least -1.5, at most 1.5 | 3.9896 | LSB | slow_cold | 1.9685 | 3.9896 | missed on the schematic |
+| largest excursion of IIN beyond VSSA or VDDA in power-down at -20 and +20 uA input | at most 100 | 13.804 | mV | fast_hot | 12.486 | 13.804 | met on the schematic |
+| wrong decisions of six, at +0.5, -0.5, +0.5, -0.5 LSB and at +22 and -22 uA held current | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| wrong decisions of four, at +0.25 and -0.25 LSB held current, each after a decision of either sign | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| comparator input above its quiescent voltage at +22 uA, from the strobe to the end of the hold | at most 150 | 111.92 | mV | slow_cold | 63.195 | 111.92 | met on the schematic |
+| comparator input below its quiescent voltage at -22 uA, from the strobe to the end of the hold | at least -150 | -90.094 | mV | fast_hot | -90.094 | -35.875 | met on the schematic |
+| least spacing td of the switch events after a clock edge | at least 1 | 1.0948 | ns | fast_hot | 1.0948 | 1.4948 | met on the schematic |
+| greatest spacing td of the switch events after a clock edge | at most 3 | 1.6713 | ns | tt | 1.1974 | 1.6713 | met on the schematic |
+| switch events out of order (sample open, steering make, break, make, each at least 0.5 ns after the step before), repeated or stray | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| lowest copier node at which the sink, switch included, is within 0.1 % of its current at the top of the node range | at most 350 | 327.13 | mV | fast_hot | 308.74 | 327.13 | met on the schematic |
+| sink current against the current entering IREF, worst over the copier node range | at least -0.5, at most 0.5 | -0.046386 | % | fast_hot | -0.046386 | -0.038303 | met on the schematic |
+| source current against the current entering IREF, worst over the copier node range | at least -0.5, at most 0.5 | 0.10954 | % | fast_hot | -0.042453 | 0.10954 | met on the schematic |
+| sink current at its first use, 3.4 us after power-down release, against its settled value | at least -0.1, at most 0.1 | -0.1112 | % | slow_cold | -0.1112 | -0.0022064 | missed on the schematic |
+| source current at its first use, 3.4 us after power-down release, against its settled value | at least -0.1, at most 0.1 | -0.12455 | % | slow_cold | -0.12455 | 0.0017532 | missed on the schematic |
 
 ## Commands
 
-You need the `signoff` command on the PATH, the SKY130 kit under `PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, GNU make and Python 3 with pytest. `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+You need the `signoff` command on the PATH, the SKY130 kit under `PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, Magic, GNU make and Python 3 with pytest. `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
-Run the main job, the convert bench at the typical corner (four DC conversions on transistors):
+Run the main job, the convert bench at the typical corner (four DC conversions and the step across mid-scale on transistors):
 
 ```
 make convert
@@ -97,25 +113,36 @@ Run the tests (pytest on the measurement code, then `signoff run` on every confi
 make test
 ```
 
-The Makefile passes signoff `-j` with the cores that the CPU quota grants (`tools/usable_cores.py`), so a container that reports more cores than it may use does not run its benches into their time-outs. `make bench BENCH=copier CORNER=fast_hot` runs one bench at one corner. `make figures` prints the block benches that no row reads yet (reference, comparator, phase) at every corner.
+`make all` builds the sequencer for co-simulation, the phase delay netlist and the layout. The Makefile passes signoff `-j` with the cores that the CPU quota grants (`tools/usable_cores.py`), so a container that reports more cores than it may use does not run its benches into their time-outs. `make bench BENCH=copier CORNER=fast_hot` runs one bench at one corner. Two targets run outside CI: `make crossings` runs the copier, loop, rail, reference, comparator and phase benches at five crossings of the ranges (corners/crossings.toml) and prints a table of their figures, and `make mismatch SAMPLES=N` runs the zero bench with N fixed-seed samples at tt and prints the spread and every seed outside ±3 LSB.
 
 ## Benches
 
 Each deck is a plain ngspice deck in `benches/`. The converter decks feed IIN and IREF through 10 MOhm and 0.5 pF with a 0 V source into each pin, and CLK and PD through 1 kOhm with 1 ns edges. The ideal code is computed from the currents measured entering IIN and IREF.
 
-| bench | what it runs | time at tt, one thread |
+| bench | what it runs | time at tt |
 |---|---|---|
-| convert | wake-up, then -18, -6, +8 and +18 uA, one conversion each, in one 18.6 us transient | 1.9 min |
-| zero | wake-up, then one conversion with no current into IIN (6.6 us) | 27 s |
-| wake | 1.5 us of power-down at -20 uA and then +20 uA input, release, three conversions of -7 uA | 71 s |
-| copier | one copier sampling and holding ±20 uA into a sampling neighbour, a second holding copier and the reference steering on the node, settling 91 ns after the transfer, .noise in sample and hold at -20, 0 and +20 uA, saturation margins | 5 s |
-| rail | a copier holding ±20 uA into a sampling neighbour while VCOP takes 20 uA more load, and while VDDA steps by 1 mV | 7 s |
-| loop | loop gain of both boosters, the rail regulator (light and heavy load) and the comparator front end, each opened in hold | 4 s |
-| reference | sink and source current against the bench reference from X = 0.40 to 0.85 V, compliance, power-down | 4 s |
-| comparator | six decisions at ±0.5 LSB and ±22 uA, input excursion, supply current | 3 s |
-| phase | the sequencer and the phase delay on kit transistors: td and the order of every event | 15 s |
+| convert | wake-up, then -18, -6, +8 and +18 uA and 2.5 LSB either side of zero, one conversion each, in one 26.6 us transient | 40.6 min |
+| zero | wake-up, then one conversion with no current into IIN (6.6 us) | 7.8 min |
+| wake | 1.5 us of power-down at -20 uA and then +20 uA input, release, three conversions of -7 uA | 16.7 min |
+| copier | one copier sampling and holding ±20 uA into a sampling neighbour, a second holding copier and the reference steering on the node, settling 91 ns after the transfer, droop, .noise in sample and hold at -20, 0 and +20 uA, saturation margins | 89 s |
+| rail | a copier holding ±20 uA into a sampling neighbour while VCOP takes 20 uA more load, and while VDDA steps by 1 mV | 3.5 min |
+| loop | loop gain of both boosters, the rail regulator (light and heavy load) and the comparator front end, each opened in hold | 30 s |
+| reference | sink and source current against the bench reference over the copier node range, compliance, power-down, and both currents at their first use after release | 16 s |
+| comparator | ten decisions (±0.5 LSB, ±22 uA, ±0.25 LSB after each sign) on the bias block's rail and dump node, strobe 40 ns after the transfer makes, input excursion | 47 s |
+| phase | the sequencer and the phase delay on kit transistors through one conversion; td and the order of every event at ten edges, one of each kind | 1.8 min |
 
-The times were taken with `signoff sim -j 1 CONFIG BENCH --corner tt --samples 0` on 2026-12-21, nine benches at once on eight cores. A whole `signoff run` took 4 minutes on eight cores, the planted fault included.
+Each time is the wall time of that bench at tt in the same signoff run, with eight simulations at once on this machine (8 cores, AMD EPYC) and one more job beside them, so a bench alone runs faster. The whole run took 60 minutes wall and 388 CPU-minutes (user plus sys); the 33 zero runs took about two thirds of that, and the converter decks are dominated by the phase delay's kit-cell transistors (design notes, Run time of the converter decks). The layout configuration takes about a minute.
+
+## Layout
+
+The copier and the reference are drawn by `layout/camber_core_layout.tcl` from the kit's Magic device generators. `make layout`, which `make all` runs, writes `build/layout/camber_copier.gds` and `camber_reference.gds`. Each copier device is one line of a table at the top of its section (model, W, L, fingers, nets, row), so you change a size by editing that line and the netlist and running `make layout`. Every contact rises on metal 2 to a metal-3 track in a channel beside its row, and a net in more than one channel has a metal-4 trunk over the rows. The memory gates GN and GP run between guard tracks and trunks of VSSA and VCOP, left of the rows, away from X and the switch drivers.
+
+| cell | drawn | area |
+|---|---|---|
+| camber_copier | XMN and XMP each with a dummy finger at both ends and a dummy row above and below, in one guard ring; memory capacitors beside their devices; rows: NMOS booster, NMOS side, switch driver, PMOS side, PMOS booster | 10,680 um2 |
+| camber_reference | XMN1, XMN2 and XMN5 in five common-centroid rows of two-finger units, XMP1 and XMP2 in four; cascodes, bias and the four steering switches drawn flat | 49,246 um2 |
+
+`signoff/camber_core_layout.toml` checks DRC (KLayout and Magic), LVS (Magic and netgen) and extraction of both cells, holds each to its own bench rows (a copier alone at the bias block's rail and references, and the reference's sink and source), and plants a layout fault (an end dummy of each memory device on the drain net) that LVS catches. `signoff/camber_copier.toml` simulates the extracted cells with their wiring capacitance.
 
 ## Files
 
@@ -124,7 +151,9 @@ The times were taken with `signoff sim -j 1 CONFIG BENCH --corner tt --samples 0
 | cells | one subcircuit per block |
 | benches | ngspice decks and the shared drive and d_cosim includes |
 | rtl | camber_sequencer and the structural camber_phase_delay |
-| tools | figures from the transients and the loop gains, the generator of the phase delay netlist, and the count of usable cores for signoff |
-| tests | pytest cases for the tools, and the planted faults |
-| signoff | the configuration, the locked limits and the pending list |
+| tools | figures from the transients, the loop gains and the phase order, the crossing table and the mismatch spread, the generator of the phase delay netlist, and the count of usable cores for signoff |
+| tests | pytest cases for the tools, and the planted faults (circuit and layout) |
+| signoff | the models configuration with the locked limits, the layout configuration, and the pending list |
+| corners | the crossings of the ranges, a configuration outside CI |
+| layout | the Magic script that draws the copier and the reference |
 | doc | the design review table and the design notes |
