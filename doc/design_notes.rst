@@ -56,7 +56,7 @@ With W = 1 um devices, camber_switch dropped 0.36 V at 20 uA at slow_cold, where
 Rail transient in step 3
 ------------------------
 
-A sampling copier that starts to source 20 uA is a step load on VCOP. With a 3 uA error amplifier the rail rang by 30 mV for about 150 ns, and the sampled current was still 1.5 to 2.6 LSB off 91 ns after the transfer made. A larger decoupling capacitor made the ringing slower. The error amplifier then ran at 12 uA with a 0.8 pF Miller capacitor (loop_rail 61 degrees at tt), and the step-3 settling figure was 2 to 2.5 LSB at full scale. The amplifier was later rebuilt for gain (see Rail regulator gain), and the figure is now 1.3 to 1.4 LSB for a held +20 uA and 4.3 to 5.0 LSB for a held -20 uA. A faster loop (0.5 pF, 6 to 9 MHz) was tried and did not lower it.
+A sampling copier that starts to source 20 uA is a step load on VCOP. With a 3 uA error amplifier the rail rang by 30 mV for about 150 ns, and the sampled current was still 1.5 to 2.6 LSB off 91 ns after the transfer made. A larger decoupling capacitor made the ringing slower. The error amplifier then ran at 12 uA with a 0.8 pF Miller capacitor (loop_rail 61 degrees at tt), and the step-3 settling figure was 2 to 2.5 LSB at full scale. The amplifier was later rebuilt for gain (see Rail regulator gain), and the figure became 1.3 to 1.4 LSB for a held +20 uA and 4.3 to 5.0 LSB for a held -20 uA. A faster loop (0.5 pF, 6 to 9 MHz) was tried and did not lower it, because the large mirror loads still rang the rail (see Rail ringing and the sampling copier, where the figure falls within ±0.5 LSB).
 
 Power-down leakage
 ------------------
@@ -110,7 +110,7 @@ Rail regulator gain
 
 The memory capacitor holds the PMOS gate to VCOP, but the well does not follow VCOP, so a rail change between sample and hold moves a held PMOS current through the body effect. The first regulator had a loop gain of only 5.5 at fast_hot, because its LVT load devices (2 um by 1 um) sat in triode 0.32 V under VDDA. 20 uA more load on VCOP then moved the rail by 6.7 mV and a held -20 uA by -5.0 LSB (rail bench).
 
-The error amplifier's loads are now 64 um by 8 um, for a loop gain of 35 to 90 (loop bench, 10 Hz). Two steps on the way failed. A 6 uA tail with a 1.25 pF Miller capacitor gave a 2.6 to 3.5 MHz loop, and the copier bench then read 12 to 27 LSB of error 91 ns after the transfer. A 16 um by 4 um input pair coupled every rail step through its gate capacitance into VREF, which moved by 9 mV. The kept amplifier has a 12 uA tail, a 4 um by 2 um input pair, and a 0.8 pF Miller capacitor with 15 kOhm in series, which puts the zero in the left half-plane (loop_rail 73 to 87 degrees, 4.5 to 6.4 MHz). The replica now carries J itself on a 0.4 pF capacitor, so VREF is stiff and charges quickly after power-down. The load step still moves a held -20 uA by up to 0.7 LSB at slow_cold and fast_hot, where the loop gain is 35 to 60.
+The error amplifier's loads became 64 um by 8 um, for a loop gain of 35 to 90 (loop bench, 10 Hz). Two steps on the way failed. A 6 uA tail with a 1.25 pF Miller capacitor gave a 2.6 to 3.5 MHz loop, and the copier bench then read 12 to 27 LSB of error 91 ns after the transfer. A 16 um by 4 um input pair coupled every rail step through its gate capacitance into VREF, which moved by 9 mV. The kept amplifier has a 12 uA tail, a 4 um by 2 um input pair, and a 0.8 pF Miller capacitor with 15 kOhm in series, which puts the zero in the left half-plane (loop_rail 73 to 87 degrees, 4.5 to 6.4 MHz). The replica now carries J itself on a 0.4 pF capacitor, so VREF is stiff and charges quickly after power-down. The load step still moved a held -20 uA by up to 0.7 LSB at slow_cold and fast_hot, where the loop gain is 35 to 60. The large loads were later replaced, and the well returned to the rail instead (see Rail ringing and the sampling copier, and Memory well).
 
 Quiescent current
 -----------------
