@@ -5,12 +5,11 @@
 XIP PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIN PDB PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* local reference gate, grounded in power-down
-XGP IREFN PDB NG VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XGG NG PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 * PMOS bias leg
-XMBP BP NG VSSA VSSA sky130_fd_pr__nfet_01v8 W=45 L=20 nf=2 ad=6.5 as=13 pd=47 ps=94 $ 6 uA, the reference unit at 0.3 of its width; charges the BP filter within 0.3 us of release
+* The leg mirror's gate stays on IREFN in power-down, where the reference keeps IREFN at its working
+* voltage, and a drain switch stops the leg; so release draws no gate charge from IREFN.
+XMBP BPS IREFN VSSA VSSA sky130_fd_pr__nfet_01v8 W=45 L=20 nf=2 ad=6.5 as=13 pd=47 ps=94 $ 6 uA, the reference unit at 0.3 of its width; charges the BP filter within 0.3 us of release
+XSBP BP PDB BPS VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch, long enough to leak little in power-down
 XDBP BP BP VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice a booster tail, so each tail runs at 3 uA
 XUBP BP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -43,8 +42,8 @@ XCREF VREF VSSA sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ holds the replica against
 XRT RT BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 24 uA tail, for a loop of 8 to 16 MHz
 XRA PG VREF RT VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate, so rail steps couple little into VREF
 XRB RD VCOPS RT VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRLD RD RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=18.6 ps=37.2 $ small mirror gate, so no slow doublet rings the rail after a load step
-XRLO PG RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=18.6 ps=37.2
+XRLD RD RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=48 L=2 nf=4 ad=6.96 as=10.44 pd=50.3 ps=75.5 $ Vdsat 0.2 V keeps XRLO saturated at fast_hot, where PG sits 0.4 V under VDDA; the gate is a quarter of the 64/8 um that rang the rail
+XRLO PG RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=48 L=2 nf=4 ad=6.96 as=10.44 pd=50.3 ps=75.5
 
 * rail regulator: pass device and compensation
 XPASS VCOP PG VPS VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=7.2 pd=46 ps=52 $ 0.17 V dropout at 80 uA, slow and cold
@@ -85,7 +84,7 @@ XDP DUMP DUMP VCOP VWELL sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=8 ad=5.8 as=6.6
 XDPD DUMP PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA at about 10 mV
 
 * wiring
-CWNG NG VSSA 20f
+CWBS BPS VSSA 20f
 CWBN BN VSSA 30f
 CWBP BP VSSA 30f
 CWVN VBN VSSA 20f

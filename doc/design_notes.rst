@@ -84,6 +84,14 @@ The nominal code is -0.5 or +2.5 LSB according to the first decision. A copy of 
 
 With the rail regulator and the memory well reworked (see Rail ringing and the sampling copier), copies settle within 0.5 LSB at every corner. On the extracted core the zero code then depends on the drawn copier's full-scale transfer errors (see Layout): the nominal code is -2.5, -2.5 and -1.5 LSB at tt, slow_cold and fast_hot, and 2 of the 30 mismatch samples are outside ±3 LSB (+3.5 and -3.5 at slow_cold). The same errors open the codes either side of mid-scale by 2 to 4 LSB (mid_scale_step, listed).
 
+Either side of zero every residue runs through full-scale copies of one sign, so mid_scale_step reads about twice the difference between the +20 uA and the -20 uA transfer errors, summed over the transfers of a bit cycle. The charge that the sample switches leave on each gate was tried as the knob, on a bench with an extracted copier A holding ±20 uA into a schematic copier B (both with the changed sizes), at tt; the transfer errors were -0.23 and -0.57 LSB before:
+
+1. GP's NMOS dummy 0.2 um long in place of 0.15: -0.74 and -1.90 LSB.
+2. GN's NMOS dummy 0.2 um long: -1.26 and -1.60 LSB.
+3. GP's NMOS sample switch 0.17 um and 0.16 um long in place of 0.15: -0.10 and -0.66 LSB, and -0.16 and -0.81 LSB.
+
+The dummies cannot be shorter or narrower than they are (0.42 um by 0.15 um, the kit's least), and the switch lengths moved the -20 uA error in both directions by about 0.15 LSB, which is as large as the effect sought, so none was kept and the row stays listed with its figure.
+
 Sampled noise
 -------------
 
@@ -126,6 +134,8 @@ With the memory wells on VDDA, a 1 mV step on VDDA between sample and hold moved
 
 That well still stood still while VCOP moved, so every load step on the rail moved the held PMOS currents through the body effect, at about 60 nA per mV for a held -20 uA. The well's 7 pF is now a MIM capacitor returned to VCOP, so the well follows the rail at once and VDDA only over about 10 us. The replica must not see this: with its PMOS on the same well, a rail step lifted VREF through the replica's own body effect, and the loop bench read the rail loop's phase as more than 360 degrees. The replica sits on a well of its own, filtered from VDDA to VSSA as before. On release from power-down VCOP rises by about 1 V, which the capacitor would carry onto the well, so a PMOS switch holds the well at VDDA until READY (bias block port READY from the sequencer). With the well on the rail, rail_load_m went from -0.70 and -0.72 LSB at slow_cold and fast_hot to -0.26 and -0.49 LSB (rail bench, schematic copiers). In the final run, on the extracted copiers and with the bias change below, rail_load_p and rail_load_m read -0.59 and -0.60 LSB at fast_hot (listed), and -0.27 LSB or less at tt and slow_cold.
 
+At fast_hot that load step moved VCOP by 2.7 mV against 0.6 mV at tt, and the loop gain at 10 Hz was 9.4 (loop bench). The operating point showed why: the LVT pass device needs only 0.4 V of gate drive there, so PG sat 0.4 V under VDDA, and the 16 um by 2 um output load of the error amplifier, with 0.36 V of Vdsat, was at the edge of triode (its output conductance ten times the diode's). Loads of 16 um by 4 um made it worse (loop gain 6.0, a larger Vdsat). Loads of 48 um by 2 um (Vdsat about 0.2 V, a gate a quarter of the 64 um by 8 um that rang the rail) raise the loop gain at fast_hot to 13.1, with 100 to 120 degrees of phase margin at 6 to 14 MHz; the droop fell to 1.4 mV and rail_load_p and rail_load_m to -0.31 and -0.42 LSB at fast_hot (rail and loop benches, signoff sim of 2026-12-22 05:10 UTC). copier_settle_p and copier_settle_m did not move.
+
 Bias line noise
 ---------------
 
@@ -151,6 +161,8 @@ Run time of the converter decks
 
 The converter decks are dominated by the phase delay's 600 kit-cell transistors (of 863 in the core), which switch at every clock edge. On this machine a zero run took 580 CPU-seconds at tt under load, against 27 s in the earlier bench table. KLU (.options klu) cut it to 358 s and a 5 ns ceiling on the time step to 273 s, with the same code (zero bench at tt, 6.6 us). KLU breaks .noise, so it is set only in the converter decks.
 
+A zero run at tt alone (8 cores, nothing else running) then took 282 s: 9,072 accepted and 2,767 rejected time points, 48,614 Newton iterations, 213 s of it in device evaluation, about 190 time points in the 8 ns after each rising clock edge and almost none between edges. A larger trtol changed nothing, so ngspice's charge tolerance (chgtol, 1e-14 C by default) sets the step at the edges. Against runs with chgtol at 1e-15 C, with and without a 1 ns step ceiling (code 509 each), the zero code at tt was unchanged with 3e-14 and 5e-14 C (30,473 and 24,403 iterations) and moved by 4 LSB with 1e-13 C, with and without Gear integration. With 5e-14 C the zero codes at slow_cold and fast_hot and all six codes of the convert bench at tt were those of the last full run (convert at tt wrote 23,788 time points against 48,714). The converter decks now set chgtol=5e-14.
+
 The whole signoff run of the models configuration took 60 minutes wall and 388 CPU-minutes on this machine's eight cores (2026-12-22, 01:42 to 02:43 UTC), with one more simulation job beside it. The zero bench took 7 to 9 minutes a run, so its 33 runs took about two thirds, and the convert bench 41 to 45 minutes a corner after the step across mid-scale was added to it. Within CI's 120 minutes this fits on eight cores but not on two. The earlier estimate of 27 s a zero run came from a faster machine; a lighter phase delay (fewer cells switching at each edge) is the way to bring the converter decks back near the 30 minutes that CI aims at.
 
 Input in power-down
@@ -171,7 +183,7 @@ In power-down IREFN was grounded and cut off from IREF. On release the bench cur
 Bias start-up
 -------------
 
-With 3 pF on each bias line and 1.5 uA in each bias leg, BP and BN took about 1.2 us each to leave their rails after release, and at slow_cold VCOP rose only when READY released the well, 2.2 us after release. The well then rose 0.7 V above VDDA and relaxed through the first conversion, which read -18.5 LSB at -18 uA (convert bench on the extracted core). The bias legs now carry 6 uA with four-times-wider diodes, so the mirrored currents are unchanged, and VCOP is up 1.3 us after release at slow_cold, 0.8 us before READY. The wider BP leg mirror (45 um by 20 um) loads IREFN at release, and the reference is now 0.11 to 0.13 % from settled at its first use at slow_cold (reference bench; 0.000 % with the old 11.25 um mirror). That row is listed.
+With 3 pF on each bias line and 1.5 uA in each bias leg, BP and BN took about 1.2 us each to leave their rails after release, and at slow_cold VCOP rose only when READY released the well, 2.2 us after release. The well then rose 0.7 V above VDDA and relaxed through the first conversion, which read -18.5 LSB at -18 uA (convert bench on the extracted core). The bias legs now carry 6 uA with four-times-wider diodes, so the mirrored currents are unchanged, and VCOP is up 1.3 us after release at slow_cold, 0.8 us before READY. The wider BP leg mirror (45 um by 20 um) loaded IREFN at release: its gate was grounded in power-down and drew about 6 pC from IREFN when the leg switched on, and the reference was 0.11 to 0.13 % from settled at its first use at slow_cold (reference bench; 0.000 % with the old 11.25 um mirror). The mirror's gate now stays on IREFN in power-down, where the reference holds IREFN at its working voltage, and a drain switch on PD stops the leg instead. The wake-up errors at first use are now 0.0001 to 0.0025 % at every corner (reference bench, signoff sim of 2026-12-22 05:05 UTC).
 
 Reference node range and figure accuracy
 ----------------------------------------
