@@ -71,29 +71,23 @@ let margin_b_n = v(dnb) - abs(@m.xb.xmn.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_b_nc = v(xb) - v(dnb) - abs(@m.xb.xmnc.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_b_p = v(vcop) - v(dpb) - abs(@m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin_b_pc = v(dpb) - v(xb) - abs(@m.xb.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_n = (margin_a_n lt margin_b_n) * margin_a_n + (margin_a_n ge margin_b_n) * margin_b_n
-let margin_nc = (margin_a_nc lt margin_b_nc) * margin_a_nc + (margin_a_nc ge margin_b_nc) * margin_b_nc
-let margin_p = (margin_a_p lt margin_b_p) * margin_a_p + (margin_a_p ge margin_b_p) * margin_b_p
-let margin_pc = (margin_a_pc lt margin_b_pc) * margin_a_pc + (margin_a_pc ge margin_b_pc) * margin_b_pc
-meas tran sample_n_p min margin_n from=150n to=199n
-meas tran sample_nc_p min margin_nc from=150n to=199n
-meas tran hold_n_p min margin_n from=250n to=500n
-meas tran hold_nc_p min margin_nc from=250n to=500n
-meas tran sample_p_m min margin_p from=750n to=799n
-meas tran sample_pc_m min margin_pc from=750n to=799n
-meas tran hold_p_m min margin_p from=850n to=1100n
-meas tran hold_pc_m min margin_pc from=850n to=1100n
-let worst = vector(8)
-let worst[0] = sample_n_p
-let worst[1] = sample_nc_p
-let worst[2] = hold_n_p
-let worst[3] = hold_nc_p
-let worst[4] = sample_p_m
-let worst[5] = sample_pc_m
-let worst[6] = hold_p_m
-let worst[7] = hold_pc_m
-let sat_margin_mv = 1000 * vecmin(worst)
-print sat_margin_mv
+* Each window's least margin of each device of A and B is printed; tools/copier_figures.py takes the least of all.
+meas tran sample_n_p_a min margin_a_n from=150n to=199n
+meas tran sample_n_p_b min margin_b_n from=150n to=199n
+meas tran sample_nc_p_a min margin_a_nc from=150n to=199n
+meas tran sample_nc_p_b min margin_b_nc from=150n to=199n
+meas tran hold_n_p_a min margin_a_n from=250n to=500n
+meas tran hold_n_p_b min margin_b_n from=250n to=500n
+meas tran hold_nc_p_a min margin_a_nc from=250n to=500n
+meas tran hold_nc_p_b min margin_b_nc from=250n to=500n
+meas tran sample_p_m_a min margin_a_p from=750n to=799n
+meas tran sample_p_m_b min margin_b_p from=750n to=799n
+meas tran sample_pc_m_a min margin_a_pc from=750n to=799n
+meas tran sample_pc_m_b min margin_b_pc from=750n to=799n
+meas tran hold_p_m_a min margin_a_p from=850n to=1100n
+meas tran hold_p_m_b min margin_b_p from=850n to=1100n
+meas tran hold_pc_m_a min margin_a_pc from=850n to=1100n
+meas tran hold_pc_m_b min margin_b_pc from=850n to=1100n
 
 * transfer error of A at full scale, read as the current B samples
 let ib = @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -134,7 +128,6 @@ meas tran vbp_v find v(vbp) at=190n
 * Enables are driven to this corner's supply, read from the transient.
 meas tran supply find v(vdda) at=10n
 set high = $&supply
-set noise_worst = 0
 foreach held -20u 0 20u
   alter @vsa[pulse] = [ $high $high 0 1n 1n 1 2 ]
   alter @vein[pulse] = [ $high $high 0 1n 1n 1 2 ]
@@ -169,11 +162,7 @@ foreach held -20u 0 20u
   alter @gpb[gain] = $&@m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]
   noise v(held_b) iinb dec 10 100k 10g
   let noise_hold_na = 1e9 * onoise_total
-  print noise_hold_na
-  if noise_hold_na > $noise_worst
-    set noise_worst = $&noise_hold_na
-  end
+  echo noise_hold_na $held $&noise_hold_na
 end
-let noise_lsb = $noise_worst / 39.0625
-print noise_lsb
+* tools/copier_figures.py takes the worst of the three as noise_lsb.
 .endc

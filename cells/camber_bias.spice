@@ -39,7 +39,7 @@ XGJ VREF PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42
 XCREF VREF VSSA sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ holds the replica against the input pair
 
 * rail regulator: error amplifier
-XRT RT BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 24 uA tail, for a loop of 8 to 16 MHz
+XRT RT BN VSSA VSSA sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 24 uA tail, for a loop of 6 to 14 MHz
 XRA PG VREF RT VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate, so rail steps couple little into VREF
 XRB RD VCOPS RT VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRLD RD RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=48 L=2 nf=4 ad=6.96 as=10.44 pd=50.3 ps=75.5 $ Vdsat 0.2 V keeps XRLO saturated at fast_hot, where PG sits 0.4 V under VDDA; the gate is a quarter of the 64/8 um that rang the rail

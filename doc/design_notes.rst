@@ -219,7 +219,7 @@ LVS refuses the estimated wire capacitors, so they left the drawn cells, and the
 Corner crossings
 ----------------
 
-Each block's shortest bench was run once on the final circuit at five crossings of the ranges, with ``make crossings JOBS=1`` on 2026-12-22 (01:42 to 02:27 UTC, one job, on the schematic of camber_bias and the extracted copier and reference). The crossings are ss at 1.62 V and 85 C with high passives (ss_hot_low), ff at 1.62 V and 85 C (ff_hot_low), ff at 1.62 V and -20 C (ff_cold_low), ff at 1.98 V and 85 C with high passives (ff_rc_high), and ss at 1.62 V and -20 C with low passives (ss_rc_low). The table step stopped at the loop bench at ff_hot_low, where the comparator front end's loop gain is 0.56 at 10 Hz and no phase margin exists, so the loop figures are given for the other four crossings. The table was then made with ``tools/crossing_table.py`` per bench.
+Each block's shortest bench was run once on the final circuit at five crossings of the ranges, with ``make crossings JOBS=5`` on 2026-12-22 (05:23 to 05:32 UTC, beside two other simulations, on the schematic of camber_bias and the extracted copier and reference). The crossings are ss at 1.62 V and 85 C with high passives (ss_hot_low), ff at 1.62 V and 85 C (ff_hot_low), ff at 1.62 V and -20 C (ff_cold_low), ff at 1.98 V and 85 C with high passives (ff_rc_high), and ss at 1.62 V and -20 C with low passives (ss_rc_low). The table step stopped at the loop bench at ff_hot_low, where the comparator front end's loop gain is 0.59 at 10 Hz and no phase margin exists, so the loop figures are given for the other four crossings. The tables were then made with ``tools/crossing_table.py`` per bench.
 
 .. list-table::
    :header-rows: 1
@@ -231,101 +231,101 @@ Each block's shortest bench was run once on the final circuit at five crossings 
      - ff_rc_high
      - ss_rc_low
    * - copier.sat_margin_mv
-     - 11.51
-     - 20.38
-     - 70.17
-     - -47.13
-     - 53.9
+     - 9.854
+     - 18.05
+     - 70.05
+     - -53.07
+     - 53.65
    * - copier.transfer_p_lsb
-     - -0.2954
-     - -1.773
-     - -0.9789
-     - -0.1869
-     - -0.3528
+     - -0.277
+     - -1.583
+     - -0.9628
+     - -0.04352
+     - -0.3423
    * - copier.transfer_m_lsb
-     - -0.8253
-     - -2.24
-     - -1.526
-     - -0.7342
-     - -1.091
+     - -0.7665
+     - -1.964
+     - -1.51
+     - -0.4452
+     - -1.057
    * - copier.settle_p_lsb
-     - -0.7847
-     - -0.1298
-     - -0.03988
-     - -0.5917
-     - -0.02623
+     - -0.7817
+     - -0.09494
+     - -0.02246
+     - -0.6216
+     - -0.03442
    * - copier.settle_m_lsb
-     - 0.4695
-     - 0.1602
-     - 0.07885
-     - 0.3828
-     - 0.2546
+     - 0.4339
+     - 0.1002
+     - 0.08084
+     - 0.3254
+     - 0.2423
    * - copier.noise_lsb
-     - 0.8679
-     - 1.033
-     - 1.019
-     - 0.9829
-     - 0.9135
+     - 0.8708
+     - 1.038
+     - 1.02
+     - 0.9952
+     - 0.9101
    * - copier.vcop_v
-     - 1.159
-     - 1.002
-     - 1.214
-     - 1.058
-     - 1.373
+     - 1.157
+     - 0.9966
+     - 1.212
+     - 1.052
+     - 1.371
    * - rail.load_p_lsb
-     - -0.1252
-     - -0.4337
-     - -0.1564
-     - -0.4833
-     - -0.1582
+     - -0.1267
+     - -0.2547
+     - -0.1684
+     - -0.2629
+     - -0.172
    * - rail.load_m_lsb
-     - -0.2348
-     - -0.49
-     - -0.07347
-     - -0.5348
-     - -0.3103
+     - -0.2476
+     - -0.362
+     - -0.3082
+     - -0.3802
+     - -0.3407
    * - rail.vdda_p_lsb
-     - -0.09574
-     - -0.1546
-     - -0.1861
-     - -0.1339
-     - -0.1636
+     - -0.09446
+     - -0.1495
+     - -0.1836
+     - -0.1275
+     - -0.1574
    * - rail.vdda_m_lsb
-     - -0.1293
-     - -0.1833
-     - 0.3436
-     - -0.191
-     - -0.1695
+     - -0.1316
+     - -0.1812
+     - -0.2629
+     - -0.1887
+     - -0.1989
    * - reference.sink_compliance_mv
-     - 332.8
-     - 329
+     - 332.9
+     - 328.7
      - 308.2
-     - 327.1
+     - 326.9
      - 312.2
    * - reference.sink_err_pct
-     - -0.04511
-     - -0.04874
-     - -0.03715
-     - -0.04656
-     - -0.03912
+     - -0.04518
+     - -0.04939
+     - -0.03718
+     - -0.04732
+     - -0.03916
    * - reference.src_err_pct
-     - 0.01739
-     - 0.0497
-     - 0.02071
-     - 0.1096
-     - -0.04258
+     - 0.01742
+     - 0.04984
+     - 0.02073
+     - 0.1097
+     - -0.04252
    * - reference.wake_sink_pct
-     - 0.0008028
-     - -0.0003512
-     - 0.0006022
-     - 0.003363
-     - -0.111
+     - -0.001455
+     - -0.001404
+     - -0.0001004
+     - 0.0003009
+     - 5.019e-05
    * - reference.wake_source_pct
-     - -0.001104
-     - -0.0002507
-     - -0.0006522
-     - -0.001503
-     - -0.1251
+     - 0.0004515
+     - -0.0004515
+     - -0.0001003
+     - -0.001553
+     - -5.02e-05
    * - reference.x_low_v
      - 0.4286
      - 0.3993
@@ -333,11 +333,11 @@ Each block's shortest bench was run once on the final circuit at five crossings 
      - 0.3993
      - 0.537
    * - reference.node_high_v
-     - 0.6527
-     - 0.623
-     - 0.6754
-     - 0.6229
-     - 0.7079
+     - 0.6524
+     - 0.6211
+     - 0.6752
+     - 0.6206
+     - 0.7077
    * - comparator.decide_wrong
      - 0
      - 0
@@ -351,17 +351,17 @@ Each block's shortest bench was run once on the final circuit at five crossings 
      - 0
      - 0
    * - comparator.swing_p_mv
-     - 72.64
-     - 51.56
-     - 43.52
-     - 74.72
-     - 111
+     - 73.3
+     - 52.64
+     - 43.84
+     - 76.37
+     - 111.9
    * - comparator.swing_n_mv
-     - -72.64
-     - -126.1
-     - -69.32
-     - -89.76
-     - -36.58
+     - -73.08
+     - -127.3
+     - -69.78
+     - -90.84
+     - -36.89
    * - phase.td_min_ns
      - 1.334
      - 1.607
@@ -390,24 +390,24 @@ Each block's shortest bench was run once on the final circuit at five crossings 
      - ff_rc_high
      - ss_rc_low
    * - loop.pm_booster_n_deg
-     - 79.07
-     - 74.91
-     - 85.06
-     - 71.84
+     - 79.18
+     - 74.92
+     - 85.37
+     - 71.85
    * - loop.pm_booster_p_deg
-     - 73.55
-     - 69.23
-     - 76.05
-     - 70.82
+     - 73.59
+     - 69.24
+     - 76.25
+     - 70.85
    * - loop.pm_rail_deg
-     - 116.2
-     - 113.5
-     - 115.8
-     - 112.2
+     - 111.3
+     - 109.6
+     - 110.6
+     - 110.4
    * - loop.pm_comparator_deg
-     - 98.31
-     - 82.06
-     - 85.01
-     - 76.34
+     - 94.14
+     - 81.99
+     - 84.86
+     - 76.11
 
-The misses, each listed in the pending list: the copier's saturation margin is -47 mV at ff_rc_high, where high poly resistance lifts the booster references into the cascodes' room; settle_p is -0.78 LSB at ss_hot_low; rail_load_m is -0.53 LSB at ff_rc_high; rail_supply_m is +0.34 LSB at ff_cold_low; the reference is 0.11 to 0.13 % from settled at its first use at ss_rc_low; and at ff_hot_low, where VCOP is 1.00 V, the loop bench reads the comparator front end's loop gain as 0.56 at 10 Hz, so it has no phase margin to give, although the comparator bench decides right there. Every other row of these benches holds at every crossing.
+The misses, each listed in the pending list: the copier's saturation margin is -53 mV at ff_rc_high, where high poly resistance lifts the booster reference VBN and the NMOS cascode has no room at the start of hold (its memory device has 265 mV); settle_p is -0.78 LSB at ss_hot_low and -0.62 LSB at ff_rc_high; rail_supply_m is -0.26 LSB at ff_cold_low; and at ff_hot_low, where VCOP is 1.00 V, the loop bench reads the comparator front end's loop gain as 0.59 at 10 Hz, so it has no phase margin to give, although the comparator bench decides right there. Every other row of these benches holds at every crossing. The earlier run of the same target (01:42 to 02:27 UTC, before the rail amplifier's loads were widened and the BP leg mirror's gate was held on IREFN) also had rail_load_m at -0.53 LSB at ff_rc_high and the reference 0.11 to 0.13 % from settled at its first use at ss_rc_low; both now hold.

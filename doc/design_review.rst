@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by working concrete cases through it: headroom, range, stability and start-up at the worst corner, the sequencer's order of events, and the CPU time of the longest run. Every finding R1 to R9 was fixed in the plan before the first circuit. R10 to R13 were found by the benches, and R14 to R16 by a second review of the plan, each then simulated on the circuit at one corner before it was fixed. C1 to C5 come from a review of the copier at full-scale residue, and R17 to R21 were found while the corners were closed and the core was drawn. The last column names the bench that shows the fix.
+The plan was reviewed before circuit work by working concrete cases through it: headroom, range, stability and start-up at the worst corner, the sequencer's order of events, and the CPU time of the longest run. Every finding R1 to R9 was fixed in the plan before the first circuit. R10 to R13 were found by the benches, and R14 to R16 by a second review of the plan, each then simulated on the circuit at one corner before it was fixed. C1 to C5 come from a review of the copier at full-scale residue, and R17 to R23 were found while the corners were closed and the core was drawn. The last column names the bench that shows the fix.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ The plan was reviewed before circuit work by working concrete cases through it: 
    * - R17
      - Found in the copier bench: the rail regulator's large mirror loads put a pole and zero near 2 MHz, so the rail rang for 150 to 200 ns after each step load, and a class AB sampler memorised about C dVCOP/dt of error (2.4 LSB at tt).
      - blocks
-     - Mirror loads of 16 um by 2 um and a 24 uA tail, a loop of 8 to 16 MHz. The lower DC gain is made harmless by R18.
+     - Mirror loads of 16 um by 2 um and a 24 uA tail, a loop of 8 to 16 MHz. The lower DC gain is made harmless by R18; the loads later became 48 um by 2 um (R23).
      - copier bench (settling rows), loop bench (loop_rail), rail bench
    * - R18
      - Found in the rail bench: with the memory well on filtered VDDA, every rail step moved the held PMOS currents through the body effect (60 nA per mV at -20 uA). Returned to the rail, the well would be lifted 1 V above VDDA on release, and the replica's body would feed the rail back into VREF.
@@ -142,3 +142,28 @@ The plan was reviewed before circuit work by working concrete cases through it: 
      - blocks zero_code
      - Guard tracks and trunks of VSSA and VCOP around GN and GP, gate trunks left of the rows, driver and X tracks kept apart from the gate risers. The copier's full-scale transfer errors fell from +0.99 and -3.26 to -0.10 and -0.64 LSB at tt, and the zero code to -2.5 LSB; the mid-scale step and two mismatch samples stay listed.
      - zero bench on the extracted core (zero_code)
+   * - R22
+     - Found in the reference bench: the bias block's widened BP leg mirror (45 um by 20 um) had its gate grounded in power-down and drew about 6 pC from IREFN on release, so the reference was 0.11 to 0.13 % off at its first use at slow_cold.
+     - costs margin
+     - The mirror's gate stays on IREFN in power-down, and a drain switch on PD stops the leg.
+     - reference bench (reference_wake_sink, reference_wake_source), wake bench (supply_power_down)
+   * - R23
+     - Found in the rail bench: at fast_hot the error amplifier's 16 um by 2 um output load sat at the edge of triode 0.4 V under VDDA, the loop gain was 9.4, and 20 uA more rail load moved a held current by 0.6 LSB.
+     - costs margin
+     - Loads of 48 um by 2 um (Vdsat about 0.2 V): loop gain 13.1 at fast_hot, 100 to 120 degrees at 6 to 14 MHz.
+     - rail bench (rail_load_p, rail_load_m), loop bench (loop_rail)
+   * - R24
+     - Found at review off the table: two inputs about 5 LSB apart across zero converted 8 codes apart at tt, because either side of zero every residue runs through full-scale copies of one sign, and the +20 uA and -20 uA transfer errors differ.
+     - blocks zero_code_mismatch
+     - Not fixed: the sample switches' charge was tried in three attempts (design notes). The case is an own row, listed with its figure.
+     - convert bench (mid_scale_step, every corner)
+   * - R25
+     - Found at review: the copier bench picked its worst saturation margin and its worst noise in ngspice control code, which no test exercised.
+     - costs margin
+     - The bench prints every window's margin of each device and the noise at each held current; tools/copier_figures.py picks the worst, with pytest cases (a known answer, unequal values in both orders, a sign kept, garbled and missing logs). The rail bench picks no worst.
+     - copier bench (copier_margin, copier_headroom, copier_noise); tests/test_copier_figures.py
+   * - R26
+     - Found at review: the converter decks' run time (33 zero runs, two thirds of CI) puts a fresh clone's CI past two hours on a two-core machine.
+     - blocks CI
+     - KLU, a 5 ns step ceiling and chgtol of 5e-14 C, each checked for unchanged codes (design notes, Run time of the converter decks). The phase delay's kit cells remain the larger cost.
+     - every converter deck; the fresh-clone CI times in the design notes

@@ -27,37 +27,37 @@ camber-copier is a 10-bit current-mode cyclic ADC hard macro on SKY130, the colu
 | camber_switch | transmission gate with its two-inverter driver from VDDA |
 | camber_reference | cascoded input diode on IREF, 1:1 sink and source (3,000 um2 NMOS, 1,125 um2 PMOS) in common-centroid rows, make-before-break steering to X3 or DUMP, mirror gates held at their working voltage in power-down; drawn, and simulated from its extraction |
 | camber_comparator | shunt-feedback inverter on VCOP with LVT follower clamps, matched reference inverter with a dummy transfer switch closed by T1C, StrongARM latch with set-reset output |
-| camber_bias | filtered booster bias from IREFN, class AB replica on a well of its own and the VCOP regulator (8 to 16 MHz), booster references VBN and VBP, the memory well VWELL (returned to VCOP, filtered from VDDA over about 10 us, held at VDDA until READY), the dump node and its power-down park to VSSA |
+| camber_bias | filtered booster bias from IREFN, class AB replica on a well of its own and the VCOP regulator (6 to 14 MHz), booster references VBN and VBP, the memory well VWELL (returned to VCOP, filtered from VDDA over about 10 us, held at VDDA until READY), the dump node and its power-down park to VSSA |
 | camber_phase_delay | sky130_fd_sc_hd delay and logic cells that order each switch enable after every clock edge |
 | camber_sequencer | step counter, bit register, CODE and VALID, READY 20 clocks after power-down release |
 | camber_core | wires the leaf cells, with estimated wire capacitance on the nets between them; every transistor deck includes it |
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.toml` (signoff 1.6c) on 2026-12-22, from 01:42 to 02:43 UTC, wrote for the sources of this revision. The copier and the reference are simulated from their extracted layouts in every transistor bench, except where a bench opens a copier's loops (the opened copier, camber_copier_open, stays a schematic). The status column reads "on the schematic" because the bias block, the switches, the comparator and the phase delay are not drawn and are simulated from their netlists in the same benches. The real-number model and the sequencer's own checks are not built, so their rows are not measured. Worst is the worst value over the corners (tt, slow_cold and fast_hot) and, for the mismatch row, over 10 fixed-seed samples at each. The rows after the locked ones are the project's own. A row that is missed is listed with its reason in `signoff/pending`, which CI prints. The sampled noise is an estimate from .noise, because ngspice has no periodic noise analysis.
+The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.toml` (signoff 1.6c) on 2026-12-22, from 05:40 to 06:12 UTC, wrote for the sources of this revision. The copier and the reference are simulated from their extracted layouts in every transistor bench, except where a bench opens a copier's loops (the opened copier, camber_copier_open, stays a schematic). The status column reads "on the schematic" because the bias block, the switches, the comparator and the phase delay are not drawn and are simulated from their netlists in the same benches. The real-number model and the sequencer's own checks are not built, so their rows are not measured. Worst is the worst value over the corners (tt, slow_cold and fast_hot) and, for the mismatch row, over 10 fixed-seed samples at each. The rows after the locked ones are the project's own. A row that is missed is listed with its reason in `signoff/pending`, which CI prints. The sampled noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| code error at -18 uA input against the bench Iref, typical corner | at least -6, at most 6 | 0.080411 | LSB | tt | 0.080411 | 0.080411 | met on the schematic |
-| code error at -6 uA input against the bench Iref, typical corner | at least -6, at most 6 | -0.9847 | LSB | tt | -0.9847 | -0.9847 | met on the schematic |
-| code error at +8 uA input against the bench Iref, typical corner | at least -6, at most 6 | -0.37503 | LSB | tt | -0.37503 | -0.37503 | met on the schematic |
-| code error at +18 uA input against the bench Iref, typical corner | at least -6, at most 6 | -1.1291 | LSB | tt | -1.1291 | -1.1291 | met on the schematic |
-| code error at -18 uA input against the bench Iref, no trim | at least -6, at most 6 | -1.1686 | LSB | fast_hot | -1.1686 | 0.25434 | met on the schematic |
-| code error at -6 uA input against the bench Iref, no trim | at least -6, at most 6 | -1.1234 | LSB | fast_hot | -1.1234 | -0.84517 | met on the schematic |
-| code error at +8 uA input against the bench Iref, no trim | at least -6, at most 6 | -0.45452 | LSB | fast_hot | -0.45452 | -0.26275 | met on the schematic |
-| code error at +18 uA input against the bench Iref, no trim | at least -6, at most 6 | -1.1291 | LSB | tt | -1.1291 | -0.16021 | met on the schematic |
+| code error at -18 uA input against the bench Iref, typical corner | at least -6, at most 6 | 0.086174 | LSB | tt | 0.086174 | 0.086174 | met on the schematic |
+| code error at -6 uA input against the bench Iref, typical corner | at least -6, at most 6 | -0.97171 | LSB | tt | -0.97171 | -0.97171 | met on the schematic |
+| code error at +8 uA input against the bench Iref, typical corner | at least -6, at most 6 | -0.36716 | LSB | tt | -0.36716 | -0.36716 | met on the schematic |
+| code error at +18 uA input against the bench Iref, typical corner | at least -6, at most 6 | -1.082 | LSB | tt | -1.082 | -1.082 | met on the schematic |
+| code error at -18 uA input against the bench Iref, no trim | at least -6, at most 6 | -1.121 | LSB | fast_hot | -1.121 | 0.24031 | met on the schematic |
+| code error at -6 uA input against the bench Iref, no trim | at least -6, at most 6 | -1.0686 | LSB | fast_hot | -1.0686 | -0.86777 | met on the schematic |
+| code error at +8 uA input against the bench Iref, no trim | at least -6, at most 6 | -0.41608 | LSB | fast_hot | -0.41608 | -0.2438 | met on the schematic |
+| code error at +18 uA input against the bench Iref, no trim | at least -6, at most 6 | -1.9348 | LSB | slow_cold | -1.9348 | -0.087723 | met on the schematic |
 | zero-input code against mid-scale (511.5), no trim | at least -3, at most 3 | -2.5 | LSB | tt | -2.5 | -1.5 | met on the schematic |
-| zero-input code against mid-scale (511.5), every fixed-seed mismatch sample at every corner | at least -3, at most 3 | 3.5 | LSB | slow_cold sample 8 | -3.5 | 3.5 | missed on the schematic |
+| zero-input code against mid-scale (511.5), every fixed-seed mismatch sample at every corner | at least -3, at most 3 | -3.5 | LSB | slow_cold sample 4 | -3.5 | 3.5 | missed on the schematic |
 | power-down release to the ready flag | at most 3 | 2.1508 | us | tt | 2.1508 | 2.1508 | met on the schematic |
 | first conversion after ready against the settled code of the same input | at least -2, at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| mean analog supply current while converting | at most 250 | 195.17 | uA | tt | 195.17 | 195.17 | met on the schematic |
-| mean analog supply current in power-down, from a transient | at most 1 | 0.53059 | uA | fast_hot | 0.53059 | 0.53059 | met on the schematic |
-| sampled noise of one copier, rms, estimated from .noise | at most 0.25 | 1.0671 | LSB | fast_hot | 0.79097 | 1.0671 | missed on the schematic |
-| least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold | at least 0 | 114.71 | mV | slow_cold | 114.71 | 114.71 | met on the schematic |
-| phase margin of the NMOS booster loop in hold | at least 55 | 75.15 | deg | tt | 75.15 | 78.99 | met on the schematic |
-| phase margin of the PMOS booster loop in hold | at least 55 | 69.99 | deg | fast_hot | 69.99 | 72.49 | met on the schematic |
-| phase margin of the copier rail regulator at its lightest and heaviest load | at least 55 | 105.3 | deg | fast_hot | 105.3 | 121 | met on the schematic |
-| phase margin of the comparator's shunt-feedback loop | at least 55 | 79.02 | deg | slow_cold | 79.02 | 82.66 | met on the schematic |
+| mean analog supply current while converting | at most 250 | 194.38 | uA | tt | 194.38 | 194.38 | met on the schematic |
+| mean analog supply current in power-down, from a transient | at most 1 | 0.44057 | uA | fast_hot | 0.44057 | 0.44057 | met on the schematic |
+| sampled noise of one copier, rms, estimated from .noise | at most 0.25 | 1.0737 | LSB | fast_hot | 0.7876 | 1.0737 | missed on the schematic |
+| least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold | at least 0 | 114.38 | mV | slow_cold | 114.38 | 114.38 | met on the schematic |
+| phase margin of the NMOS booster loop in hold | at least 55 | 75.17 | deg | tt | 75.17 | 79.06 | met on the schematic |
+| phase margin of the PMOS booster loop in hold | at least 55 | 70.06 | deg | fast_hot | 70.06 | 72.51 | met on the schematic |
+| phase margin of the copier rail regulator at its lightest and heaviest load | at least 55 | 99.84 | deg | fast_hot | 99.84 | 119.6 | met on the schematic |
+| phase margin of the comparator's shunt-feedback loop | at least 55 | 78.81 | deg | slow_cold | 78.81 | 82.5 | met on the schematic |
 | model ENOB from a 2,048-point coherent sine | at least 8.5 |  | bits |  |  |  | not measured |
 | model INL, highest, from a ramp histogram | at most 3 |  | LSB |  |  |  | not measured |
 | model INL, lowest, from a ramp histogram | at least -3 |  | LSB |  |  |  | not measured |
@@ -75,27 +75,27 @@ The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.to
 | worst setup slack of the routed sequencer at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed sequencer at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed sequencer at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| held +20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.58624 | LSB | fast_hot | -0.58624 | -0.13773 | missed on the schematic |
-| held -20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.60365 | LSB | fast_hot | -0.60365 | -0.2688 | missed on the schematic |
-| held +20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.16512 | LSB | fast_hot | -0.16512 | -0.13619 | met on the schematic |
-| held -20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.22554 | LSB | fast_hot | -0.22554 | -0.15002 | met on the schematic |
-| sampling copier against what a copier holding +20 uA feeds it, 91 ns after the transfer makes | at least -0.5, at most 0.5 | -0.37421 | LSB | slow_cold | -0.37421 | -0.069012 | met on the schematic |
-| sampling copier against what a copier holding -20 uA feeds it, 91 ns after the transfer makes | at least -0.5, at most 0.5 | 0.46663 | LSB | slow_cold | 0.1232 | 0.46663 | met on the schematic |
-| least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold, every corner | at least 0 | 55.938 | mV | fast_hot | 55.938 | 114.71 | met on the schematic |
-| step between the codes of inputs 2.5 LSB either side of zero, against the ideal step | at least -1.5, at most 1.5 | 3.9896 | LSB | slow_cold | 1.9685 | 3.9896 | missed on the schematic |
+| held +20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.3095 | LSB | fast_hot | -0.3095 | -0.14899 | met on the schematic |
+| held -20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.42394 | LSB | fast_hot | -0.42394 | -0.2903 | met on the schematic |
+| held +20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.15718 | LSB | fast_hot | -0.15718 | -0.13005 | met on the schematic |
+| held -20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.22298 | LSB | fast_hot | -0.22298 | -0.16819 | met on the schematic |
+| sampling copier against what a copier holding +20 uA feeds it, 91 ns after the transfer makes | at least -0.5, at most 0.5 | -0.37971 | LSB | slow_cold | -0.37971 | -0.051822 | met on the schematic |
+| sampling copier against what a copier holding -20 uA feeds it, 91 ns after the transfer makes | at least -0.5, at most 0.5 | 0.45692 | LSB | slow_cold | 0.12216 | 0.45692 | met on the schematic |
+| least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold, every corner | at least 0 | 51.662 | mV | fast_hot | 51.662 | 114.38 | met on the schematic |
+| step between the codes of inputs 2.5 LSB either side of zero, against the ideal step | at least -1.5, at most 1.5 | 3.9941 | LSB | slow_cold | 1.9778 | 3.9941 | missed on the schematic |
 | largest excursion of IIN beyond VSSA or VDDA in power-down at -20 and +20 uA input | at most 100 | 13.804 | mV | fast_hot | 12.486 | 13.804 | met on the schematic |
 | wrong decisions of six, at +0.5, -0.5, +0.5, -0.5 LSB and at +22 and -22 uA held current | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | wrong decisions of four, at +0.25 and -0.25 LSB held current, each after a decision of either sign | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| comparator input above its quiescent voltage at +22 uA, from the strobe to the end of the hold | at most 150 | 111.92 | mV | slow_cold | 63.195 | 111.92 | met on the schematic |
-| comparator input below its quiescent voltage at -22 uA, from the strobe to the end of the hold | at least -150 | -90.094 | mV | fast_hot | -90.094 | -35.875 | met on the schematic |
+| comparator input above its quiescent voltage at +22 uA, from the strobe to the end of the hold | at most 150 | 112.82 | mV | slow_cold | 63.612 | 112.82 | met on the schematic |
+| comparator input below its quiescent voltage at -22 uA, from the strobe to the end of the hold | at least -150 | -91.13 | mV | fast_hot | -91.13 | -36.163 | met on the schematic |
 | least spacing td of the switch events after a clock edge | at least 1 | 1.0948 | ns | fast_hot | 1.0948 | 1.4948 | met on the schematic |
 | greatest spacing td of the switch events after a clock edge | at most 3 | 1.6713 | ns | tt | 1.1974 | 1.6713 | met on the schematic |
 | switch events out of order (sample open, steering make, break, make, each at least 0.5 ns after the step before), repeated or stray | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| lowest copier node at which the sink, switch included, is within 0.1 % of its current at the top of the node range | at most 350 | 327.13 | mV | fast_hot | 308.74 | 327.13 | met on the schematic |
-| sink current against the current entering IREF, worst over the copier node range | at least -0.5, at most 0.5 | -0.046386 | % | fast_hot | -0.046386 | -0.038303 | met on the schematic |
-| source current against the current entering IREF, worst over the copier node range | at least -0.5, at most 0.5 | 0.10954 | % | fast_hot | -0.042453 | 0.10954 | met on the schematic |
-| sink current at its first use, 3.4 us after power-down release, against its settled value | at least -0.1, at most 0.1 | -0.1112 | % | slow_cold | -0.1112 | -0.0022064 | missed on the schematic |
-| source current at its first use, 3.4 us after power-down release, against its settled value | at least -0.1, at most 0.1 | -0.12455 | % | slow_cold | -0.12455 | 0.0017532 | missed on the schematic |
+| lowest copier node at which the sink, switch included, is within 0.1 % of its current at the top of the node range | at most 350 | 326.97 | mV | fast_hot | 308.71 | 326.97 | met on the schematic |
+| sink current against the current entering IREF, worst over the copier node range | at least -0.5, at most 0.5 | -0.047126 | % | fast_hot | -0.047126 | -0.038342 | met on the schematic |
+| source current against the current entering IREF, worst over the copier node range | at least -0.5, at most 0.5 | 0.10968 | % | fast_hot | -0.04239 | 0.10968 | met on the schematic |
+| sink current at its first use, 3.4 us after power-down release, against its settled value | at least -0.1, at most 0.1 | 0.00045176 | % | slow_cold | 0 | 0.00045176 | met on the schematic |
+| source current at its first use, 3.4 us after power-down release, against its settled value | at least -0.1, at most 0.1 | -0.00045093 | % | fast_hot | -0.00045093 | 0.00020058 | met on the schematic |
 
 ## Commands
 
@@ -121,17 +121,17 @@ Each deck is a plain ngspice deck in `benches/`. The converter decks feed IIN an
 
 | bench | what it runs | time at tt |
 |---|---|---|
-| convert | wake-up, then -18, -6, +8 and +18 uA and 2.5 LSB either side of zero, one conversion each, in one 26.6 us transient | 40.6 min |
-| zero | wake-up, then one conversion with no current into IIN (6.6 us) | 7.8 min |
-| wake | 1.5 us of power-down at -20 uA and then +20 uA input, release, three conversions of -7 uA | 16.7 min |
-| copier | one copier sampling and holding ±20 uA into a sampling neighbour, a second holding copier and the reference steering on the node, settling 91 ns after the transfer, droop, .noise in sample and hold at -20, 0 and +20 uA, saturation margins | 89 s |
-| rail | a copier holding ±20 uA into a sampling neighbour while VCOP takes 20 uA more load, and while VDDA steps by 1 mV | 3.5 min |
-| loop | loop gain of both boosters, the rail regulator (light and heavy load) and the comparator front end, each opened in hold | 30 s |
-| reference | sink and source current against the bench reference over the copier node range, compliance, power-down, and both currents at their first use after release | 16 s |
-| comparator | ten decisions (±0.5 LSB, ±22 uA, ±0.25 LSB after each sign) on the bias block's rail and dump node, strobe 40 ns after the transfer makes, input excursion | 47 s |
-| phase | the sequencer and the phase delay on kit transistors through one conversion; td and the order of every event at ten edges, one of each kind | 1.8 min |
+| convert | wake-up, then -18, -6, +8 and +18 uA and 2.5 LSB either side of zero, one conversion each, in one 26.6 us transient | 19.3 min |
+| zero | wake-up, then one conversion with no current into IIN (6.6 us) | 3.9 min |
+| wake | 1.5 us of power-down at -20 uA and then +20 uA input, release, three conversions of -7 uA | 10.4 min |
+| copier | one copier sampling and holding ±20 uA into a sampling neighbour, a second holding copier and the reference steering on the node, settling 91 ns after the transfer, droop, .noise in sample and hold at -20, 0 and +20 uA, saturation margins | 73 s |
+| rail | a copier holding ±20 uA into a sampling neighbour while VCOP takes 20 uA more load, and while VDDA steps by 1 mV | 3.0 min |
+| loop | loop gain of both boosters, the rail regulator (light and heavy load) and the comparator front end, each opened in hold | 28 s |
+| reference | sink and source current against the bench reference over the copier node range, compliance, power-down, and both currents at their first use after release | 24 s |
+| comparator | ten decisions (±0.5 LSB, ±22 uA, ±0.25 LSB after each sign) on the bias block's rail and dump node, strobe 40 ns after the transfer makes, input excursion | 34 s |
+| phase | the sequencer and the phase delay on kit transistors through one conversion; td and the order of every event at ten edges, one of each kind | 97 s |
 
-Each time is the wall time of that bench at tt in the same signoff run, with eight simulations at once on this machine (8 cores, AMD EPYC) and one more job beside them, so a bench alone runs faster. The whole run took 60 minutes wall and 388 CPU-minutes (user plus sys); the 33 zero runs took about two thirds of that, and the converter decks are dominated by the phase delay's kit-cell transistors (design notes, Run time of the converter decks). The layout configuration takes about a minute.
+Each time is the wall time of that bench at tt in the same signoff run (from its deck's creation to its figures), with eight simulations at once on this machine (8 cores, AMD EPYC) and four more at low priority beside them, so a bench alone runs faster. The whole run took 31 minutes wall and 220 CPU-minutes (user plus sys); the 33 zero runs took more than half of that, and the converter decks are dominated by the phase delay's kit-cell transistors (design notes, Run time of the converter decks). The layout configuration takes about a minute.
 
 ## Layout
 
@@ -151,7 +151,7 @@ The copier and the reference are drawn by `layout/camber_core_layout.tcl` from t
 | cells | one subcircuit per block |
 | benches | ngspice decks and the shared drive and d_cosim includes |
 | rtl | camber_sequencer and the structural camber_phase_delay |
-| tools | figures from the transients, the loop gains and the phase order, the crossing table and the mismatch spread, the generator of the phase delay netlist, and the count of usable cores for signoff |
+| tools | figures from the transients, the copier bench's worst cases, the loop gains and the phase order, the crossing table and the mismatch spread, the generator of the phase delay netlist, and the count of usable cores for signoff |
 | tests | pytest cases for the tools, and the planted faults (circuit and layout) |
 | signoff | the models configuration with the locked limits, the layout configuration, and the pending list |
 | corners | the crossings of the ranges, a configuration outside CI |
