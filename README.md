@@ -142,6 +142,10 @@ The copier and the reference are drawn by `layout/camber_core_layout.tcl` from t
 | camber_copier | XMN and XMP each with a dummy finger at both ends and a dummy row above and below, in one guard ring; memory capacitors beside their devices; rows: NMOS booster, NMOS side, switch driver, PMOS side, PMOS booster | 10,680 um2 |
 | camber_reference | XMN1, XMN2 and XMN5 in five common-centroid rows of two-finger units, XMP1 and XMP2 in four; cascodes, bias and the four steering switches drawn flat | 49,246 um2 |
 
+![camber_copier](doc/img/camber_copier.png) ![camber_reference](doc/img/camber_reference.png)
+
+The two pictures are generated: `$PYTHON_EXE tools/layout_png.py build/layout doc/img` draws them with the kit's KLayout layer colours from the GDS that `make layout` writes for this revision.
+
 `signoff/camber_core_layout.toml` checks DRC (KLayout and Magic), LVS (Magic and netgen) and extraction of both cells, holds each to its own bench rows (a copier alone at the bias block's rail and references, and the reference's sink and source), and plants a layout fault (an end dummy of each memory device on the drain net) that LVS catches. `signoff/camber_copier.toml` simulates the extracted cells with their wiring capacitance.
 
 ## Files
