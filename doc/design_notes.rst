@@ -216,6 +216,11 @@ With that drawing the extracted copier still moved the zero code from -0.5 to -5
 
 LVS refuses the estimated wire capacitors, so they left the drawn cells, and the switch's 2 fF moved to the core-level switch nodes in camber_core. Once camber_copier has a layout, signoff replaces its whole file by the extraction, so the opened copier (camber_copier_open) is listed as a cell of its own with its schematic, and the rail bench reads its sampling copier from that schematic, because extraction renumbers the devices that the bench probes.
 
+Long mismatch run
+-----------------
+
+``make mismatch JOBS=8 SAMPLES=100`` ran the zero bench at tt with fixed seeds 1 to 100 on 2026-12-22 (06:19 to 07:08 UTC, 48 minutes wall and 363 CPU-minutes on this machine's eight cores, nothing else running after 06:20), on the circuit of the signoff run of 05:40 UTC. The zero code against mid-scale had a mean of -0.94 LSB and a standard deviation of 1.84 LSB, from -4.5 (seeds 21 and 88) to +2.5 LSB. The codes fall in two groups, -4.5 to -0.5 LSB (63 samples) and +0.5 to +2.5 LSB (37), as the first decision sends every later residue through full-scale copies of one sign (see Zero-code offset at fast_hot). Eight samples are outside ±3 LSB, all low: seeds 15, 25, 31, 37, 47 and 84 at -3.5 LSB, and 21 and 88 at -4.5 LSB.
+
 Corner crossings
 ----------------
 
