@@ -163,6 +163,8 @@ The converter decks are dominated by the phase delay's 600 kit-cell transistors 
 
 A zero run at tt alone (8 cores, nothing else running) then took 282 s: 9,072 accepted and 2,767 rejected time points, 48,614 Newton iterations, 213 s of it in device evaluation, about 190 time points in the 8 ns after each rising clock edge and almost none between edges. A larger trtol changed nothing, so ngspice's charge tolerance (chgtol, 1e-14 C by default) sets the step at the edges. Against runs with chgtol at 1e-15 C, with and without a 1 ns step ceiling (code 509 each), the zero code at tt was unchanged with 3e-14 and 5e-14 C (30,473 and 24,403 iterations) and moved by 4 LSB with 1e-13 C, with and without Gear integration. With 5e-14 C the zero codes at slow_cold and fast_hot and all six codes of the convert bench at tt were those of the last full run (convert at tt wrote 23,788 time points against 48,714). The converter decks now set chgtol=5e-14.
 
+The whole signoff run of the models configuration then took 31 minutes wall and 220 CPU-minutes on the eight cores (2026-12-22, 05:40 to 06:12 UTC, with four more zero runs at low priority beside it), against 60 minutes and 388 CPU-minutes before. The zero bench took 3.9 minutes at tt, the convert bench 19.3 and the wake bench 10.4. On two cores of this speed that is still about 110 minutes, so the phase delay's cost remains the open item of CI time.
+
 The whole signoff run of the models configuration took 60 minutes wall and 388 CPU-minutes on this machine's eight cores (2026-12-22, 01:42 to 02:43 UTC), with one more simulation job beside it. The zero bench took 7 to 9 minutes a run, so its 33 runs took about two thirds, and the convert bench 41 to 45 minutes a corner after the step across mid-scale was added to it. Within CI's 120 minutes this fits on eight cores but not on two. The earlier estimate of 27 s a zero run came from a faster machine; a lighter phase delay (fewer cells switching at each edge) is the way to bring the converter decks back near the 30 minutes that CI aims at.
 
 Input in power-down

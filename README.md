@@ -160,4 +160,4 @@ The two pictures are generated: `$PYTHON_EXE tools/layout_png.py build/layout do
 | signoff | the models configuration with the locked limits, the layout configuration, and the pending list |
 | corners | the crossings of the ranges, a configuration outside CI |
 | layout | the Magic script that draws the copier and the reference |
-| doc | the design review table and the design notes |
+| doc | the design review table, the design notes, and pictures of the drawn cells (doc/img, made by tools/layout_png.py) |
