@@ -9,7 +9,7 @@ VVP := build/sim/camber_sequencer.vvp
 # oversubscribed benches then run into their time-outs.
 JOBS ?= $(shell python3 tools/usable_cores.py)
 
-.PHONY: all layout convert bench test signoff crossings mismatch clean
+.PHONY: all layout convert bench flow logic test signoff crossings mismatch clean
 
 all: $(VVP) cells/camber_phase_delay.spice layout
 
@@ -61,6 +61,14 @@ mismatch: $(VVP)
 	-$(SIGNOFF) sim -j $(JOBS) --out build/mismatch $(CONFIG) zero --corner tt --samples $(SAMPLES)
 	python3 tools/mismatch_spread.py build/mismatch/spec/zero --figure err_lsb --limit 3 > build/mismatch/spread.md
 	cat build/mismatch/spread.md
+
+# the sequencer and the phase delay through the stock OpenROAD flow on sky130hd, in build/flow
+flow:
+	bash flow/run.sh
+
+# the sequencer's self-checking bench around the model and its reset test, in build/logic
+logic:
+	bash tools/logic_bench.sh
 
 signoff: $(VVP)
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)

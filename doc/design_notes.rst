@@ -223,6 +223,39 @@ Long mismatch run
 
 ``make mismatch JOBS=8 SAMPLES=100`` ran the zero bench at tt with fixed seeds 1 to 100 on 2026-12-22 (06:19 to 07:08 UTC, 48 minutes wall and 363 CPU-minutes on this machine's eight cores, nothing else running after 06:20), on the circuit of the signoff run of 05:40 UTC. The zero code against mid-scale had a mean of -0.94 LSB and a standard deviation of 1.84 LSB, from -4.5 (seeds 21 and 88) to +2.5 LSB. The codes fall in two groups, -4.5 to -0.5 LSB (63 samples) and +0.5 to +2.5 LSB (37), as the first decision sends every later residue through full-scale copies of one sign (see Zero-code offset at fast_hot). Eight samples are outside ±3 LSB, all low: seeds 15, 25, 31, 37, 47 and 84 at -3.5 LSB, and 21 and 88 at -4.5 LSB.
 
+Model coefficient loading
+-------------------------
+
+The first model runs read the fitted coefficients with $fscanf into a string, which Icarus 13 leaves empty with only a VVP error on each line, so every coefficient stayed zero and the model converted ideally (ENOB 9.99 bits at tt). Names are now read into a vector and compared with literals, the model prints how many coefficients it loaded, and the model bench stops unless that count is the full set and Icarus printed no error.
+
+Model copier transfers
+----------------------
+
+The first fit read copier B's terminal current 91 ns after the transfer made. That current still charges the node and both memory gates, so the transfer errors came out at -20 to +12 LSB over the range, with a gain error of -3.2 %. The bench now reads B's memory devices (B is the schematic copier with its probes, A and the second holder H are drawn), as the copier bench does, and the errors are 0.1 to 1.5 LSB. The fit is least squares of o + g x + a x^2 over nine held currents from -20 to +20 uA. At tt its residual is 0.50 LSB, because the points at 91 ns scatter by about ±0.4 LSB with the settling that the copier settle rows bound, and at slow_cold and fast_hot it is 0.05 LSB.
+
+Model agreement at fast_hot
+---------------------------
+
+At tt and slow_cold the model's four codes lie within 0 and +1 LSB of the transistor codes. At fast_hot the model reads 50, 357, 715 and 971 against 47, 355, 715 and 972 on transistors, so the code at -18 uA is 3 LSB high and misses the ±2 LSB row. The transistors there are about 1 LSB low on the negative side (errors -1.12, -1.07, -0.42 and -0.09 LSB) with no tilt, while the model's copier gain error (-0.072 % per transfer) and source error (+0.107 %) tilt its codes by about 3 LSB across the range. Each term alone moves the code at -18 uA by 1 LSB. Three attempts, each rerunning the fit at fast_hot and converting the same four pin currents:
+
+1. Copies read 91 ns after the transfer makes, as a sampler's in the converter: 50, 357, 715, 971 (+3, +2, 0, -1).
+2. The odd part of the transfer error taken as output conductance, so that a held copy moves with the current that the node's sampler takes at the read (in step 3 that is copier 3's sum, not the negated copy of the bench): 50, 356, 715, 971 (+3, +1, 0, -1).
+3. The source and sink errors fitted as functions of the current that copier 3 samples, through the node voltage that it sets, from a sweep of the reference over the copier's node range: 50, 357, 715, 971 (+3, +2, 0, -1). Over that range the source error stays within 0.01 % of +0.10 % at fast_hot.
+
+Reading the copies once settled, 294 ns after the make (gain error -0.097 %), gave the same four codes as the first attempt.
+
+The model keeps the fit of the first attempt and the node-dependent reference of the third. The cause of the difference was not found. The attempts show that it is not the copier's settling, its output conductance or the reference's node dependence. A single transfer equation fitted from one copier pair may miss how copies combine in the converter's own sequence, which was not simulated apart.
+
+Model ENOB
+----------
+
+With the sampled noise that .noise gives for one transfer (0.46 to 0.54 LSB at zero held current and 0.76 to 1.07 LSB at full scale), the model's ENOB is 8.07, 8.27 and 7.95 bits at tt, slow_cold and fast_hot, against 8.5. Without noise it is 9.96 bits at tt, so the noise sets it. Scaling the noise variance of the fast_hot fit, three seeds each, gave 8.17 bits at 0.7 times the variance, 8.37 at 0.5, 8.51 at 0.4 and 8.66 at 0.3, so the row needs every transfer's noise 0.63 times its present rms (0.68 LSB at full scale). By the analysis under Sampled noise that is about 2.5 times the memory capacitance at the same gm, and the third attempt there, 1.44 times the capacitance, already left the sampler 1.1 to 2.7 LSB unsettled. The row is out of reach with this copier at this clock for the same reason as the copier noise row, whose three attempts are recorded there.
+
+Mid-scale step in the model
+---------------------------
+
+On transistors, inputs 2.5 LSB either side of zero convert 2.0, 4.0 and 2.0 LSB further apart than ideal at tt, slow_cold and fast_hot. The model converts the same two inputs -0.02, -0.02 and +0.98 LSB from ideal apart, and its DNL over codes 504 to 519 stays within ±0.75 LSB (ramp with noise). The model's copier equation is a smooth function of the sampled current fitted over the whole range, so the full-scale asymmetry that splits the transistors' codes at zero input (see Zero-code offset at fast_hot) is kept only through the gain term, about 0.1 LSB across full scale at tt. The difference is listed with the mid-scale step row.
+
 Corner crossings
 ----------------
 

@@ -1,0 +1,55 @@
+camber-copier model: copier transfers over the held current range
+.param t_cycle=600n
+
+* supplies and bench reference
+VDDA vdda 0 {vdd}
+VSSA vssa 0 0
+IREFB 0 iref_src 20u
+RREFB iref_src 0 10meg
+CREFB iref_src 0 0.5p
+VIREF iref_src iref 0
+VPD pd 0 0
+
+* bias, reference (steered to the dump node) and rail
+XBIAS irefn pd vdda vbn vbp vcop vwell bn bp dump vdda vssa camber_bias
+XREF xb dump vssa vdda vssa vdda iref irefn pd vdda vssa camber_reference
+
+* holding copier A and a second holding copier H, as drawn, and the sampling copier B
+* B's memory devices are read for the current it would hold, so B is the schematic with its probes.
+XA xa sa vbn vbp vcop vwell bn bp vdda vssa camber_copier
+XH xh sh vbn vbp vcop vwell bn bp vdda vssa camber_copier
+XB xb sb vbn vbp vcop vwell bn bp vdda vssa dnb dnb dpb dpb gnb gpb camber_copier_open
+XTA xa xb ta vdda vssa camber_switch
+XTH xh xb th vdda vssa camber_switch
+
+* input: nine held currents from -20 to +20 uA, one cycle each, alternating in sign
+IINB 0 iin_src PWL(0 -20u 550n -20u 560n 20u 1150n 20u 1160n -15u 1750n -15u 1760n 15u
++ 2350n 15u 2360n -10u 2950n -10u 2960n 10u 3550n 10u 3560n -5u 4150n -5u 4160n 5u 4750n 5u 4760n 0)
+RINB iin_src 0 10meg
+CINB iin_src 0 0.5p
+VIIN iin_src iin 0
+XIN iin xa ein vdda vssa camber_switch
+XIND iin dump eind vdda vssa camber_switch
+
+* sequence: A samples the input for 200 ns, then holds into B, which samples for 300 ns
+VSA sa 0 PULSE({vdd} 0 200n 0.2n 0.2n {t_cycle - 200.4n} {t_cycle})
+VSH sh 0 PULSE({vdd} 0 200n 0.2n 0.2n {t_cycle - 200.4n} {t_cycle})
+VEIN ein 0 PULSE({vdd} 0 204n 0.2n 0.2n {t_cycle - 204.4n} {t_cycle})
+VEIND eind 0 PULSE(0 {vdd} 202n 0.2n 0.2n {t_cycle - 202.4n} {t_cycle})
+VTA ta 0 PULSE(0 {vdd} 206n 0.2n 0.2n 300n {t_cycle})
+VTH th 0 PULSE(0 {vdd} 206n 0.2n 0.2n 300n {t_cycle})
+VSB sb 0 PULSE({vdd} 0 {206n + 300n - 2n} 0.2n 0.2n 100n {t_cycle})
+
+.control
+set num_threads=1
+save i(viin) v(xa) @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+echo "model copier: nine transfers over 5.4 us"
+tran 0.2n 5.4u
+
+* the current that B's memory devices sink, as in the copier bench
+let sampled_b = @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+set wr_singlescale
+set wr_vecnames
+wrdata model_copier.txt i(viin) v(xa) sampled_b
+.endc
+.end

@@ -1,0 +1,183 @@
+// camber real-number model
+
+`timescale 1ns / 1ps
+
+module camber_model (
+    input  logic       CLK,
+    input  logic       PD,
+    input  real        IIN,
+    input  real        IREF,
+    output logic [9:0] CODE,
+    output logic       VALID,
+    output logic       READY
+);
+
+    // Coefficients, in amperes, seconds and amperes squared. Every one is zero by default, which
+    // gives the ideal converter; the model bench loads the fitted set from +camber_coefficients=FILE.
+    real copier_offset = 0.0;       // o: held minus sampled current at zero
+    real copier_gain = 0.0;         // g: relative, odd in the sampled current
+    real copier_step = 0.0;         // a: gate step, per ampere of sampled current squared
+    real copier_leak = 0.0;         // l0: drift of the held current, A/s
+    real copier_leak_slope = 0.0;   // l1: drift per ampere held, 1/s
+    real copier_read_time = 97e-9;  // t_fit: sample opening to the read that the fit used
+    real noise_variance = 0.0;      // v0: sampled noise variance at zero, A^2
+    real noise_variance_slope = 0.0;  // v1: per ampere sampled, A
+    real noise_variance_curve = 0.0;  // v2: per ampere squared, dimensionless
+    real comparator_offset = 0.0;   // input sourced into the comparator at which BIT flips
+    real source_error = 0.0;        // source against the bench IREF, relative, at zero sampled
+    real source_slope = 0.0;        // per ampere that copier 3 samples, as the node moves
+    real source_curve = 0.0;        // per ampere squared
+    real sink_error = 0.0;          // sink, likewise
+    real sink_slope = 0.0;
+    real sink_curve = 0.0;
+    integer seed = 1;
+
+    // copier state: held current and the time its sample switch opened
+    real held [1:3];
+    real opened [1:3];
+
+    logic s1, s2, s3, t13, t23, t1c, in3, rsrc, rsnk, strobe;
+    logic bit_value;
+
+    // steps as they stood in the middle of the clock period
+    logic mid_s1, mid_s2, mid_s3, mid_in3, mid_rsrc, mid_rsnk;
+
+    camber_sequencer sequencer (
+        .CLK(CLK), .PD(PD), .BIT(bit_value),
+        .s1(s1), .s2(s2), .s3(s3), .t13(t13), .t23(t23), .t1c(t1c), .in3(in3),
+        .rsrc(rsrc), .rsnk(rsnk), .STROBE(strobe),
+        .CODE(CODE), .VALID(VALID), .READY(READY)
+    );
+
+    // Load the fitted coefficients
+    initial begin : load
+        string path;
+        logic [8*32:1] name;
+        real value;
+        integer file, count, loaded;
+
+        if ($value$plusargs("camber_seed=%d", seed)) $display("camber_model: noise seed %0d", seed);
+        if ($value$plusargs("camber_coefficients=%s", path)) begin
+            file = $fopen(path, "r");
+            if (file == 0) $fatal(1, "camber_model: cannot open %s", path);
+            loaded = 0;
+            while (!$feof(file)) begin
+                count = $fscanf(file, "%s %f\n", name, value);
+                if (count == 2) begin
+                    set_coefficient(name, value);
+                    loaded = loaded + 1;
+                end else if (count > 0 || !$feof(file)) begin
+                    $fatal(1, "camber_model: unreadable line in %s", path);
+                end
+            end
+            $fclose(file);
+            $display("camber_model: loaded %0d coefficients from %s", loaded, path);
+        end
+    end
+
+    // Names arrive right-aligned in a vector, as $fscanf gives them, so they compare with literals.
+    task automatic set_coefficient(input logic [8*32:1] name, input real value);
+        case (name)
+            "copier_offset":         copier_offset = value;
+            "copier_gain":           copier_gain = value;
+            "copier_step":           copier_step = value;
+            "copier_leak":           copier_leak = value;
+            "copier_leak_slope":     copier_leak_slope = value;
+            "copier_read_time":      copier_read_time = value;
+            "noise_variance":        noise_variance = value;
+            "noise_variance_slope":  noise_variance_slope = value;
+            "noise_variance_curve":  noise_variance_curve = value;
+            "comparator_offset":     comparator_offset = value;
+            "source_error":          source_error = value;
+            "source_slope":          source_slope = value;
+            "source_curve":          source_curve = value;
+            "sink_error":            sink_error = value;
+            "sink_slope":            sink_slope = value;
+            "sink_curve":            sink_curve = value;
+            default: $fatal(1, "camber_model: unknown coefficient %0s", name);
+        endcase
+    endtask
+
+    // Draw a standard normal number (Box-Muller)
+    function automatic real gaussian();
+        real u1, u2;
+        u1 = (($random(seed) & 32'h7fffffff) + 1.0) / 2147483649.0;
+        u2 = (($random(seed) & 32'h7fffffff) + 0.5) / 2147483648.0;
+        return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+    endfunction
+
+    // Held current of copier k now, with its drift since the read that the fit used
+    function automatic real now_held(input int k);
+        real seconds;
+        seconds = $realtime * 1e-9 - opened[k] - copier_read_time;
+        return held[k] + (copier_leak + copier_leak_slope * held[k]) * seconds;
+    endfunction
+
+    // Copy a sampled current into a held one
+    //   i_held = (1 + g) x + a x^2 + o + sigma(x) n,  sigma(x)^2 = v0 + v1 x + v2 x^2
+    function automatic real transfer(input real sampled);
+        real variance;
+        variance = noise_variance + noise_variance_slope * sampled + noise_variance_curve * sampled * sampled;
+        if (variance < 0.0) variance = 0.0;
+        return (1.0 + copier_gain) * sampled + copier_step * sampled * sampled + copier_offset
+            + $sqrt(variance) * gaussian();
+    endfunction
+
+    // Reference current into copier 3's node while it samples x: sourced positive, sunk negative
+    //   I_src = IREF (1 + es + ss x + cs x^2),  I_snk = IREF (1 + ek + sk x + ck x^2)
+    function automatic real reference(input real sampled);
+        if (mid_rsrc) return (1.0 + source_error + source_slope * sampled + source_curve * sampled * sampled) * IREF;
+        if (mid_rsnk) return -(1.0 + sink_error + sink_slope * sampled + sink_curve * sampled * sampled) * IREF;
+        return 0.0;
+    endfunction
+
+    // Note the steps in the middle of the period, because they change on the edge that opens a copier
+    always @(negedge CLK) begin
+        {mid_s1, mid_s2, mid_s3, mid_in3, mid_rsrc, mid_rsnk} <= {s1, s2, s3, in3, rsrc, rsnk};
+    end
+
+    // Copier 3: the input in acquisition, else the sum of copiers 1 and 2 and the reference
+    always @(negedge s3) begin
+        real sampled;
+        if (mid_in3) sampled = IIN;
+        else begin
+            sampled = -now_held(1) - now_held(2) + reference(0.0);
+            sampled = -now_held(1) - now_held(2) + reference(sampled);
+        end
+        held[3] = transfer(sampled);
+        opened[3] = $realtime * 1e-9;
+    end
+
+    // Copiers 1 and 2 sample from copier 3 in steps 1 and 2
+    always @(negedge s1) begin
+        held[1] = transfer(-now_held(3));
+        opened[1] = $realtime * 1e-9;
+    end
+
+    always @(negedge s2) begin
+        held[2] = transfer(-now_held(3));
+        opened[2] = $realtime * 1e-9;
+    end
+
+    // Decide on the current that copier 1 sources into the comparator
+    always @(posedge strobe or posedge PD) begin
+        if (PD) bit_value <= 1'b0;
+        else bit_value <= (-now_held(1) - comparator_offset) > 0.0;
+    end
+
+    // Clear the copiers in power-down
+    always @(posedge PD) begin
+        for (int k = 1; k <= 3; k++) begin
+            held[k] = 0.0;
+            opened[k] = $realtime * 1e-9;
+        end
+    end
+
+    initial begin
+        for (int k = 1; k <= 3; k++) begin
+            held[k] = 0.0;
+            opened[k] = 0.0;
+        end
+    end
+
+endmodule

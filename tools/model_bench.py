@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""camber model bench: block runs, fit, and the real-number model's records"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import camber_figures
+import linearity
+from camber_figures import FigureError
+
+ROOT = Path(__file__).resolve().parent.parent
+LSB = 20e-6 / 512
+CYCLE = 600e-9
+COPIER_HELD = [-20e-6, 20e-6, -15e-6, 15e-6, -10e-6, 10e-6, -5e-6, 5e-6, 0.0]
+NOISE_HELD = ["-20u", "-10u", "0", "10u", "20u"]
+DC_NAMES = ("m90", "m30", "p40", "p90")
+MID_INPUTS = (-97.66e-9, 97.66e-9)
+SINE_COUNT = 2048
+SINE_CYCLES = 107
+SINE_AMPLITUDE = 0.98
+RAMP_COUNT = 32768
+RAMP_SPAN = 1.02
+MID_CODES = range(504, 520)
+COEFFICIENT_COUNT = 16
+
+# signoff's own settings for ngspice, as its plain decks get them
+SPICE_INIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+SPICE_FAILURES = re.compile(r"(^|\s)(error|Unable to open|mismatched XSPICE|singular matrix|timestep too small)",
+                            re.IGNORECASE)
+MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise FigureError(f"{what}: not a number: {text!r}") from None
+    if not np.isfinite(value):
+        raise FigureError(f"{what}: not finite: {text!r}")
+    return value
+
+
+def expand(path, seen=()):
+    """A deck's lines with every $ROOT include written in place and $ROOT resolved."""
+    if path in seen:
+        raise FigureError(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().splitlines():
+        found = INCLUDE.match(line)
+        if found:
+            lines += expand(ROOT / found.group(1), seen + (path,))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def write_deck(template, folder, header, netlist):
+    """The deck of a template with this corner's models and cells after its title line."""
+    lines = expand(ROOT / "benches" / template)
+    deck = [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
+    path = folder / template.replace(".sp", ".cir")
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def run_spice(deck):
+    """Run one deck in its folder; any ngspice error stops the bench."""
+    log = deck.with_suffix(".log")
+    print(f"model: running {deck.name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    failures = [line for line in (result.stdout + result.stderr).splitlines() if SPICE_FAILURES.search(line)]
+    if result.returncode != 0 or failures:
+        raise FigureError(f"{deck.name}: ngspice failed (exit {result.returncode}): {'; '.join(failures[:3])}")
+    return log.read_text().splitlines()
+
+
+def measures(lines, names, what):
+    """Values printed as 'name = number', each exactly once."""
+    found = {}
+    for line in lines:
+        match = MEASURE.match(line)
+        if match and match.group(1).lower() in names:
+            name = match.group(1).lower()
+            if name in found:
+                raise FigureError(f"{what}: {name} printed twice")
+            found[name] = number(match.group(2), f"{what}: {name}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FigureError(f"{what}: missing {', '.join(missing)}")
+    return found
+
+
+def fit_copier(table):
+    """Transfer error o + g x + a x^2 and drift l0 + l1 h from the nine transfers.
+    B's memorised current is read 91 ns after the transfer makes, as a sampler's in the converter,
+    and A's drift is taken from B's tracking between 194 and 294 ns after it makes, once B has settled.
+    """
+    time = camber_figures.column(table, "time")
+    sampled, errors, held, drift, node = [], [], [], [], []
+    for index in range(len(COPIER_HELD)):
+        start = index * CYCLE
+        x = camber_figures.mean_between(time, camber_figures.column(table, "i(viin)"), start + 100e-9, start + 190e-9)
+        read = -camber_figures.value_at(time, camber_figures.column(table, "sampled_b"), start + 297e-9)
+        early = -camber_figures.value_at(time, camber_figures.column(table, "sampled_b"), start + 400e-9)
+        late = -camber_figures.value_at(time, camber_figures.column(table, "sampled_b"), start + 500e-9)
+        if abs(x - COPIER_HELD[index]) > 1e-6:
+            raise FigureError(f"copier transfer {index}: input {x:g} A, expected {COPIER_HELD[index]:g} A")
+        sampled.append(x)
+        node.append(camber_figures.value_at(time, camber_figures.column(table, "v(xa)"), start + 190e-9))
+        errors.append(read - x)
+        held.append(early)
+        drift.append((late - early) / 100e-9)
+    step, gain, offset = np.polyfit(sampled, errors, 2)
+    leak_slope, leak = np.polyfit(held, drift, 1)
+    residual = np.array(errors) - np.polyval([step, gain, offset], sampled)
+    return {"copier_offset": offset, "copier_gain": gain, "copier_step": step,
+            "copier_leak": leak, "copier_leak_slope": leak_slope}, sampled, errors, residual, node
+
+
+def read_noise(lines):
+    """Sampled noise of a transfer at each held current, in A rms."""
+    noise = {}
+    for line in lines:
+        if line.strip().startswith("noise_hold_na"):
+            fields = line.split()
+            if len(fields) != 3 or fields[1] not in NOISE_HELD or fields[1] in noise:
+                raise FigureError(f"noise: unreadable or repeated line {line.strip()!r}")
+            noise[fields[1]] = number(fields[2], "noise at " + fields[1]) * 1e-9
+    missing = [held for held in NOISE_HELD if held not in noise]
+    if missing:
+        raise FigureError("noise: missing held currents " + ", ".join(missing))
+    return noise
+
+
+def fit_reference(table, name, sampled, node):
+    """Error e + s x + c x^2 of the source or sink against the pin, at the node that a copier sampling x sets."""
+    voltage = table[next(iter(table))]
+    current = camber_figures.column(table, name)
+    pin = camber_figures.column(table, "pin")
+    if min(node) < voltage[0] or max(node) > voltage[-1]:
+        raise FigureError(f"{name}: node range {min(node):.3f} to {max(node):.3f} V is outside the sweep")
+    errors = [camber_figures.value_at(voltage, current, v) / camber_figures.value_at(voltage, pin, v) - 1
+              for v in node]
+    curve, slope, zero = np.polyfit(sampled, errors, 2)
+    return {f"{name}_error": zero, f"{name}_slope": slope, f"{name}_curve": curve}
+
+
+def fit_noise(noise):
+    """Variance v0 + v1 x + v2 x^2 through the .noise estimates."""
+    held = [float(text.replace("u", "e-6")) for text in NOISE_HELD]
+    variance = [noise[text] ** 2 for text in NOISE_HELD]
+    curve, slope, zero = np.polyfit(held, variance, 2)
+    return {"noise_variance": zero, "noise_variance_slope": slope, "noise_variance_curve": curve}
+
+
+def write_coefficients(path, coefficients, noise=True):
+    with open(path, "w") as file:
+        for name, value in coefficients.items():
+            if not noise and name.startswith("noise_"):
+                value = 0.0
+            file.write(f"{name} {value:.9e}\n")
+
+
+def run_model(folder, vvp, coefficients_path, mode, codes_path, arguments):
+    command = ["vvp", "-n", str(vvp), f"+camber_coefficients={coefficients_path}", f"+mode={mode}",
+               f"+codes={codes_path}"] + arguments
+    print(f"model: {mode} record in Icarus", flush=True)
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / f"model_{mode}_{Path(codes_path).stem}.log").write_text(result.stdout + result.stderr)
+    output = result.stdout + result.stderr
+    loaded = re.search(r"camber_model: loaded (\d+) coefficients", output)
+    if (result.returncode != 0 or re.search(r"error|fatal", output, re.IGNORECASE) or "wrote" not in output
+            or not loaded or int(loaded.group(1)) != COEFFICIENT_COUNT):
+        raise FigureError(f"model {mode} run failed: {output.strip()[-300:]}")
+
+
+def bench(folder, header, netlist, vddd):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    figures = {}
+
+    # copier transfers, extracted copiers
+    lines = run_spice(write_deck("model_copier.sp", folder, header, netlist))
+    table = camber_figures.read_table(folder / "model_copier.txt")
+    copier, sampled, errors, residual, node = fit_copier(table)
+    for x, error in zip(sampled, errors):
+        print(f"model: transfer at {x * 1e6:+6.2f} uA: {error / LSB:+.3f} LSB")
+    figures["fit_residual_lsb"] = float(np.max(np.abs(residual))) / LSB
+
+    # sampled noise of a transfer
+    noise = read_noise(run_spice(write_deck("model_noise.sp", folder, header, netlist)))
+    for held in NOISE_HELD:
+        print(f"model: noise at {held}A held: {noise[held] / LSB:.3f} LSB")
+    noise_fit = fit_noise(noise)
+
+    # comparator at half an LSB of either sign
+    comparator = measures(run_spice(write_deck("comparator.sp", folder, header, netlist)),
+                          ["offset_lsb", "decide_wrong"], "comparator")
+    if comparator["decide_wrong"] != 0:
+        raise FigureError(f"comparator: {comparator['decide_wrong']:g} wrong decisions, so its offset is not a fit")
+
+    # reference source and sink over the node range
+    run_spice(write_deck("model_reference.sp", folder, header, netlist))
+    reference = fit_reference(camber_figures.read_table(folder / "model_sink.txt"), "sink", sampled, node)
+    reference |= fit_reference(camber_figures.read_table(folder / "model_source.txt"), "source", sampled, node)
+
+    coefficients = dict(copier)
+    coefficients |= {"copier_read_time": 97e-9}
+    coefficients |= noise_fit
+    coefficients |= {"comparator_offset": comparator["offset_lsb"] * LSB}
+    coefficients |= reference
+    write_coefficients(folder / "coefficients.txt", coefficients)
+    write_coefficients(folder / "coefficients_silent.txt", coefficients, noise=False)
+    for name, value in coefficients.items():
+        print(f"model: {name} = {value:.6g}")
+
+    figures |= {"offset_lsb": copier["copier_offset"] / LSB, "gain_error_pct": 100 * copier["copier_gain"],
+                "step_lsb": copier["copier_step"] * 20e-6 ** 2 / LSB,
+                "droop_lsb": (copier["copier_leak"] + copier["copier_leak_slope"] * 20e-6) * 203e-9 / LSB,
+                "noise_zero_lsb": noise["0"] / LSB, "noise_full_lsb": max(noise["-20u"], noise["20u"]) / LSB,
+                "comparator_offset_lsb": comparator["offset_lsb"],
+                "sink_error_pct": 100 * reference["sink_error"], "source_error_pct": 100 * reference["source_error"],
+                "node_low_v": min(node), "node_high_v": max(node)}
+
+    # transistor codes of the four DC inputs
+    run_spice(write_deck("model_convert.sp", folder, header, netlist))
+    found = camber_figures.conversions(camber_figures.read_table(folder / "model_convert.txt"), vddd)
+    camber_figures.expect(found, len(DC_NAMES), "model convert")
+    found = found[:len(DC_NAMES)]
+
+    # model: the same four inputs, silent as ngspice's devices are in a transient
+    vvp = folder / "camber_model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "benches/model_tb.sv"),
+                    str(ROOT / "rtl/camber_model.sv"), str(ROOT / "rtl/camber_sequencer.sv")], check=True)
+    iref = sum(entry["iref"] for entry in found) / len(found)
+    (folder / "dc_inputs.txt").write_text("".join(f"{entry['iin']:.9e}\n" for entry in found)
+                                          + "".join(f"{value:.9e}\n" for value in MID_INPUTS))
+    run_model(folder, vvp, "coefficients_silent.txt", "dc", "dc_codes.txt",
+              [f"+inputs=dc_inputs.txt", f"+iref={iref:.9e}"])
+    model_codes = linearity.read_codes(folder / "dc_codes.txt", len(DC_NAMES) + len(MID_INPUTS))
+    for name, entry, code in zip(DC_NAMES, found, model_codes):
+        print(f"model: {name}: {entry['iin'] * 1e6:+.4f} uA, transistors {entry['code']}, model {code}")
+        figures[f"agree_{name}_lsb"] = int(code) - entry["code"]
+    ideal = [camber_figures.ideal_code(value, iref) for value in MID_INPUTS]
+    figures["mid_step_lsb"] = float(model_codes[-1] - model_codes[-2] - (ideal[1] - ideal[0]))
+
+    # model: coherent sine and ramp, with sampled noise
+    run_model(folder, vvp, "coefficients.txt", "sine", "sine_codes.txt",
+              [f"+count={SINE_COUNT}", f"+cycles={SINE_CYCLES}", f"+amplitude={SINE_AMPLITUDE}", "+iref=20e-6"])
+    figures |= linearity.sine_figures(linearity.read_codes(folder / "sine_codes.txt", SINE_COUNT), SINE_CYCLES)
+    run_model(folder, vvp, "coefficients.txt", "ramp", "ramp_codes.txt",
+              [f"+count={RAMP_COUNT}", f"+span={RAMP_SPAN}", "+iref=20e-6"])
+    ramp_codes = linearity.read_codes(folder / "ramp_codes.txt", RAMP_COUNT)
+    figures |= linearity.ramp_figures(ramp_codes)
+    dnl, _ = linearity.code_density(ramp_codes)
+    around = [dnl[code - 1] for code in MID_CODES]
+    figures["dnl_mid_max_lsb"] = float(max(around))
+    figures["dnl_mid_min_lsb"] = float(min(around))
+    return figures
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vddd", type=float, default=os.environ.get("SIGNOFF_VDDD"))
+    options = parser.parse_args(arguments)
+    if not all([options.folder, options.header, options.netlist, options.vddd]):
+        print("Error: the folder, header, netlist and logic supply must be given (signoff sets them)")
+        return 1
+    try:
+        figures = bench(Path(options.folder), options.header, options.netlist, float(options.vddd))
+    except (FigureError, subprocess.CalledProcessError) as error:
+        print(f"Error: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
