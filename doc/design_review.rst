@@ -36,7 +36,7 @@ The plan was reviewed before circuit work by working concrete cases through it: 
      - Make-before-break steering had no safe slot, so the dump path could make before copier 3's sample switch opened.
      - blocks
      - Four events at each clock edge, td apart, from kit delay cells.
-     - phase bench (order at every corner), convert and wake benches
+     - phase bench (order at every corner), convert and wake benches, logic bench (step enables and their overlap at every clock)
    * - R6
      - Two delay cells per tap give td under the 1 ns floor at the fast corner.
      - costs margin
@@ -56,7 +56,7 @@ The plan was reviewed before circuit work by working concrete cases through it: 
      - A strobe decoded from the clock would fall on the edge that registers the bit.
      - minor
      - STROBE is registered on the falling edge and held through the next rising edge.
-     - comparator bench (decisions at 0.5 LSB), phase bench
+     - comparator bench (decisions at 0.5 LSB), phase bench, logic bench (STROBE held across the registering edge)
    * - R10
      - Found in the copier bench: with 1 um devices the transfer switch drops 0.36 V at 20 uA at slow_cold, so the holding copier's PMOS cascode loses 155 mV of margin.
      - blocks
@@ -95,8 +95,8 @@ The plan was reviewed before circuit work by working concrete cases through it: 
    * - C1
      - Noise was budgeted at the quiescent current, but a zero input keeps most residues near full scale, where the class AB pair has several times its gm. The copier bench read 1.19 to 1.41 LSB against 0.25.
      - blocks copier_noise
-     - The copier bench takes the worst of held -20, 0 and +20 uA with both holding copiers and the reference on the node. The model's noise must follow the held current. The row stays missed (see C2).
-     - copier bench (copier_noise, every corner)
+     - The copier bench takes the worst of held -20, 0 and +20 uA with both holding copiers and the reference on the node. The model's noise follows the held current, and its ENOB is 7.95 to 8.26 bits against 8.5 (listed). The row stays missed (see C2).
+     - copier bench (copier_noise, every corner); model bench (enob)
    * - C2
      - The sampled noise floor at full scale is about gm sqrt(gamma kT/C) for the conducting device plus the holder's channel noise, with the time constant set by both gate capacitors. At 91 ns a quarter LSB is out of reach.
      - blocks copier_noise

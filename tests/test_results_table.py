@@ -40,7 +40,7 @@ def test_known_table(tmp_path):
     block = row_block(text, "power-down release to the ready flag")
     assert block[1] == "     - ≤ 3 us"
     assert block[2:5] == ["     - 2.15 us", "     - 3.40 us", "     - 2.10 us"]
-    assert block[5] == "     - transistors"
+    assert block[5] == "     - extracted"
     assert block[6] == "     - no"
     assert "test run" in text.splitlines()[0]
 

@@ -18,6 +18,17 @@ class FigureError(Exception):
     pass
 
 
+def number(text, what):
+    """A finite number, or a FigureError that names what it was."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise FigureError(f"{what}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise FigureError(f"{what}: not finite: {text!r}")
+    return value
+
+
 def read_table(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)

@@ -3,13 +3,12 @@
 
 import argparse
 import json
-import math
 import re
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from camber_figures import FigureError, report
+from camber_figures import FigureError, number, report
 
 CORNERS = ("slow", "fast")
 SECTION = re.compile(r"^== (.+)$")
@@ -21,16 +20,6 @@ PATH_LINE = re.compile(r"^\s*(\S+)\s+(\S+)\s+([\^v])\s+(\S+)\s+\(")
 DRV_NAMES = ("max_slew_violations", "max_capacitance_violations")
 ROUTE_KEYS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets",
               "detailedroute__antenna__violating__pins")
-
-
-def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise FigureError(f"{what}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise FigureError(f"{what}: not finite: {text!r}")
-    return value
 
 
 def count(value, what):

@@ -12,7 +12,7 @@ import numpy as np
 
 import camber_figures
 import linearity
-from camber_figures import FigureError
+from camber_figures import FigureError, number
 
 ROOT = Path(__file__).resolve().parent.parent
 LSB = 20e-6 / 512
@@ -24,8 +24,8 @@ MID_INPUTS = (-97.66e-9, 97.66e-9)
 SINE_COUNT = 2048
 SINE_CYCLES = 107
 SINE_AMPLITUDE = 0.98
-RAMP_COUNT = 32768
-RAMP_SPAN = 1.02
+RAMP_COUNT = 40960
+RAMP_SPAN = 1.25
 MID_CODES = range(504, 520)
 COEFFICIENT_COUNT = 16
 
@@ -41,16 +41,6 @@ SPICE_FAILURES = re.compile(r"(^|\s)(error|Unable to open|mismatched XSPICE|sing
                             re.IGNORECASE)
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
-
-
-def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise FigureError(f"{what}: not a number: {text!r}") from None
-    if not np.isfinite(value):
-        raise FigureError(f"{what}: not finite: {text!r}")
-    return value
 
 
 def expand(path, seen=()):

@@ -33,15 +33,28 @@ def rows_of(config):
     return rows
 
 
+# where each bench's figures come from
+SOURCES = {
+    "model": "model",
+    "logic": "RTL, Icarus",
+    "flow": "routed netlist",
+    "convert": "extracted",
+    "zero": "extracted",
+    "wake": "extracted",
+    "reference": "extracted",
+    "copier": "schematic copier",
+    "rail": "schematic copier",
+    "loop": "schematic copier",
+    "comparator": "schematic",
+    "phase": "schematic",
+}
+
+
 def source(figure):
     bench = figure.split(".")[0]
-    if bench == "model":
-        return "model"
-    if bench == "logic":
-        return "RTL, Icarus"
-    if bench == "flow":
-        return "routed netlist"
-    return "transistors"
+    if bench not in SOURCES:
+        raise TableError(f"no source is known for bench {bench}")
+    return SOURCES[bench]
 
 
 def limit(spec):

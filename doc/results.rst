@@ -1,0 +1,419 @@
+.. Written by tools/results_table.py from the signoff run of 2026-12-22 (15:02 UTC, signoff/camber_copier.toml); do not edit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 11 11 11 10 5
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - From
+     - Met
+   * - code error at -18 uA input against the bench Iref, typical corner
+     - ≥ -6, ≤ 6 LSB
+     - 0.09 LSB
+     - not judged
+     - not judged
+     - extracted
+     - yes
+   * - code error at -6 uA input against the bench Iref, typical corner
+     - ≥ -6, ≤ 6 LSB
+     - -0.97 LSB
+     - not judged
+     - not judged
+     - extracted
+     - yes
+   * - code error at +8 uA input against the bench Iref, typical corner
+     - ≥ -6, ≤ 6 LSB
+     - -0.37 LSB
+     - not judged
+     - not judged
+     - extracted
+     - yes
+   * - code error at +18 uA input against the bench Iref, typical corner
+     - ≥ -6, ≤ 6 LSB
+     - -1.08 LSB
+     - not judged
+     - not judged
+     - extracted
+     - yes
+   * - code error at -18 uA input against the bench Iref, no trim
+     - ≥ -6, ≤ 6 LSB
+     - 0.09 LSB
+     - 0.24 LSB
+     - -1.12 LSB
+     - extracted
+     - yes
+   * - code error at -6 uA input against the bench Iref, no trim
+     - ≥ -6, ≤ 6 LSB
+     - -0.97 LSB
+     - -0.87 LSB
+     - -1.07 LSB
+     - extracted
+     - yes
+   * - code error at +8 uA input against the bench Iref, no trim
+     - ≥ -6, ≤ 6 LSB
+     - -0.37 LSB
+     - -0.24 LSB
+     - -0.42 LSB
+     - extracted
+     - yes
+   * - code error at +18 uA input against the bench Iref, no trim
+     - ≥ -6, ≤ 6 LSB
+     - -1.08 LSB
+     - -1.93 LSB
+     - -0.09 LSB
+     - extracted
+     - yes
+   * - zero-input code against mid-scale (511.5), no trim
+     - ≥ -3, ≤ 3 LSB
+     - -2.50 LSB
+     - -2.50 LSB
+     - -1.50 LSB
+     - extracted
+     - yes
+   * - zero-input code against mid-scale (511.5), every fixed-seed mismatch sample at every corner
+     - ≥ -3, ≤ 3 LSB
+     - -2.50 LSB (worst of 10)
+     - -3.50 LSB (worst of 10)
+     - 2.50 LSB (worst of 10)
+     - extracted
+     - no
+   * - power-down release to the ready flag
+     - ≤ 3 us
+     - 2.15 us
+     - 2.15 us
+     - 2.15 us
+     - extracted
+     - yes
+   * - first conversion after ready against the settled code of the same input
+     - ≥ -2, ≤ 2 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - extracted
+     - yes
+   * - mean analog supply current while converting
+     - ≤ 250 uA
+     - 194 uA
+     - not judged
+     - not judged
+     - extracted
+     - yes
+   * - mean analog supply current in power-down, from a transient
+     - ≤ 1 uA
+     - not judged
+     - not judged
+     - 0.44 uA
+     - extracted
+     - yes
+   * - sampled noise of one copier, rms, estimated from .noise
+     - ≤ 0.25 LSB
+     - 1.01 LSB
+     - 0.79 LSB
+     - 1.07 LSB
+     - schematic copier
+     - no
+   * - least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold
+     - ≥ 0 mV
+     - not judged
+     - 114 mV
+     - not judged
+     - schematic copier
+     - yes
+   * - phase margin of the NMOS booster loop in hold
+     - ≥ 55 deg
+     - 75.17 deg
+     - 75.77 deg
+     - 79.06 deg
+     - schematic copier
+     - yes
+   * - phase margin of the PMOS booster loop in hold
+     - ≥ 55 deg
+     - 70.18 deg
+     - 72.51 deg
+     - 70.06 deg
+     - schematic copier
+     - yes
+   * - phase margin of the copier rail regulator at its lightest and heaviest load
+     - ≥ 55 deg
+     - 114 deg
+     - 120 deg
+     - 99.84 deg
+     - schematic copier
+     - yes
+   * - phase margin of the comparator's shunt-feedback loop
+     - ≥ 55 deg
+     - 80.95 deg
+     - 78.81 deg
+     - 82.50 deg
+     - schematic copier
+     - yes
+   * - model ENOB from a 2,048-point coherent sine
+     - ≥ 8.5 bits
+     - 8.06 bits
+     - 8.26 bits
+     - 7.95 bits
+     - model
+     - no
+   * - model INL, highest, from a ramp histogram
+     - ≤ 3 LSB
+     - 0.55 LSB
+     - 0.56 LSB
+     - 1.03 LSB
+     - model
+     - yes
+   * - model INL, lowest, from a ramp histogram
+     - ≥ -3 LSB
+     - -0.30 LSB
+     - -0.44 LSB
+     - -0.79 LSB
+     - model
+     - yes
+   * - model DNL, highest, from a ramp histogram
+     - ≤ 0.75 LSB
+     - 0.47 LSB
+     - 0.44 LSB
+     - 0.49 LSB
+     - model
+     - yes (stretch)
+   * - model DNL, lowest, from a ramp histogram
+     - ≥ -0.75 LSB
+     - -0.38 LSB
+     - -0.41 LSB
+     - -0.81 LSB
+     - model
+     - no (stretch)
+   * - model ENOB from a 2,048-point coherent sine
+     - ≥ 9.3 bits
+     - 8.06 bits
+     - 8.26 bits
+     - 7.95 bits
+     - model
+     - no (stretch)
+   * - model code minus transistor code at -18 uA
+     - ≥ -2, ≤ 2 LSB
+     - 0 LSB
+     - 0 LSB
+     - 3 LSB
+     - model
+     - no
+   * - model code minus transistor code at -6 uA
+     - ≥ -2, ≤ 2 LSB
+     - 1 LSB
+     - 1 LSB
+     - 2 LSB
+     - model
+     - yes
+   * - model code minus transistor code at +8 uA
+     - ≥ -2, ≤ 2 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - model
+     - yes
+   * - model code minus transistor code at +18 uA
+     - ≥ -2, ≤ 2 LSB
+     - 1 LSB
+     - 1 LSB
+     - -1 LSB
+     - model
+     - yes
+   * - failed checks of the self-checking sequencer bench around the model
+     - ≤ 0
+     - 0
+     - not judged
+     - not judged
+     - RTL, Icarus
+     - yes
+   * - outputs unknown after reset
+     - ≤ 0
+     - 0
+     - not judged
+     - not judged
+     - RTL, Icarus
+     - yes
+   * - routing and DRC violations of the routed sequencer
+     - ≤ 0
+     - 0
+     - not judged
+     - not judged
+     - routed netlist
+     - yes
+   * - worst setup slack of the routed sequencer at the slow corner, 5% derate
+     - ≥ 0 ns
+     - 2.93 ns
+     - not judged
+     - not judged
+     - routed netlist
+     - yes
+   * - worst setup slack of the routed sequencer at the fast corner, 5% derate
+     - ≥ 0 ns
+     - 4.33 ns
+     - not judged
+     - not judged
+     - routed netlist
+     - yes
+   * - worst hold slack of the routed sequencer at the slow corner, 5% derate
+     - ≥ 0 ns
+     - 0.68 ns
+     - not judged
+     - not judged
+     - routed netlist
+     - yes
+   * - worst hold slack of the routed sequencer at the fast corner, 5% derate
+     - ≥ 0 ns
+     - 0.21 ns
+     - not judged
+     - not judged
+     - routed netlist
+     - yes
+   * - held +20 uA moved by 20 uA more load on VCOP once the copier holds
+     - ≥ -0.5, ≤ 0.5 LSB
+     - -0.16 LSB
+     - -0.15 LSB
+     - -0.31 LSB
+     - schematic copier
+     - yes
+   * - held -20 uA moved by 20 uA more load on VCOP once the copier holds
+     - ≥ -0.5, ≤ 0.5 LSB
+     - -0.29 LSB
+     - -0.30 LSB
+     - -0.42 LSB
+     - schematic copier
+     - yes
+   * - held +20 uA moved by a 1 mV step on VDDA once the copier holds
+     - ≥ -0.25, ≤ 0.25 LSB
+     - -0.15 LSB
+     - -0.13 LSB
+     - -0.16 LSB
+     - schematic copier
+     - yes
+   * - held -20 uA moved by a 1 mV step on VDDA once the copier holds
+     - ≥ -0.25, ≤ 0.25 LSB
+     - -0.21 LSB
+     - -0.17 LSB
+     - -0.22 LSB
+     - schematic copier
+     - yes
+   * - sampling copier against what a copier holding +20 uA feeds it, 91 ns after the transfer makes
+     - ≥ -0.5, ≤ 0.5 LSB
+     - -0.19 LSB
+     - -0.38 LSB
+     - -0.05 LSB
+     - schematic copier
+     - yes
+   * - sampling copier against what a copier holding -20 uA feeds it, 91 ns after the transfer makes
+     - ≥ -0.5, ≤ 0.5 LSB
+     - 0.12 LSB
+     - 0.46 LSB
+     - 0.12 LSB
+     - schematic copier
+     - yes
+   * - least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold, every corner
+     - ≥ 0 mV
+     - 94.38 mV
+     - 114 mV
+     - 51.66 mV
+     - schematic copier
+     - yes
+   * - step between the codes of inputs 2.5 LSB either side of zero, against the ideal step
+     - ≥ -1.5, ≤ 1.5 LSB
+     - 1.98 LSB
+     - 3.99 LSB
+     - 2.00 LSB
+     - extracted
+     - no
+   * - largest excursion of IIN beyond VSSA or VDDA in power-down at -20 and +20 uA input
+     - ≤ 100 mV
+     - 12.80 mV
+     - 12.49 mV
+     - 13.80 mV
+     - extracted
+     - yes
+   * - wrong decisions of six, at +0.5, -0.5, +0.5, -0.5 LSB and at +22 and -22 uA held current
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - yes
+   * - wrong decisions of four, at +0.25 and -0.25 LSB held current, each after a decision of either sign
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - yes
+   * - comparator input above its quiescent voltage at +22 uA, from the strobe to the end of the hold
+     - ≤ 150 mV
+     - 63.61 mV
+     - 113 mV
+     - 76.71 mV
+     - schematic
+     - yes
+   * - comparator input below its quiescent voltage at -22 uA, from the strobe to the end of the hold
+     - ≥ -150 mV
+     - -54.13 mV
+     - -36.16 mV
+     - -91.13 mV
+     - schematic
+     - yes
+   * - least spacing td of the switch events after a clock edge
+     - ≥ 1 ns
+     - 1.49 ns
+     - 1.14 ns
+     - 1.09 ns
+     - schematic
+     - yes
+   * - greatest spacing td of the switch events after a clock edge
+     - ≤ 3 ns
+     - 1.67 ns
+     - 1.52 ns
+     - 1.20 ns
+     - schematic
+     - yes
+   * - switch events out of order (sample open, steering make, break, make, each at least 0.5 ns after the step before), repeated or stray
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - yes
+   * - lowest copier node at which the sink, switch included, is within 0.1 % of its current at the top of the node range
+     - ≤ 350 mV
+     - 309 mV
+     - 312 mV
+     - 327 mV
+     - extracted
+     - yes
+   * - sink current against the current entering IREF, worst over the copier node range
+     - ≥ -0.5, ≤ 0.5 %
+     - -0.04 %
+     - -0.04 %
+     - -0.05 %
+     - extracted
+     - yes
+   * - source current against the current entering IREF, worst over the copier node range
+     - ≥ -0.5, ≤ 0.5 %
+     - 0.06 %
+     - -0.04 %
+     - 0.11 %
+     - extracted
+     - yes
+   * - sink current at its first use, 3.4 us after power-down release, against its settled value
+     - ≥ -0.1, ≤ 0.1 %
+     - 0 %
+     - 0.00 %
+     - 0.00 %
+     - extracted
+     - yes
+   * - source current at its first use, 3.4 us after power-down release, against its settled value
+     - ≥ -0.1, ≤ 0.1 %
+     - 0.00 %
+     - -0.00 %
+     - -0.00 %
+     - extracted
+     - yes

@@ -29,12 +29,14 @@ camber-copier is a 10-bit current-mode cyclic ADC hard macro on SKY130, the colu
 | camber_comparator | shunt-feedback inverter on VCOP with LVT follower clamps, matched reference inverter with a dummy transfer switch closed by T1C, StrongARM latch with set-reset output |
 | camber_bias | filtered booster bias from IREFN, class AB replica on a well of its own and the VCOP regulator (6 to 14 MHz), booster references VBN and VBP, the memory well VWELL (returned to VCOP, filtered from VDDA over about 10 us, held at VDDA until READY), the dump node and its power-down park to VSSA |
 | camber_phase_delay | sky130_fd_sc_hd delay and logic cells that order each switch enable after every clock edge |
-| camber_sequencer | step counter, bit register, CODE and VALID, READY 20 clocks after power-down release |
+| camber_sequencer | step counter, bit register, CODE and VALID, READY on the 22nd clock edge after power-down release (two synchronising stages and 20 counted clocks) |
+| camber_logic | the sequencer and the phase delay as one design for the stock OpenROAD flow |
+| camber_model | real-number SystemVerilog model of the converter with the sequencer inside, fitted from block runs at each corner |
 | camber_core | wires the leaf cells, with estimated wire capacitance on the nets between them; every transistor deck includes it |
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.toml` (signoff 1.6c) on 2026-12-22, from 05:40 to 06:12 UTC, wrote for the sources of this revision. The copier and the reference are simulated from their extracted layouts in every transistor bench, except where a bench opens a copier's loops (the opened copier, camber_copier_open, stays a schematic). The status column reads "on the schematic" because the bias block, the switches, the comparator and the phase delay are not drawn and are simulated from their netlists in the same benches. The real-number model and the sequencer's own checks are not built, so their rows are not measured. Worst is the worst value over the corners (tt, slow_cold and fast_hot) and, for the mismatch row, over 10 fixed-seed samples at each. The rows after the locked ones are the project's own. A row that is missed is listed with its reason in `signoff/pending`, which CI prints. The sampled noise is an estimate from .noise, because ngspice has no periodic noise analysis.
+The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.toml` (signoff 1.6c) wrote on 2026-12-22 from 15:02 UTC, for the sources of this revision. The copier and the reference are simulated from their extracted layouts in every transistor bench, except where a bench opens a copier's loops or reads its memory devices (the opened copier, camber_copier_open, stays a schematic). The status column reads "on the schematic" because the bias block, the switches, the comparator and the phase delay are not drawn and are simulated from their netlists in the same benches. The model rows (ENOB, INL, DNL and the model's codes) come from the real-number model fitted at each corner; the logic rows from Icarus; the flow rows from the routed logic timed by OpenSTA. Worst is the worst value over the corners (tt, slow_cold and fast_hot) and, for the mismatch row, over 10 fixed-seed samples at each. The rows after the locked ones are the project's own. A row that is missed is listed with its reason in `signoff/pending`, which CI prints. The sampled noise is an estimate from .noise, because ngspice has no periodic noise analysis. The datasheet (doc/datasheet.rst) gives every row at each corner, from `doc/results.rst`, which `tools/results_table.py` writes from the run's values. Its plots of the model's ramp and spectrum (fast_hot) and of the wake-up on transistors (tt) are drawn by `python3 tools/datasheet_plots.py` from the same run's model and wake folders.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -58,23 +60,23 @@ The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.to
 | phase margin of the PMOS booster loop in hold | at least 55 | 70.06 | deg | fast_hot | 70.06 | 72.51 | met on the schematic |
 | phase margin of the copier rail regulator at its lightest and heaviest load | at least 55 | 99.84 | deg | fast_hot | 99.84 | 119.6 | met on the schematic |
 | phase margin of the comparator's shunt-feedback loop | at least 55 | 78.81 | deg | slow_cold | 78.81 | 82.5 | met on the schematic |
-| model ENOB from a 2,048-point coherent sine | at least 8.5 |  | bits |  |  |  | not measured |
-| model INL, highest, from a ramp histogram | at most 3 |  | LSB |  |  |  | not measured |
-| model INL, lowest, from a ramp histogram | at least -3 |  | LSB |  |  |  | not measured |
-| model DNL, highest, from a ramp histogram | at most 0.75 |  | LSB |  |  |  | not measured (stretch) |
-| model DNL, lowest, from a ramp histogram | at least -0.75 |  | LSB |  |  |  | not measured (stretch) |
-| model ENOB from a 2,048-point coherent sine | at least 9.3 |  | bits |  |  |  | not measured (stretch) |
-| model code minus transistor code at -18 uA | at least -2, at most 2 |  | LSB |  |  |  | not measured |
-| model code minus transistor code at -6 uA | at least -2, at most 2 |  | LSB |  |  |  | not measured |
-| model code minus transistor code at +8 uA | at least -2, at most 2 |  | LSB |  |  |  | not measured |
-| model code minus transistor code at +18 uA | at least -2, at most 2 |  | LSB |  |  |  | not measured |
-| failed checks of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack of the routed sequencer at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup slack of the routed sequencer at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed sequencer at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed sequencer at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| model ENOB from a 2,048-point coherent sine | at least 8.5 | 7.9483 | bits | fast_hot | 7.9483 | 8.2578 | missed on the schematic |
+| model INL, highest, from a ramp histogram | at most 3 | 1.028 | LSB | fast_hot | 0.55327 | 1.028 | met on the schematic |
+| model INL, lowest, from a ramp histogram | at least -3 | -0.79198 | LSB | fast_hot | -0.79198 | -0.2991 | met on the schematic |
+| model DNL, highest, from a ramp histogram | at most 0.75 | 0.49497 | LSB | fast_hot | 0.43618 | 0.49497 | met on the schematic (stretch) |
+| model DNL, lowest, from a ramp histogram | at least -0.75 | -0.81313 | LSB | fast_hot | -0.81313 | -0.37527 | missed on the schematic (stretch) |
+| model ENOB from a 2,048-point coherent sine | at least 9.3 | 7.9483 | bits | fast_hot | 7.9483 | 8.2578 | missed on the schematic (stretch) |
+| model code minus transistor code at -18 uA | at least -2, at most 2 | 3 | LSB | fast_hot | 0 | 3 | missed on the schematic |
+| model code minus transistor code at -6 uA | at least -2, at most 2 | 2 | LSB | fast_hot | 1 | 2 | met on the schematic |
+| model code minus transistor code at +8 uA | at least -2, at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| model code minus transistor code at +18 uA | at least -2, at most 2 | 1 | LSB | tt | -1 | 1 | met on the schematic |
+| failed checks of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing and DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the routed sequencer at the slow corner, 5% derate | at least 0 | 2.9288 | ns | tt | 2.9288 | 2.9288 | met |
+| worst setup slack of the routed sequencer at the fast corner, 5% derate | at least 0 | 4.335 | ns | tt | 4.335 | 4.335 | met |
+| worst hold slack of the routed sequencer at the slow corner, 5% derate | at least 0 | 0.6795 | ns | tt | 0.6795 | 0.6795 | met |
+| worst hold slack of the routed sequencer at the fast corner, 5% derate | at least 0 | 0.2088 | ns | tt | 0.2088 | 0.2088 | met |
 | held +20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.3095 | LSB | fast_hot | -0.3095 | -0.14899 | met on the schematic |
 | held -20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.42394 | LSB | fast_hot | -0.42394 | -0.2903 | met on the schematic |
 | held +20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.15718 | LSB | fast_hot | -0.15718 | -0.13005 | met on the schematic |
@@ -97,9 +99,21 @@ The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.to
 | sink current at its first use, 3.4 us after power-down release, against its settled value | at least -0.1, at most 0.1 | 0.00045176 | % | slow_cold | 0 | 0.00045176 | met on the schematic |
 | source current at its first use, 3.4 us after power-down release, against its settled value | at least -0.1, at most 0.1 | -0.00045093 | % | fast_hot | -0.00045093 | 0.00020058 | met on the schematic |
 
+## Model
+
+`rtl/camber_model.sv` is a chip-level real-number view with the macro's ports (IIN and IREF as real currents). It holds the sequencer itself and follows its step enables: copier 3 takes the input when its sample switch opens at the end of acquisition, copiers 1 and 2 copy copier 3 in steps 1 and 2, the comparator decides on copier 1's copy at the strobe, and copier 3 takes the sum of copiers 1 and 2 with the reference sunk or sourced in step 3. Each copy is one equation:
+
+    i_held = (1 + g) x + a x^2 + o + sigma(x) n,   sigma(x)^2 = v0 + v1 x + v2 x^2
+
+with x the sampled current and n a Gaussian draw from a fixed seed, and the held current drifts by (l0 + l1 i_held) per second from the read that the fit used. The reference's source and sink each carry IREF (1 + e + s x + c x^2), with x the current that copier 3 samples, and the comparator flips at its fitted offset.
+
+The model bench (`tools/model_bench.py`, a command bench of the models configuration) simulates at each corner, through the corner's models and the extracted cells: a drawn copier holding nine currents from -20 to +20 uA into a sampling copier whose memory devices are read 91 ns after the transfer makes (`benches/model_copier.sp`), .noise of that transfer at five held currents (`benches/model_noise.sp`), the comparator bench's decisions at half an LSB of either sign, the reference swept over the copier's node range (`benches/model_reference.sp`), and the four DC inputs on transistors (`benches/model_convert.sp`). It fits every coefficient, prints them, converts the same four pin currents with the model (noise off, as ngspice's devices are silent in a transient), and runs a 2,048-point coherent sine and a ramp of 40,960 conversions from -1.25 to +1.25 times full scale through the model with noise (`benches/model_tb.sv`). `tools/linearity.py` gives SINAD and ENOB from the sine and DNL and INL from the ramp's histogram. The model bench runs its own transistor conversion because a figure named model is taken only from the bench named model, so the convert bench cannot carry the agreement rows.
+
+The sequencer's self-checking bench (`benches/logic_tb.sv`) runs around the ideal model (every coefficient zero) and checks codes, VALID, READY after release, power-down in the middle of a conversion, STROBE and the step enables at every clock. The reset test (`benches/logic_reset_tb.sv`) counts unknown outputs. `flow/run.sh` takes `camber_logic` (the sequencer and the phase delay, whose cells are kept) through the stock OpenROAD flow on sky130hd, then times the routed design with OpenSTA at each Liberty corner alone with a 5 % derate.
+
 ## Commands
 
-You need the `signoff` command on the PATH, the SKY130 kit under `PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, Magic, GNU make and Python 3 with pytest. `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+You need the `signoff` command on the PATH, the SKY130 kit under `PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with OpenSTA and the OpenROAD flow scripts under `FLOW_HOME`, GNU make, and Python 3 with pytest and NumPy (matplotlib only to redraw the datasheet's plots). `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
 Run the main job, the convert bench at the typical corner (four DC conversions and the step across mid-scale on transistors):
 
@@ -113,7 +127,7 @@ Run the tests (pytest on the measurement code, then `signoff run` on every confi
 make test
 ```
 
-`make all` builds the sequencer for co-simulation, the phase delay netlist and the layout. The Makefile passes signoff `-j` with the cores that the CPU quota grants (`tools/usable_cores.py`), so a container that reports more cores than it may use does not run its benches into their time-outs. `make bench BENCH=copier CORNER=fast_hot` runs one bench at one corner. Two targets run outside CI: `make crossings` runs the copier, loop, rail, reference, comparator and phase benches at five crossings of the ranges (corners/crossings.toml) and prints a table of their figures, and `make mismatch SAMPLES=N` runs the zero bench with N fixed-seed samples at tt and prints the spread and every seed outside ±3 LSB.
+`make all` builds the sequencer for co-simulation, the phase delay netlist and the layout. The Makefile passes signoff `-j` with the cores that the CPU quota grants (`tools/usable_cores.py`), so a container that reports more cores than it may use does not run its benches into their time-outs. `make bench BENCH=copier CORNER=fast_hot` runs one bench at one corner, `make bench BENCH=model CORNER=tt` the model bench, `make logic` the sequencer's checks and `make flow` the stock flow of the logic. Two targets run outside CI: `make crossings` runs the copier, loop, rail, reference, comparator and phase benches at five crossings of the ranges (corners/crossings.toml) and prints a table of their figures, and `make mismatch SAMPLES=N` runs the zero bench with N fixed-seed samples at tt and prints the spread and every seed outside ±3 LSB.
 
 ## Benches
 
@@ -121,17 +135,20 @@ Each deck is a plain ngspice deck in `benches/`. The converter decks feed IIN an
 
 | bench | what it runs | time at tt |
 |---|---|---|
-| convert | wake-up, then -18, -6, +8 and +18 uA and 2.5 LSB either side of zero, one conversion each, in one 26.6 us transient | 19.3 min |
-| zero | wake-up, then one conversion with no current into IIN (6.6 us) | 3.9 min |
-| wake | 1.5 us of power-down at -20 uA and then +20 uA input, release, three conversions of -7 uA | 10.4 min |
-| copier | one copier sampling and holding ±20 uA into a sampling neighbour, a second holding copier and the reference steering on the node, settling 91 ns after the transfer, droop, .noise in sample and hold at -20, 0 and +20 uA, saturation margins | 73 s |
-| rail | a copier holding ±20 uA into a sampling neighbour while VCOP takes 20 uA more load, and while VDDA steps by 1 mV | 3.0 min |
-| loop | loop gain of both boosters, the rail regulator (light and heavy load) and the comparator front end, each opened in hold | 28 s |
-| reference | sink and source current against the bench reference over the copier node range, compliance, power-down, and both currents at their first use after release | 24 s |
-| comparator | ten decisions (±0.5 LSB, ±22 uA, ±0.25 LSB after each sign) on the bias block's rail and dump node, strobe 40 ns after the transfer makes, input excursion | 34 s |
-| phase | the sequencer and the phase delay on kit transistors through one conversion; td and the order of every event at ten edges, one of each kind | 97 s |
+| convert | wake-up, then -18, -6, +8 and +18 uA and 2.5 LSB either side of zero, one conversion each, in one 26.6 us transient | 8.5 min |
+| zero | wake-up, then one conversion with no current into IIN (6.6 us) | 2.0 min |
+| wake | 1.5 us of power-down at -20 uA and then +20 uA input, release, three conversions of -7 uA | 4.2 min |
+| copier | one copier sampling and holding ±20 uA into a sampling neighbour, a second holding copier and the reference steering on the node, settling 91 ns after the transfer, droop, .noise in sample and hold at -20, 0 and +20 uA, saturation margins | 24 s |
+| rail | a copier holding ±20 uA into a sampling neighbour while VCOP takes 20 uA more load, and while VDDA steps by 1 mV | 60 s |
+| loop | loop gain of both boosters, the rail regulator (light and heavy load) and the comparator front end, each opened in hold | 12 s |
+| reference | sink and source current against the bench reference over the copier node range, compliance, power-down, and both currents at their first use after release | 12 s |
+| comparator | ten decisions (±0.5 LSB, ±22 uA, ±0.25 LSB after each sign) on the bias block's rail and dump node, strobe 40 ns after the transfer makes, input excursion | 18 s |
+| phase | the sequencer and the phase delay on kit transistors through one conversion; td and the order of every event at ten edges, one of each kind | 30 s |
+| model | the model's block runs (copier transfers at nine currents, .noise at five, the comparator, the reference sweep), the four DC inputs on transistors, the fit, and the model's four codes, sine and ramp in Icarus | 7.8 min |
+| logic | the sequencer's self-checking bench around the model and its reset test, in Icarus (no corner) | 3 s |
+| flow | the stock OpenROAD flow on camber_logic, KLayout DRC, and OpenSTA at four Liberty corners (no corner) | 1.5 min |
 
-Each time is the wall time of that bench at tt in the same signoff run (from its deck's creation to its figures), with eight simulations at once on this machine (8 cores, AMD EPYC) and four more at low priority beside them, so a bench alone runs faster. The whole run took 31 minutes wall and 220 CPU-minutes (user plus sys); the 33 zero runs took more than half of that, and the converter decks are dominated by the phase delay's kit-cell transistors (design notes, Run time of the converter decks). The layout configuration takes about a minute.
+Each time is the wall time of that bench at tt in the signoff run of 2026-12-22 from 15:02 UTC (from its deck's creation to its figures), with eight simulations at once on this machine (8 cores), so a bench alone runs faster. The spec check of that run took 18 minutes wall; the 33 zero runs and the converter decks take most of it, and those decks are dominated by the phase delay's kit-cell transistors (design notes, Run time of the converter decks). The layout configuration takes about a minute.
 
 ## Layout
 
@@ -153,11 +170,12 @@ The two pictures are generated: `$PYTHON_EXE tools/layout_png.py build/layout do
 | folder | contents |
 |---|---|
 | cells | one subcircuit per block |
-| benches | ngspice decks and the shared drive and d_cosim includes |
-| rtl | camber_sequencer and the structural camber_phase_delay |
-| tools | figures from the transients, the copier bench's worst cases, the loop gains and the phase order, the crossing table and the mismatch spread, the generator of the phase delay netlist, and the count of usable cores for signoff |
-| tests | pytest cases for the tools, and the planted faults (circuit and layout) |
+| benches | ngspice decks and the shared drive and d_cosim includes, the model's block decks and its record testbench, and the sequencer's self-checking bench and reset test |
+| rtl | camber_sequencer, the structural camber_phase_delay, camber_logic for the flow, and the real-number camber_model |
+| flow | the stock OpenROAD flow's configuration, constraints and timing script for camber_logic, and the script that runs it |
+| tools | figures from the transients, the copier bench's worst cases, the loop gains and the phase order, the model bench, SINAD and INL from the model's records, the flow's figures, the datasheet's table and plots, the crossing table and the mismatch spread, the generator of the phase delay netlist, and the count of usable cores for signoff |
+| tests | pytest cases for the tools, and the planted faults (two in circuits, one in the layout, one in the logic) |
 | signoff | the models configuration with the locked limits, the layout configuration, and the pending list |
 | corners | the crossings of the ranges, a configuration outside CI |
 | layout | the Magic script that draws the copier and the reference |
-| doc | the design review table, the design notes, and pictures of the drawn cells (doc/img, made by tools/layout_png.py) |
+| doc | the datasheet, the design review table, the design notes, and the pictures (doc/img) |
