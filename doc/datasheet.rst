@@ -1,7 +1,7 @@
 camber-copier datasheet
 =======================
 
-camber-copier is a 10-bit current-mode cyclic analog-to-digital converter for the column of an imaging chip on SKY130. You feed it the pixel transconductor's current, ±20 uA full scale against a 20 uA reference that you supply, and it returns a 10-bit offset-binary code every 40 clocks: 250 kS/s from a 10 MHz clock. A power-down pin stops every analog current, and a ready flag tells you when the converter is usable again after release.
+camber-copier is a 10-bit current-mode cyclic analog-to-digital converter for the column of an imaging chip on SKY130. You feed it the pixel transconductor's current, ±20 uA full scale against a 20 uA reference that you supply, and it returns a 10-bit offset-binary code every 40 clocks: 250 kS/s from a 10 MHz clock. A power-down pin turns off the converter's own analog currents (0.44 uA remains at 1.98 V and 85 C), and a ready flag tells you when the converter is usable again after release.
 
 Three class AB regulated cascode current copiers run the nonrestoring algorithm. Copier 3 samples the input, copiers 1 and 2 each copy its residue, and copier 3 then samples their sum with the reference sunk or sourced, so each bit cycle doubles the residue. Each copier's NMOS and PMOS memory devices sample from, and drive into, the same node, so no bias switches are needed. A shunt-feedback inverter with a clocked latch decides each bit from copier 1's copy.
 
@@ -93,7 +93,7 @@ Operating conditions
      - 10 MHz
      -
 
-The code is ideally 512 (IIN/IREF + 1) - 0.5, rounded down, so one LSB is IREF/512 (39.06 nA at 20 uA) and zero input gives 511 or 512. An input beyond ±IREF clips the code at 0 or 1023, and the next conversion starts afresh. Drive IIN and IREF from sources whose shunt resistance is high: a 10 MOhm shunt at 0.9 V takes 90 nA, about 2 LSB of error at 90 % of full scale.
+The ideal code is 512 (IIN/IREF + 1) rounded down, so one LSB is IREF/512 (39.06 nA at 20 uA), the centre of each code lies at 512 (IIN/IREF + 1) - 0.5, and zero input gives 511 or 512. An input beyond ±IREF clips the code at 0 or 1023, and the next conversion starts afresh. Drive IIN and IREF from sources whose shunt resistance is high: a 10 MOhm shunt at 0.9 V takes 90 nA, about 2 LSB of error at 90 % of full scale.
 
 Conversion timing
 -----------------

@@ -12,11 +12,11 @@ module camber_model (
     output logic       READY
 );
 
-    // Coefficients, in amperes, seconds and amperes squared. Every one is zero by default, which
-    // gives the ideal converter; the model bench loads the fitted set from +camber_coefficients=FILE.
+    // Coefficients in amperes and seconds. Every error term is zero by default, which gives the
+    // ideal converter; the model bench loads the fitted set from +camber_coefficients=FILE.
     real copier_offset = 0.0;       // o: held minus sampled current at zero
     real copier_gain = 0.0;         // g: relative, odd in the sampled current
-    real copier_step = 0.0;         // a: gate step, per ampere of sampled current squared
+    real copier_step = 0.0;         // a: gate step, 1/A, times the sampled current squared
     real copier_leak = 0.0;         // l0: drift of the held current, A/s
     real copier_leak_slope = 0.0;   // l1: drift per ampere held, 1/s
     real copier_read_time = 97e-9;  // t_fit: sample opening to the read that the fit used

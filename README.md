@@ -1,6 +1,6 @@
 # camber-copier
 
-camber-copier is a 10-bit current-mode cyclic ADC hard macro on SKY130, the column converter of an imaging chip. It converts a bipolar input current of ±20 uA full scale against a 20 uA bench reference (LSB = 39.06 nA) at 250 kS/s from a 10 MHz clock, with a power-down pin and a counted wake-up. Three class AB regulated cascode current copiers run the nonrestoring cyclic algorithm: each copier's NMOS and PMOS memory devices sample from, and drive into, the same node, so no bias switches are needed. The analog core is hand-written ngspice subcircuits on the kit's devices, and the sequencer is SystemVerilog, co-simulated in ngspice through d_cosim and Icarus.
+camber-copier is a 10-bit current-mode cyclic ADC hard macro on SKY130, the column converter of an imaging chip. It converts a bipolar input current of ±20 uA full scale against a 20 uA bench reference (LSB = 39.06 nA) at 250 kS/s from a 10 MHz clock, with a power-down pin and a counted wake-up. Three class AB regulated cascode current copiers run the nonrestoring cyclic algorithm: each copier's NMOS and PMOS memory devices sample from, and drive into, the same node, so no bias switches are needed. The analog core is hand-written ngspice subcircuits on the kit's devices, and the sequencer is SystemVerilog, co-simulated in ngspice through d_cosim and Icarus. A real-number SystemVerilog model, fitted at each corner from block runs on the transistors, gives the linearity and the spectrum, and doc/datasheet.rst is the datasheet.
 
 ## Block diagram
 
