@@ -11,7 +11,7 @@ set num_threads=1
 * Hold the enables at this corner's supply: A samples, then holds into B
 op
 set high = $&v(vdda)
-foreach held -20u -10u 0 10u 20u
+foreach held -20u -15u -10u -5u 0 5u 10u 15u 20u
   alter @vsa[pulse] = [ $high $high 0 1n 1n 1 2 ]
   alter @vein[pulse] = [ $high $high 0 1n 1n 1 2 ]
   alter @veind[pulse] = [ 0 0 0 1n 1n 1 2 ]

@@ -163,7 +163,7 @@ The converter decks are dominated by the phase delay's 600 kit-cell transistors 
 
 A zero run at tt alone (8 cores, nothing else running) then took 282 s: 9,072 accepted and 2,767 rejected time points, 48,614 Newton iterations, 213 s of it in device evaluation, about 190 time points in the 8 ns after each rising clock edge and almost none between edges. A larger trtol changed nothing, so ngspice's charge tolerance (chgtol, 1e-14 C by default) sets the step at the edges. Against runs with chgtol at 1e-15 C, with and without a 1 ns step ceiling (code 509 each), the zero code at tt was unchanged with 3e-14 and 5e-14 C (30,473 and 24,403 iterations) and moved by 4 LSB with 1e-13 C, with and without Gear integration. With 5e-14 C the zero codes at slow_cold and fast_hot and all six codes of the convert bench at tt were those of the last full run (convert at tt wrote 23,788 time points against 48,714). The converter decks now set chgtol=5e-14.
 
-The whole signoff run of the models configuration then took 31 minutes wall and 220 CPU-minutes on the eight cores (2026-12-22, 05:40 to 06:12 UTC, with four more zero runs at low priority beside it), against 60 minutes and 388 CPU-minutes before. The zero bench took 3.9 minutes at tt, the convert bench 19.3 and the wake bench 10.4. On two cores of this speed that is still about 110 minutes, so the phase delay's cost remains the open item of CI time. With the model, logic and flow benches and the planted model fault added, the whole run took 32 minutes wall and 135 CPU-minutes on this machine's eight cores (2026-12-22, 15:02 UTC), where the convert bench took 8.5 minutes at tt, a zero run 2.0 and the model bench 7.8.
+The whole signoff run of the models configuration then took 31 minutes wall and 220 CPU-minutes on the eight cores (2026-12-22, 05:40 to 06:12 UTC, with four more zero runs at low priority beside it), against 60 minutes and 388 CPU-minutes before. The zero bench took 3.9 minutes at tt, the convert bench 19.3 and the wake bench 10.4. On two cores of this speed that is still about 110 minutes, so the phase delay's cost remains the open item of CI time. With the model, logic and flow benches and the planted model fault added, the whole run took 32 minutes wall and 135 CPU-minutes on this machine's eight cores (2026-12-22, 15:02 UTC), and 35 minutes and 160 CPU-minutes in the next run (15:41 UTC), where the convert bench took 9.6 minutes at tt, a zero run 2.1 and the model bench 8.3.
 
 The whole signoff run of the models configuration took 60 minutes wall and 388 CPU-minutes on this machine's eight cores (2026-12-22, 01:42 to 02:43 UTC), with one more simulation job beside it. The zero bench took 7 to 9 minutes a run, so its 33 runs took about two thirds, and the convert bench 41 to 45 minutes a corner after the step across mid-scale was added to it. Within CI's 120 minutes this fits on eight cores but not on two. The earlier estimate of 27 s a zero run came from a faster machine; a lighter phase delay (fewer cells switching at each edge) is the way to bring the converter decks back near the 30 minutes that CI aims at.
 
@@ -249,12 +249,12 @@ The model keeps the fit of the first attempt and the node-dependent reference of
 Model ENOB
 ----------
 
-With the sampled noise that .noise gives for one transfer (0.46 to 0.54 LSB at zero held current and 0.76 to 1.07 LSB at full scale), the model's ENOB is 8.06, 8.26 and 7.95 bits at tt, slow_cold and fast_hot, against 8.5 (signoff runs of 2026-12-22, 14:30 and 15:02 UTC). Without noise it is 9.96 bits at tt, so the noise sets it. Scaling the noise variance of the fast_hot fit, three seeds each, gave 8.17 bits at 0.7 times the variance, 8.37 at 0.5, 8.51 at 0.4 and 8.66 at 0.3, so the row needs every transfer's noise 0.63 times its present rms (0.68 LSB at full scale). By the analysis under Sampled noise that is about 2.5 times the memory capacitance at the same gm, and the third attempt there, 1.44 times the capacitance, already left the sampler 1.1 to 2.7 LSB unsettled. The row is out of reach with this copier at this clock for the same reason as the copier noise row, whose three attempts are recorded there.
+With the sampled noise that .noise gives for one transfer (0.46 to 0.54 LSB at zero held current and 0.76 to 1.07 LSB at full scale, at nine held currents), the model's ENOB is 8.06, 8.26 and 7.95 bits at tt, slow_cold and fast_hot, against 8.5 (signoff run of 2026-12-22, 15:41 UTC). Without noise it is 9.96 bits at tt, so the noise sets it. Scaling the noise variance of the fast_hot fit, three seeds each, gave 8.17 bits at 0.7 times the variance, 8.37 at 0.5, 8.51 at 0.4 and 8.66 at 0.3, so the row needs every transfer's noise 0.63 times its present rms (0.68 LSB at full scale). By the analysis under Sampled noise that is about 2.5 times the memory capacitance at the same gm, and the third attempt there, 1.44 times the capacitance, already left the sampler 1.1 to 2.7 LSB unsettled. The row is out of reach with this copier at this clock for the same reason as the copier noise row, whose three attempts are recorded there.
 
 Mid-scale step in the model
 ---------------------------
 
-On transistors, inputs 2.5 LSB either side of zero convert 2.0, 4.0 and 2.0 LSB further apart than ideal at tt, slow_cold and fast_hot. The model converts the same two inputs -0.02, -0.02 and +0.98 LSB from ideal apart, and its DNL over codes 504 to 519 lies between -0.28 and +0.19 LSB at tt, -0.31 and +0.40 LSB at slow_cold, and -0.81 and +0.21 LSB at fast_hot (ramp with noise, signoff run of 2026-12-22, 15:02 UTC). The model's copier equation is a smooth function of the sampled current fitted over the whole range, so the full-scale asymmetry that splits the transistors' codes at zero input (see Zero-code offset at fast_hot) is kept only through the gain term, about 0.1 LSB across full scale at tt. The difference is listed with the mid-scale step row.
+On transistors, inputs 2.5 LSB either side of zero convert 2.0, 4.0 and 2.0 LSB further apart than ideal at tt, slow_cold and fast_hot. The model converts the same two inputs -0.02, -0.02 and +0.98 LSB from ideal apart, and its DNL over codes 504 to 519 lies between -0.28 and +0.19 LSB at tt, -0.31 and +0.41 LSB at slow_cold, and -0.81 and +0.21 LSB at fast_hot (ramp with noise, signoff run of 2026-12-22, 15:41 UTC). The model's copier equation is a smooth function of the sampled current fitted over the whole range, so the full-scale asymmetry that splits the transistors' codes at zero input (see Zero-code offset at fast_hot) is kept only through the gain term, about 0.1 LSB across full scale at tt. The difference is listed with the mid-scale step row.
 
 Corner crossings
 ----------------

@@ -1,4 +1,4 @@
-.. Written by tools/results_table.py from the signoff run of 2026-12-22 (15:02 UTC, signoff/camber_copier.toml); do not edit.
+.. Written by tools/results_table.py from the signoff run of 2026-12-22 (15:41 UTC, signoff/camber_copier.toml); do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -160,23 +160,23 @@
      - no
    * - model INL, highest, from a ramp histogram
      - ≤ 3 LSB
-     - 0.55 LSB
-     - 0.56 LSB
-     - 1.03 LSB
+     - 0.54 LSB
+     - 0.52 LSB
+     - 1.04 LSB
      - model
      - yes
    * - model INL, lowest, from a ramp histogram
      - ≥ -3 LSB
      - -0.30 LSB
-     - -0.44 LSB
-     - -0.79 LSB
+     - -0.45 LSB
+     - -0.78 LSB
      - model
      - yes
    * - model DNL, highest, from a ramp histogram
      - ≤ 0.75 LSB
-     - 0.47 LSB
+     - 0.50 LSB
      - 0.44 LSB
-     - 0.49 LSB
+     - 0.50 LSB
      - model
      - yes (stretch)
    * - model DNL, lowest, from a ramp histogram

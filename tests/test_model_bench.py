@@ -88,9 +88,8 @@ def noise_lines(values):
 
 def test_noise_fit_known_answer():
     print("fitting a noise of 20 nA at zero, 40 nA at either full scale")
-    values = {held: 20.0 for held in model_bench.NOISE_HELD}
-    values["-20u"] = values["20u"] = 40.0
-    values["-10u"] = values["10u"] = (400.0 + (1600.0 - 400.0) / 4) ** 0.5
+    values = {held: (400.0 + 1200.0 * (float(held.replace("u", "")) / 20.0) ** 2) ** 0.5
+              for held in model_bench.NOISE_HELD}
     noise = model_bench.read_noise(noise_lines(values))
     fit = model_bench.fit_noise(noise)
     assert fit["noise_variance"] == pytest.approx((20e-9) ** 2, rel=1e-6)
@@ -99,7 +98,7 @@ def test_noise_fit_known_answer():
 
 
 def test_noise_slope_sign_in_both_orders():
-    rising = {"-20u": 20.0, "-10u": 25.0, "0": 30.0, "10u": 35.0, "20u": 40.0}
+    rising = {held: 30.0 + 0.5 * float(held.replace("u", "")) for held in model_bench.NOISE_HELD}
     falling = dict(zip(rising, reversed(list(rising.values()))))
     up = model_bench.fit_noise(model_bench.read_noise(noise_lines(rising)))
     down = model_bench.fit_noise(model_bench.read_noise(noise_lines(falling)))
@@ -111,7 +110,7 @@ def test_noise_slope_sign_in_both_orders():
     (["noise_hold_na -20u 30\n"], "missing"),
     (["noise_hold_na -20u 30\n", "noise_hold_na -20u 31\n"], "repeated"),
     (["noise_hold_na -20u thirty\n"], "not a number"),
-    (["noise_hold_na 5u 30\n"], "unreadable"),
+    (["noise_hold_na 7u 30\n"], "unreadable"),
     (["noise_hold_na -20u\n"], "unreadable"),
 ])
 def test_noise_garbled(lines, message):

@@ -36,7 +36,7 @@ camber-copier is a 10-bit current-mode cyclic ADC hard macro on SKY130, the colu
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.toml` (signoff 1.6c) wrote on 2026-12-22 from 15:02 UTC, for the sources of this revision. The copier and the reference are simulated from their extracted layouts in every transistor bench, except where a bench opens a copier's loops or reads its memory devices (the opened copier, camber_copier_open, stays a schematic). The status column reads "on the schematic" because the bias block, the switches, the comparator and the phase delay are not drawn and are simulated from their netlists in the same benches. The model rows (ENOB, INL, DNL and the model's codes) come from the real-number model fitted at each corner; the logic rows from Icarus; the flow rows from the routed logic timed by OpenSTA. Worst is the worst value over the corners (tt, slow_cold and fast_hot) and, for the mismatch row, over 10 fixed-seed samples at each. The rows after the locked ones are the project's own. A row that is missed is listed with its reason in `signoff/pending`, which CI prints. The sampled noise is an estimate from .noise, because ngspice has no periodic noise analysis. The datasheet (doc/datasheet.rst) gives every row at each corner, from `doc/results.rst`, which `tools/results_table.py` writes from the run's values. Its plots of the model's ramp and spectrum (fast_hot) and of the wake-up on transistors (tt) are drawn by `python3 tools/datasheet_plots.py` from the same run's model and wake folders.
+The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.toml` (signoff 1.6c) wrote on 2026-12-22 from 15:41 UTC, for the sources of this revision. The copier and the reference are simulated from their extracted layouts in every transistor bench, except where a bench opens a copier's loops or reads its memory devices (the opened copier, camber_copier_open, stays a schematic). The status column reads "on the schematic" because the bias block, the switches, the comparator and the phase delay are not drawn and are simulated from their netlists in the same benches. The model rows (ENOB, INL, DNL and the model's codes) come from the real-number model fitted at each corner; the logic rows from Icarus; the flow rows from the routed logic timed by OpenSTA. Worst is the worst value over the corners (tt, slow_cold and fast_hot) and, for the mismatch row, over 10 fixed-seed samples at each. The rows after the locked ones are the project's own. A row that is missed is listed with its reason in `signoff/pending`, which CI prints. The sampled noise is an estimate from .noise, because ngspice has no periodic noise analysis. The datasheet (doc/datasheet.rst) gives every row at each corner, from `doc/results.rst`, which `tools/results_table.py` writes from the run's values. Its plots of the model's ramp and spectrum (fast_hot) and of the wake-up on transistors (tt) are drawn by `python3 tools/datasheet_plots.py` from the same run's model and wake folders.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -60,12 +60,12 @@ The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.to
 | phase margin of the PMOS booster loop in hold | at least 55 | 70.06 | deg | fast_hot | 70.06 | 72.51 | met on the schematic |
 | phase margin of the copier rail regulator at its lightest and heaviest load | at least 55 | 99.84 | deg | fast_hot | 99.84 | 119.6 | met on the schematic |
 | phase margin of the comparator's shunt-feedback loop | at least 55 | 78.81 | deg | slow_cold | 78.81 | 82.5 | met on the schematic |
-| model ENOB from a 2,048-point coherent sine | at least 8.5 | 7.9483 | bits | fast_hot | 7.9483 | 8.2578 | missed on the schematic |
-| model INL, highest, from a ramp histogram | at most 3 | 1.028 | LSB | fast_hot | 0.55327 | 1.028 | met on the schematic |
-| model INL, lowest, from a ramp histogram | at least -3 | -0.79198 | LSB | fast_hot | -0.79198 | -0.2991 | met on the schematic |
-| model DNL, highest, from a ramp histogram | at most 0.75 | 0.49497 | LSB | fast_hot | 0.43618 | 0.49497 | met on the schematic (stretch) |
-| model DNL, lowest, from a ramp histogram | at least -0.75 | -0.81313 | LSB | fast_hot | -0.81313 | -0.37527 | missed on the schematic (stretch) |
-| model ENOB from a 2,048-point coherent sine | at least 9.3 | 7.9483 | bits | fast_hot | 7.9483 | 8.2578 | missed on the schematic (stretch) |
+| model ENOB from a 2,048-point coherent sine | at least 8.5 | 7.9474 | bits | fast_hot | 7.9474 | 8.2571 | missed on the schematic |
+| model INL, highest, from a ramp histogram | at most 3 | 1.0354 | LSB | fast_hot | 0.5242 | 1.0354 | met on the schematic |
+| model INL, lowest, from a ramp histogram | at least -3 | -0.77532 | LSB | fast_hot | -0.77532 | -0.2991 | met on the schematic |
+| model DNL, highest, from a ramp histogram | at most 0.75 | 0.49936 | LSB | tt | 0.43623 | 0.49936 | met on the schematic (stretch) |
+| model DNL, lowest, from a ramp histogram | at least -0.75 | -0.81312 | LSB | fast_hot | -0.81312 | -0.37527 | missed on the schematic (stretch) |
+| model ENOB from a 2,048-point coherent sine | at least 9.3 | 7.9474 | bits | fast_hot | 7.9474 | 8.2571 | missed on the schematic (stretch) |
 | model code minus transistor code at -18 uA | at least -2, at most 2 | 3 | LSB | fast_hot | 0 | 3 | missed on the schematic |
 | model code minus transistor code at -6 uA | at least -2, at most 2 | 2 | LSB | fast_hot | 1 | 2 | met on the schematic |
 | model code minus transistor code at +8 uA | at least -2, at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
@@ -107,7 +107,7 @@ The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.to
 
 with x the sampled current and n a Gaussian draw from a fixed seed, and the held current drifts by (l0 + l1 i_held) per second from the read that the fit used. The reference's source and sink each carry IREF (1 + e + s x + c x^2), with x the current that copier 3 samples, and the comparator flips at its fitted offset.
 
-The model bench (`tools/model_bench.py`, a command bench of the models configuration) simulates at each corner, through the corner's models and the extracted cells: a drawn copier holding nine currents from -20 to +20 uA into a sampling copier whose memory devices are read 91 ns after the transfer makes (`benches/model_copier.sp`), .noise of that transfer at five held currents (`benches/model_noise.sp`), the comparator bench's decisions at half an LSB of either sign, the reference swept over the copier's node range (`benches/model_reference.sp`), and the four DC inputs on transistors (`benches/model_convert.sp`). It fits every coefficient, prints them, converts the same four pin currents with the model (noise off, as ngspice's devices are silent in a transient), and runs a 2,048-point coherent sine and a ramp of 40,960 conversions from -1.25 to +1.25 times full scale through the model with noise (`benches/model_tb.sv`). `tools/linearity.py` gives SINAD and ENOB from the sine and DNL and INL from the ramp's histogram. The model bench runs its own transistor conversion because a figure named model is taken only from the bench named model, so the convert bench cannot carry the agreement rows.
+The model bench (`tools/model_bench.py`, a command bench of the models configuration) simulates at each corner, through the corner's models and the extracted cells: a drawn copier holding nine currents from -20 to +20 uA into a sampling copier whose memory devices are read 91 ns after the transfer makes (`benches/model_copier.sp`), .noise of that transfer at the same nine held currents (`benches/model_noise.sp`), the comparator bench's decisions at half an LSB of either sign, the reference swept over the copier's node range (`benches/model_reference.sp`), and the four DC inputs on transistors (`benches/model_convert.sp`). It fits every coefficient, prints them, converts the same four pin currents with the model (noise off, as ngspice's devices are silent in a transient), and runs a 2,048-point coherent sine and a ramp of 40,960 conversions from -1.25 to +1.25 times full scale through the model with noise (`benches/model_tb.sv`). `tools/linearity.py` gives SINAD and ENOB from the sine and DNL and INL from the ramp's histogram. The model bench runs its own transistor conversion because a figure named model is taken only from the bench named model, so the convert bench cannot carry the agreement rows.
 
 The sequencer's self-checking bench (`benches/logic_tb.sv`) runs around the ideal model (every coefficient zero) and checks codes, VALID, READY after release, power-down in the middle of a conversion, STROBE and the step enables at every clock. The reset test (`benches/logic_reset_tb.sv`) counts unknown outputs. `flow/run.sh` takes `camber_logic` (the sequencer and the phase delay, whose cells are kept) through the stock OpenROAD flow on sky130hd, then times the routed design with OpenSTA at each Liberty corner alone with a 5 % derate.
 
@@ -135,20 +135,20 @@ Each deck is a plain ngspice deck in `benches/`. The converter decks feed IIN an
 
 | bench | what it runs | time at tt |
 |---|---|---|
-| convert | wake-up, then -18, -6, +8 and +18 uA and 2.5 LSB either side of zero, one conversion each, in one 26.6 us transient | 8.5 min |
-| zero | wake-up, then one conversion with no current into IIN (6.6 us) | 2.0 min |
+| convert | wake-up, then -18, -6, +8 and +18 uA and 2.5 LSB either side of zero, one conversion each, in one 26.6 us transient | 9.6 min |
+| zero | wake-up, then one conversion with no current into IIN (6.6 us) | 2.1 min |
 | wake | 1.5 us of power-down at -20 uA and then +20 uA input, release, three conversions of -7 uA | 4.2 min |
 | copier | one copier sampling and holding ±20 uA into a sampling neighbour, a second holding copier and the reference steering on the node, settling 91 ns after the transfer, droop, .noise in sample and hold at -20, 0 and +20 uA, saturation margins | 24 s |
-| rail | a copier holding ±20 uA into a sampling neighbour while VCOP takes 20 uA more load, and while VDDA steps by 1 mV | 60 s |
+| rail | a copier holding ±20 uA into a sampling neighbour while VCOP takes 20 uA more load, and while VDDA steps by 1 mV | 72 s |
 | loop | loop gain of both boosters, the rail regulator (light and heavy load) and the comparator front end, each opened in hold | 12 s |
 | reference | sink and source current against the bench reference over the copier node range, compliance, power-down, and both currents at their first use after release | 12 s |
 | comparator | ten decisions (±0.5 LSB, ±22 uA, ±0.25 LSB after each sign) on the bias block's rail and dump node, strobe 40 ns after the transfer makes, input excursion | 18 s |
-| phase | the sequencer and the phase delay on kit transistors through one conversion; td and the order of every event at ten edges, one of each kind | 30 s |
-| model | the model's block runs (copier transfers at nine currents, .noise at five, the comparator, the reference sweep), the four DC inputs on transistors, the fit, and the model's four codes, sine and ramp in Icarus | 7.8 min |
-| logic | the sequencer's self-checking bench around the model and its reset test, in Icarus (no corner) | 3 s |
-| flow | the stock OpenROAD flow on camber_logic, KLayout DRC, and OpenSTA at four Liberty corners (no corner) | 1.5 min |
+| phase | the sequencer and the phase delay on kit transistors through one conversion; td and the order of every event at ten edges, one of each kind | 54 s |
+| model | the model's block runs (copier transfers and .noise at nine currents, the comparator, the reference sweep), the four DC inputs on transistors, the fit, and the model's four codes, sine and ramp in Icarus | 8.3 min |
+| logic | the sequencer's self-checking bench around the model and its reset test, in Icarus (no corner) | 6 s |
+| flow | the stock OpenROAD flow on camber_logic, KLayout DRC, and OpenSTA at four Liberty corners (no corner) | 1.7 min |
 
-Each time is the wall time of that bench at tt in the signoff run of 2026-12-22 from 15:02 UTC (from its deck's creation to its figures), with eight simulations at once on this machine (8 cores), so a bench alone runs faster. The spec check of that run took 18 minutes wall; the 33 zero runs and the converter decks take most of it, and those decks are dominated by the phase delay's kit-cell transistors (design notes, Run time of the converter decks). The layout configuration takes about a minute.
+Each time is the wall time of that bench at tt in the signoff run of 2026-12-22 from 15:41 UTC (from its deck's creation to its figures), with eight simulations at once on this machine (8 cores), so a bench alone runs faster. The spec check of that run took 20 minutes wall; the 33 zero runs and the converter decks take most of it, and those decks are dominated by the phase delay's kit-cell transistors (design notes, Run time of the converter decks). The layout configuration takes about a minute.
 
 ## Layout
 
