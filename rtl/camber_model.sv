@@ -40,7 +40,7 @@ module camber_model (
     logic bit_value;
 
     // steps as they stood in the middle of the clock period
-    logic mid_s1, mid_s2, mid_s3, mid_in3, mid_rsrc, mid_rsnk;
+    logic mid_in3, mid_rsrc, mid_rsnk;
 
     camber_sequencer sequencer (
         .CLK(CLK), .PD(PD), .BIT(bit_value),
@@ -133,7 +133,7 @@ module camber_model (
 
     // Note the steps in the middle of the period, because they change on the edge that opens a copier
     always @(negedge CLK) begin
-        {mid_s1, mid_s2, mid_s3, mid_in3, mid_rsrc, mid_rsnk} <= {s1, s2, s3, in3, rsrc, rsnk};
+        {mid_in3, mid_rsrc, mid_rsnk} <= {in3, rsrc, rsnk};
     end
 
     // Copier 3: the input in acquisition, else the sum of copiers 1 and 2 and the reference

@@ -14,9 +14,10 @@ from a partial run.
 """
 
 import argparse
-import math
 import re
 import sys
+
+from camber_figures import FigureError, number
 
 LSB_NA = 39.0625
 
@@ -33,20 +34,6 @@ HELD_CURRENTS = ["-20u", "0", "20u"]
 
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 NOISE = re.compile(r"^\s*noise_hold_na\b(.*)$")
-
-
-class FigureError(Exception):
-    pass
-
-
-def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise FigureError("%s: not a number: %r" % (what, text))
-    if not math.isfinite(value):
-        raise FigureError("%s: not finite: %r" % (what, text))
-    return value
 
 
 def read_log(lines):

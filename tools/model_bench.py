@@ -71,11 +71,12 @@ def run_spice(deck):
     log = deck.with_suffix(".log")
     print(f"model: running {deck.name}", flush=True)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    failures = [line for line in (result.stdout + result.stderr).splitlines() if SPICE_FAILURES.search(line)]
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    failures = [line for line in output.splitlines() if SPICE_FAILURES.search(line)]
     if result.returncode != 0 or failures:
         raise FigureError(f"{deck.name}: ngspice failed (exit {result.returncode}): {'; '.join(failures[:3])}")
-    return log.read_text().splitlines()
+    return output.splitlines()
 
 
 def measures(lines, names, what):
@@ -100,17 +101,20 @@ def fit_copier(table):
     and A's drift is taken from B's tracking between 194 and 294 ns after it makes, once B has settled.
     """
     time = camber_figures.column(table, "time")
+    iin = camber_figures.column(table, "i(viin)")
+    voltage = camber_figures.column(table, "v(xa)")
+    sampled_b = camber_figures.column(table, "sampled_b")
     sampled, errors, held, drift, node = [], [], [], [], []
     for index in range(len(COPIER_HELD)):
         start = index * CYCLE
-        x = camber_figures.mean_between(time, camber_figures.column(table, "i(viin)"), start + 100e-9, start + 190e-9)
-        read = -camber_figures.value_at(time, camber_figures.column(table, "sampled_b"), start + 297e-9)
-        early = -camber_figures.value_at(time, camber_figures.column(table, "sampled_b"), start + 400e-9)
-        late = -camber_figures.value_at(time, camber_figures.column(table, "sampled_b"), start + 500e-9)
+        x = camber_figures.mean_between(time, iin, start + 100e-9, start + 190e-9)
+        read = -camber_figures.value_at(time, sampled_b, start + 297e-9)
+        early = -camber_figures.value_at(time, sampled_b, start + 400e-9)
+        late = -camber_figures.value_at(time, sampled_b, start + 500e-9)
         if abs(x - COPIER_HELD[index]) > 1e-6:
             raise FigureError(f"copier transfer {index}: input {x:g} A, expected {COPIER_HELD[index]:g} A")
         sampled.append(x)
-        node.append(camber_figures.value_at(time, camber_figures.column(table, "v(xa)"), start + 190e-9))
+        node.append(camber_figures.value_at(time, voltage, start + 190e-9))
         errors.append(read - x)
         held.append(early)
         drift.append((late - early) / 100e-9)
@@ -170,8 +174,8 @@ def run_model(folder, vvp, coefficients_path, mode, codes_path, arguments):
                f"+codes={codes_path}"] + arguments
     print(f"model: {mode} record in Icarus", flush=True)
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (folder / f"model_{mode}_{Path(codes_path).stem}.log").write_text(result.stdout + result.stderr)
     output = result.stdout + result.stderr
+    (folder / f"model_{mode}_{Path(codes_path).stem}.log").write_text(output)
     loaded = re.search(r"camber_model: loaded (\d+) coefficients", output)
     if (result.returncode != 0 or re.search(r"error|fatal", output, re.IGNORECASE) or "wrote" not in output
             or not loaded or int(loaded.group(1)) != COEFFICIENT_COUNT):
@@ -184,7 +188,7 @@ def bench(folder, header, netlist, vddd):
     figures = {}
 
     # copier transfers, extracted copiers
-    lines = run_spice(write_deck("model_copier.sp", folder, header, netlist))
+    run_spice(write_deck("model_copier.sp", folder, header, netlist))
     table = camber_figures.read_table(folder / "model_copier.txt")
     copier, sampled, errors, residual, node = fit_copier(table)
     for x, error in zip(sampled, errors):
