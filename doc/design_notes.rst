@@ -231,12 +231,12 @@ The first model runs read the fitted coefficients with $fscanf into a string, wh
 Model copier transfers
 ----------------------
 
-The first fit read copier B's terminal current 91 ns after the transfer made. That current still charges the node and both memory gates, so the transfer errors came out at -20 to +12 LSB over the range, with a gain error of -3.2 %. The bench now reads B's memory devices (B is the schematic copier with its probes, A and the second holder H are drawn), as the copier bench does, and the errors are 0.1 to 1.5 LSB. The fit is least squares of o + g x + a x^2 over nine held currents from -20 to +20 uA. At tt its residual is 0.50 LSB, because the points at 91 ns scatter by about ±0.4 LSB with the settling that the copier settle rows bound, and at slow_cold and fast_hot it is 0.05 LSB.
+The first fit read copier B's terminal current 91 ns after the transfer made. That current still charges the node and both memory gates, so the transfer errors came out at -20 to +12 LSB over the range, with a gain error of -3.2 %. The bench now reads B's memory devices (B is the schematic copier with its probes, A and the second holder H are drawn), as the copier bench does, and the errors are 0.1 to 1.5 LSB. The fit is least squares of o + g x + a x^2 over nine held currents from -20 to +20 uA. At tt its residual is 0.50 LSB (signoff run of 15:41 UTC), because the points at 91 ns scatter by about ±0.4 LSB with the settling that the copier settle rows bound, and at slow_cold and fast_hot it is 0.05 LSB.
 
 Model agreement at fast_hot
 ---------------------------
 
-At tt and slow_cold the model's four codes lie within 0 and +1 LSB of the transistor codes. At fast_hot the model reads 50, 357, 715 and 971 against 47, 355, 715 and 972 on transistors, so the code at -18 uA is 3 LSB high and misses the ±2 LSB row. The transistors there are about 1 LSB low on the negative side (errors -1.12, -1.07, -0.42 and -0.09 LSB) with no tilt, while the model's copier gain error (-0.072 % per transfer) and source error (+0.107 %) tilt its codes by about 3 LSB across the range. Each term alone moves the code at -18 uA by 1 LSB. Three attempts, each rerunning the fit at fast_hot and converting the same four pin currents:
+At tt and slow_cold the model's four codes lie within 0 and +1 LSB of the transistor codes. At fast_hot the model reads 50, 357, 715 and 971 against 47, 355, 715 and 972 on transistors, so the code at -18 uA is 3 LSB high and misses the ±2 LSB row. The transistors there are about 1 LSB low on the negative side (errors -1.12, -1.07, -0.42 and -0.09 LSB) with no tilt, while the model's copier gain error (-0.072 % per transfer) and source error (+0.107 %) tilt its codes by about 3 LSB across the range. Each term alone moves the code at -18 uA by 1 LSB. Three attempts, each rerunning the fit at fast_hot and converting the same four pin currents (``make bench BENCH=model CORNER=fast_hot`` and the model in Icarus on its fitted coefficients, 2026-12-22 from 13:48 to 14:20 UTC):
 
 1. Copies read 91 ns after the transfer makes, as a sampler's in the converter: 50, 357, 715, 971 (+3, +2, 0, -1).
 2. The odd part of the transfer error taken as output conductance, so that a held copy moves with the current that the node's sampler takes at the read (in step 3 that is copier 3's sum, not the negated copy of the bench): 50, 356, 715, 971 (+3, +1, 0, -1).
@@ -249,7 +249,12 @@ The model keeps the fit of the first attempt and the node-dependent reference of
 Model ENOB
 ----------
 
-With the sampled noise that .noise gives for one transfer (0.46 to 0.54 LSB at zero held current and 0.76 to 1.07 LSB at full scale, at nine held currents), the model's ENOB is 8.06, 8.26 and 7.95 bits at tt, slow_cold and fast_hot, against 8.5 (signoff run of 2026-12-22, 15:41 UTC). Without noise it is 9.96 bits at tt, so the noise sets it. Scaling the noise variance of the fast_hot fit, three seeds each, gave 8.17 bits at 0.7 times the variance, 8.37 at 0.5, 8.51 at 0.4 and 8.66 at 0.3, so the row needs every transfer's noise 0.63 times its present rms (0.68 LSB at full scale). By the analysis under Sampled noise that is about 2.5 times the memory capacitance at the same gm, and the third attempt there, 1.44 times the capacitance, already left the sampler 1.1 to 2.7 LSB unsettled. The row is out of reach with this copier at this clock for the same reason as the copier noise row, whose three attempts are recorded there.
+With the sampled noise that .noise gives for one transfer (0.46 to 0.54 LSB at zero held current and 0.76 to 1.07 LSB at full scale, at nine held currents), the model's ENOB is 8.06, 8.26 and 7.95 bits at tt, slow_cold and fast_hot, against 8.5 (signoff run of 2026-12-22, 15:41 UTC). Without noise it is 9.96 bits at tt, so the noise sets it. Scaling the noise variance of the fast_hot fit (model bench run of 14:12 UTC), three seeds each, gave 8.17 bits at 0.7 times the variance, 8.37 at 0.5, 8.51 at 0.4 and 8.66 at 0.3, so the row needs every transfer's noise 0.63 times its present rms (0.68 LSB at full scale). By the analysis under Sampled noise that is about 2.5 times the memory capacitance at the same gm, and the third attempt there, 1.44 times the capacitance, already left the sampler 1.1 to 2.7 LSB unsettled. The row is out of reach with this copier at this clock for the same reason as the copier noise row, whose three attempts are recorded there.
+
+Model ramp span
+---------------
+
+The model's ramp first ran from -1.02 to +1.02 times full scale. With the planted model fault (the NMOS memory capacitor on the rail) the model's codes at fast_hot spanned only 7 to 1018, so the histogram could not be taken and the bench stopped, which signoff counts as no catch (signoff run of 2026-12-22, 14:30 UTC). The ramp now runs from -1.25 to +1.25 times full scale over 40,960 conversions, about 32 a code, and the fault reads INL of 4.7 to 9.4 LSB at every corner.
 
 Mid-scale step in the model
 ---------------------------
