@@ -52,13 +52,13 @@ let transfer_p_lsb = (ib_p + iin_p) / 39.0625n
 let transfer_m_lsb = (ib_m + iin_m) / 39.0625n
 print transfer_p_lsb transfer_m_lsb
 
-* settling in step 3: B's memorised current 91 ns after the transfer makes, against 294 ns
+* settling in step 3: B's memorised current 86.5 ns after the transfer makes, against 294 ns
 * A's own droop over that time is taken out, so the figure is B's error against what A feeds it.
 let ia = @m.xa.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xa.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 let fed = ib + ia
-meas tran fed_early_p find fed at=297n
+meas tran fed_early_p find fed at=292.5n
 meas tran fed_late_p find fed at=500n
-meas tran fed_early_m find fed at=897n
+meas tran fed_early_m find fed at=892.5n
 meas tran fed_late_m find fed at=1100n
 let settle_p_lsb = (fed_early_p - fed_late_p) / 39.0625n
 let settle_m_lsb = (fed_early_m - fed_late_m) / 39.0625n

@@ -4,6 +4,9 @@ camber_copier alone: quiescent current while sampling zero input
 VDDA vdda 0 {vdd}
 VSSA vssa 0 0
 
+* extra memory capacitance off, as in bit cycles 2 to 9
+VWIDE wide 0 0
+
 * rail and booster references at the bias block's values for this corner
 VCOP vcop 0 {vcop}
 VBN vbn 0 {vbn}
@@ -17,7 +20,7 @@ IBN vdda bn 1.5u
 XDBN bn bn vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * copier under test, sampling with no input
-XDUT x s vbn vbp vcop vwell bn bp vdda vssa camber_copier
+XDUT x s wide vbn vbp vcop vwell bn bp vdda vssa camber_copier
 VS s 0 {vdd}
 
 .control

@@ -3,6 +3,9 @@
 * supplies and bench reference
 VDDA vdda 0 {vdd}
 VSSA vssa 0 0
+
+* extra memory capacitance off, as in bit cycles 2 to 9
+VWIDE wide 0 0
 IREFB 0 iref_src 20u
 RREFB iref_src 0 10meg
 CREFB iref_src 0 0.5p
@@ -15,13 +18,13 @@ XREF xb dump vssa vdda vssa vdda iref irefn pd vdda vssa camber_reference
 
 * copier under test A, a second holding copier H, and the sampling neighbour B
 * The keepers on A's gates only define the operating point of the noise run in hold.
-XA xa sa vbn vbp vcop vwell bn bp vdda vssa dna dna dpa dpa gna gpa camber_copier_open
+XA xa sa wide vbn vbp vcop vwell bn bp vdda vssa dna dna dpa dpa gna gpa camber_copier_open
 RKN gna keep_n 1e15 noisy=0
 VKN keep_n 0 0
 RKP gpa keep_p 1e15 noisy=0
 VKP keep_p 0 0
-XH xh sh vbn vbp vcop vwell bn bp vdda vssa camber_copier
-XB xb sb vbn vbp vcop vwell bn bp vdda vssa dnb dnb dpb dpb gnb gpb camber_copier_open
+XH xh sh wide vbn vbp vcop vwell bn bp vdda vssa camber_copier
+XB xb sb wide vbn vbp vcop vwell bn bp vdda vssa dnb dnb dpb dpb gnb gpb camber_copier_open
 XTA xa xb ta vdda vssa camber_switch
 XTH xh xb th vdda vssa camber_switch
 

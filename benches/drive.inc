@@ -24,4 +24,4 @@ VPDB pd_src 0 PWL(0 {vddd} {pd_release} {vddd} {pd_release+1n} 0)
 RPDB pd_src pd 1k
 
 * converter
-XCORE iin iref pd ready strobe bit s1 s2 s3 t13 t23 t1c in3 rsrc rsnk vdda vssa vddd vssd camber_core
+XCORE iin iref pd ready strobe bit s1 s2 s3 t13 t23 t1c in3 rsrc rsnk w1 w2 w3 vdda vssa vddd vssd camber_core

@@ -12,8 +12,8 @@ module logic_reset_tb;
     logic pd;
     logic [UNITS-1:0] bits = 3'b10x;
 
-    // every output bit of each sequencer: s1 s2 s3 t13 t23 t1c in3 rsrc rsnk STROBE CODE VALID READY
-    localparam int WIDTH = 22;
+    // every output bit of each sequencer: s1 s2 s3 t13 t23 t1c in3 rsrc rsnk w1 w2 w3 STROBE CODE VALID READY
+    localparam int WIDTH = 25;
     wire [WIDTH*UNITS-1:0] outputs;
     wire [UNITS-1:0] ready;
 
@@ -23,9 +23,10 @@ module logic_reset_tb;
     for (genvar k = 0; k < UNITS; k++) begin : unit
         camber_sequencer sequencer (
             .CLK(clk), .PD(pd), .BIT(bits[k]),
-            .s1(outputs[WIDTH*k+21]), .s2(outputs[WIDTH*k+20]), .s3(outputs[WIDTH*k+19]),
-            .t13(outputs[WIDTH*k+18]), .t23(outputs[WIDTH*k+17]), .t1c(outputs[WIDTH*k+16]),
-            .in3(outputs[WIDTH*k+15]), .rsrc(outputs[WIDTH*k+14]), .rsnk(outputs[WIDTH*k+13]),
+            .s1(outputs[WIDTH*k+24]), .s2(outputs[WIDTH*k+23]), .s3(outputs[WIDTH*k+22]),
+            .t13(outputs[WIDTH*k+21]), .t23(outputs[WIDTH*k+20]), .t1c(outputs[WIDTH*k+19]),
+            .in3(outputs[WIDTH*k+18]), .rsrc(outputs[WIDTH*k+17]), .rsnk(outputs[WIDTH*k+16]),
+            .w1(outputs[WIDTH*k+15]), .w2(outputs[WIDTH*k+14]), .w3(outputs[WIDTH*k+13]),
             .STROBE(outputs[WIDTH*k+12]), .CODE(outputs[WIDTH*k+2 +: 10]),
             .VALID(outputs[WIDTH*k+1]), .READY(outputs[WIDTH*k])
         );

@@ -8,7 +8,8 @@ module logic_tb;
     localparam real IREF = 20e-6;
     localparam int WAKE_EDGES = 22;
     localparam int CONVERSION_CLOCKS = 40;
-    localparam int ACQUIRE_CLOCKS = 11;
+    localparam int ACQUIRE_CLOCKS = 5;
+    localparam int WIDE_CYCLES = 2;
     localparam logic [8:0] NOT_READY = 9'b111_000_000;
     localparam int SHOWN = 6;
 
@@ -24,7 +25,8 @@ module logic_tb;
     localparam int COUNT_CHECK = 8;
     localparam int EVENT_CHECK = 9;
     localparam int POWER_DOWN_CHECK = 10;
-    localparam int CHECK_KINDS = 11;
+    localparam int CAPACITOR_CHECK = 11;
+    localparam int CHECK_KINDS = 12;
 
     logic clk = 1'b0;
     logic pd = 1'b0;
@@ -44,6 +46,7 @@ module logic_tb;
     wire [8:0] enables = {dut.sequencer.s1, dut.sequencer.s2, dut.sequencer.s3,
                           dut.sequencer.t13, dut.sequencer.t23, dut.sequencer.t1c,
                           dut.sequencer.in3, dut.sequencer.rsrc, dut.sequencer.rsnk};
+    wire [2:0] wides = {dut.sequencer.w1, dut.sequencer.w2, dut.sequencer.w3};
     wire strobe = dut.sequencer.STROBE;
     wire comparator_bit = dut.sequencer.BIT;
 
@@ -85,6 +88,7 @@ module logic_tb;
             COUNT_CHECK:      return "conversion count";
             EVENT_CHECK:      return "output timing";
             POWER_DOWN_CHECK: return "power-down";
+            CAPACITOR_CHECK:  return "capacitor select";
             default:          return "unknown";
         endcase
     endfunction
@@ -106,9 +110,37 @@ module logic_tb;
         return p >= 0 && p % CONVERSION_CLOCKS < ACQUIRE_CLOCKS;
     endfunction
 
+    // Bit cycles below WIDE_CYCLES take two clocks a step
+    function automatic int step_clock(input int p);
+        return p % CONVERSION_CLOCKS - ACQUIRE_CLOCKS - 6 * WIDE_CYCLES;
+    endfunction
+
+    function automatic int cycle_of(input int p);
+        int r;
+        if (p < 0 || is_acquisition(p)) return -1;
+        r = step_clock(p);
+        if (r < 0) return (r + 6 * WIDE_CYCLES) / 6;
+        return WIDE_CYCLES + r / 3;
+    endfunction
+
     function automatic int step_of(input int p);
+        int r;
         if (p < 0 || is_acquisition(p)) return 0;
-        return (p % CONVERSION_CLOCKS - ACQUIRE_CLOCKS) % 3 + 1;
+        r = step_clock(p);
+        if (r < 0) return ((r + 6 * WIDE_CYCLES) % 6) / 2 + 1;
+        return r % 3 + 1;
+    endfunction
+
+    // the last clock of its step, where a two-clock step changes its enables
+    function automatic bit step_ends(input int p);
+        int r;
+        r = step_clock(p);
+        return r >= 0 || (r + 6 * WIDE_CYCLES) % 2 == 1;
+    endfunction
+
+    // the extra capacitance on a copier's gates when its sample opens
+    function automatic bit wide_at(input int p);
+        return is_acquisition(p) || cycle_of(p) < WIDE_CYCLES;
     endfunction
 
     function automatic string step_name(input int p);
@@ -117,8 +149,7 @@ module logic_tb;
         q = p % CONVERSION_CLOCKS;
         if (q < ACQUIRE_CLOCKS)
             return $sformatf("conversion %0d acquisition clock %0d", p / CONVERSION_CLOCKS, q);
-        return $sformatf("conversion %0d cycle %0d step %0d", p / CONVERSION_CLOCKS,
-                         (q - ACQUIRE_CLOCKS) / 3, step_of(p));
+        return $sformatf("conversion %0d cycle %0d step %0d", p / CONVERSION_CLOCKS, cycle_of(p), step_of(p));
     endfunction
 
     function automatic string place(input int p, input bit late);
@@ -189,6 +220,8 @@ module logic_tb;
                 fail(ENABLE_CHECK, $sformatf("power-down: expected %s, got %s",
                                              switch_names(NOT_READY), switch_names(enables)));
             if (!holds(strobe === 1'b0)) fail(STROBE_CHECK, $sformatf("power-down: STROBE %b", strobe));
+            if (!holds(wides === 3'b000))
+                fail(CAPACITOR_CHECK, $sformatf("power-down: w1 w2 w3 %b", wides));
             if (!holds(valid === 1'b0)) fail(VALID_CHECK, $sformatf("power-down: VALID %b", valid));
             last_code_known = 1'b0;
             return;
@@ -230,9 +263,9 @@ module logic_tb;
         if (!holds(in3 === is_acquisition(p)))
             fail(INPUT_CHECK, $sformatf("%s: in3 %b", place(p, late), in3));
 
-        // STROBE from the falling edge in step 2 to the falling edge after BIT is taken
-        if (late) strobe_wanted = step_of(p) == 2;
-        else strobe_wanted = p >= 1 && step_of(p - 1) == 2;
+        // STROBE from the falling edge in the last clock of step 2 to the falling edge after BIT is taken
+        if (late) strobe_wanted = step_of(p) == 2 && step_ends(p);
+        else strobe_wanted = p >= 1 && step_of(p - 1) == 2 && step_ends(p - 1);
         if (!holds(strobe === strobe_wanted))
             fail(STROBE_CHECK, $sformatf("%s: STROBE %b, expected %b", place(p, late), strobe, strobe_wanted));
 
@@ -284,10 +317,11 @@ module logic_tb;
     // STROBE at each rising edge, before the registers take it
     always @(posedge clk) begin
         int p;
+        logic [8:0] next_enables;
         last_rise = $realtime;
         if (edges >= 0) begin
             p = edges - WAKE_EDGES;
-            if (!pd && p >= 0 && step_of(p) == 2) begin
+            if (!pd && p >= 0 && step_of(p) == 2 && step_ends(p)) begin
                 if (!holds(strobe === 1'b1))
                     fail(STROBE_CHECK, $sformatf("rising edge %0d after release, end of %s: STROBE low where BIT is taken",
                                                  edges + 1, step_name(p)));
@@ -296,7 +330,15 @@ module logic_tb;
                 fail(STROBE_CHECK, $sformatf("rising edge %0d after release, end of %s: STROBE high",
                                              edges + 1, step_name(p)));
             end
-            bit_at_edge = comparator_bit;
+            // Each copier opens with the extra capacitance in acquisition and bit cycles 0 and 1 only.
+            next_enables = expected_enables(p + 1, comparator_bit);
+            if (!pd && p >= 0)
+                for (int k = 0; k < 3; k++)
+                    if (enables[8 - k] && !next_enables[8 - k]
+                        && !holds(wides[2 - k] === wide_at(p)))
+                        fail(CAPACITOR_CHECK, $sformatf("rising edge %0d after release, end of %s: copier %0d opens with w%0d %b",
+                                                        edges + 1, step_name(p), k + 1, k + 1, wides[2 - k]));
+            if (!pd && p >= 0 && step_of(p) == 2 && step_ends(p)) bit_at_edge = comparator_bit;
             edges = edges + 1;
         end
         #(PERIOD / 4) check_clock(1'b0);
@@ -348,6 +390,31 @@ module logic_tb;
     always @(strobe)
         if (!holds($realtime == last_fall || $realtime == last_pd_rise))
             fail(EVENT_CHECK, $sformatf("STROBE went %b away from a falling edge", strobe));
+
+    // A capacitor select moves only at a falling edge while its copier samples, or when PD rises
+    logic [2:0] last_wides = 3'b000;
+
+    always @(wides) begin
+        for (int k = 0; k < 3; k++)
+            if (wides[2 - k] !== last_wides[2 - k]
+                && !holds($realtime == last_pd_rise || ($realtime == last_fall && enables[8 - k] === 1'b1)))
+                fail(EVENT_CHECK, $sformatf("w%0d went %b away from a falling edge in a sample of copier %0d",
+                                            k + 1, wides[2 - k], k + 1));
+        last_wides = wides;
+    end
+
+    // Turn the comparator's output over from the end of each strobe to the next, as a latch may once the
+    // strobe falls, so a sequencer that reads BIT outside its edge picks the wrong reference.
+    logic turned;
+
+    always @(negedge strobe) begin
+        if (!pd) begin
+            turned = !dut.bit_value;
+            force dut.bit_value = turned;
+        end
+    end
+
+    always @(posedge strobe or posedge pd) release dut.bit_value;
 
     // Scenario steps
     task automatic power_down();
@@ -428,7 +495,7 @@ module logic_tb;
         end
 
         // power-down in the middle of a conversion, then a full conversion
-        cuts = '{40, 45, 51, 63, 64, 65, 79};
+        cuts = '{40, 45, 48, 51, 58, 63, 64, 65, 79};
         foreach (cuts[k]) begin
             power_down();
             repeat (2) @(posedge clk);

@@ -12,8 +12,8 @@ RCLK clk_source CLK 1k
 VPD pd_source 0 PWL(0 {vddd} 120n {vddd} 121n 0)
 RPD pd_source PD 1k
 
-* Alternate BIT every bit cycle, so that both references are steered in the first two cycles
-VBIT bit_source 0 PULSE(0 {vddd} 1000n 1n 1n 299n 600n)
+* BIT low where bit cycle 0 takes it and high where cycle 1 does, so that both references are steered
+VBIT bit_source 0 PULSE(0 {vddd} 3400n 1n 1n 599n 100u)
 RBIT bit_source BIT 1k
 
 .include $ROOT/benches/sequencer.inc

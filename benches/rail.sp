@@ -5,6 +5,9 @@ camber-copier rail: held-current error of a full-scale copy for steps on VDDA an
 VDDA vdda_dc 0 {vdd}
 VSTEP vdda vdda_dc PWL(0 0 1 0)
 VSSA vssa 0 0
+
+* extra memory capacitance off, as in bit cycles 2 to 9
+VWIDE wide 0 0
 IREFB 0 iref_src 20u
 RREFB iref_src 0 10meg
 CREFB iref_src 0 0.5p
@@ -21,9 +24,9 @@ ILOAD vcop vssa PWL(0 0 1 0)
 * holding copier A, a second holding copier H, and the sampling neighbour B
 * B's memorised current is read from its devices, which an extracted copier renumbers,
 * so B is the opened copier's schematic with its boosters closed.
-XA xa sa vbn vbp vcop vwell bn bp vdda vssa camber_copier
-XH xh sh vbn vbp vcop vwell bn bp vdda vssa camber_copier
-XB xb sb vbn vbp vcop vwell bn bp vdda vssa dnb dnb dpb dpb gnb gpb camber_copier_open
+XA xa sa wide vbn vbp vcop vwell bn bp vdda vssa camber_copier
+XH xh sh wide vbn vbp vcop vwell bn bp vdda vssa camber_copier
+XB xb sb wide vbn vbp vcop vwell bn bp vdda vssa dnb dnb dpb dpb gnb gpb camber_copier_open
 XTA xa xb ta vdda vssa camber_switch
 XTH xh xb th vdda vssa camber_switch
 

@@ -17,14 +17,14 @@ Asequencer_in [CLK PD BIT] [clk_logic pd_logic bit_logic] camber_to_logic
 
 Asequencer [clk_logic pd_logic bit_logic]
 + [s1_logic s2_logic s3_logic t13_logic t23_logic t1c_logic in3_logic rsrc_logic rsnk_logic
-+  strobe_logic code9_logic code8_logic code7_logic code6_logic code5_logic
++  w1_logic w2_logic w3_logic strobe_logic code9_logic code8_logic code7_logic code6_logic code5_logic
 +  code4_logic code3_logic code2_logic code1_logic code0_logic valid_logic ready_logic]
 + camber_sequencer_logic
 
 Asequencer_out
 + [s1_logic s2_logic s3_logic t13_logic t23_logic t1c_logic in3_logic rsrc_logic rsnk_logic
-+  strobe_logic code9_logic code8_logic code7_logic code6_logic code5_logic
++  w1_logic w2_logic w3_logic strobe_logic code9_logic code8_logic code7_logic code6_logic code5_logic
 +  code4_logic code3_logic code2_logic code1_logic code0_logic valid_logic ready_logic]
-+ [s1 s2 s3 t13 t23 t1c in3 rsrc rsnk
++ [s1 s2 s3 t13 t23 t1c in3 rsrc rsnk w1 w2 w3
 +  STROBE CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID READY]
 + camber_to_analog

@@ -1,5 +1,5 @@
 * camber_core
-.subckt camber_core IIN IREF PD READY STROBE BIT s1 s2 s3 t13 t23 t1c in3 rsrc rsnk VDDA VSSA VDDD VSSD
+.subckt camber_core IIN IREF PD READY STROBE BIT s1 s2 s3 t13 t23 t1c in3 rsrc rsnk w1 w2 w3 VDDA VSSA VDDD VSSD
 
 * bias, rail and dump node
 XBIAS IREFN PD READY VBN VBP VCOP VWELL BN BP DUMP VDDA VSSA camber_bias
@@ -8,9 +8,9 @@ XBIAS IREFN PD READY VBN VBP VCOP VWELL BN BP DUMP VDDA VSSA camber_bias
 XREF X3 DUMP RSRC_SW RSRCD_SW RSNK_SW RSNKD_SW IREF IREFN PD VDDA VSSA camber_reference
 
 * copiers
-XC1 X1 S1_SW VBN VBP VCOP VWELL BN BP VDDA VSSA camber_copier
-XC2 X2 S2_SW VBN VBP VCOP VWELL BN BP VDDA VSSA camber_copier
-XC3 X3 S3_SW VBN VBP VCOP VWELL BN BP VDDA VSSA camber_copier
+XC1 X1 S1_SW w1 VBN VBP VCOP VWELL BN BP VDDA VSSA camber_copier
+XC2 X2 S2_SW w2 VBN VBP VCOP VWELL BN BP VDDA VSSA camber_copier
+XC3 X3 S3_SW w3 VBN VBP VCOP VWELL BN BP VDDA VSSA camber_copier
 
 * transfer and input switches
 XT13 X1 X3 T13_SW VDDA VSSA camber_switch

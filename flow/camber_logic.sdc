@@ -5,7 +5,7 @@ create_clock -name CLK -period 100 [get_ports CLK]
 # set drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {CLK PD}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports BIT]
-set_load 0.005 [get_ports {*_SW STROBE}]
+set_load 0.005 [get_ports {*_SW W1 W2 W3 STROBE}]
 set_load 0.01 [get_ports {CODE[*] VALID READY}]
 
 # PD is asynchronous. Every register but the synchroniser holds its reset value until two edges after the release,
@@ -26,6 +26,10 @@ set_input_delay -clock CLK -clock_fall -min 0 [get_ports BIT]
 # td and the order of the switch events are judged on the kit's transistors.
 set_output_delay -clock CLK -max 0 [get_ports *_SW]
 set_output_delay -clock CLK -min 0 [get_ports *_SW]
+
+# The capacitor selects move on a falling edge while their copier samples, and settle before the next rising edge.
+set_output_delay -clock CLK -max 0 [get_ports {W1 W2 W3}]
+set_output_delay -clock CLK -min 0 [get_ports {W1 W2 W3}]
 
 # The chip takes CODE, VALID and READY on the next rising edge, and half the period is left for its wiring.
 set_output_delay -clock CLK -max 50 [get_ports {CODE[*] VALID READY}]

@@ -19,6 +19,11 @@ set trunk_pitch 200
 set element_gap [u 1.4]
 set channel_margin [u 0.7]
 
+# Capacitors side by side in a row share their clearance. The generator's
+# bottom plate reaches 1.66 um past the right of the top plate, so plates
+# 3 um apart keep capm.11.
+set capacitor_gap [u 3]
+
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     paint $layer
@@ -172,7 +177,7 @@ proc shift {element dx dy} {
     set paint {}
     foreach p [dict get $element paint] {
         set kind [lindex $p 0]
-        if {$kind in {via1 via1g mcon}} {
+        if {$kind in {via1 via1g mcon via2 via3}} {
             lassign $p kind x y
             lappend paint [list $kind [expr {$x + $dx}] [expr {$y + $dy}]]
         } else {
@@ -378,13 +383,22 @@ proc build {cellname rows ports {shields {}} {quiet {}} {noisy {}}} {
     # A net with no clear riser gets a trunk to the right of the rows. A
     # shielded net gets its trunk to the left of the rows, between two trunks
     # of its shield, so that its tracks end before the switches and their
-    # drivers at the right of its row.
+    # drivers at the right of its row. A noisy trunk also keeps clear of the
+    # shielded tracks, which it would otherwise cross on metal 4.
     set channels [dict create]
     set pin_x [dict create]
     dict for {key xs} $tracks {
         lassign $key net ty
         dict lappend channels $net $ty
         foreach px $xs { dict lappend pin_x $net $px }
+    }
+    set shielded_tracks {}
+    dict for {key xs} $tracks {
+        lassign $key net ty
+        if {[dict exists $shields $net]} {
+            lappend shielded_tracks [list 0 [expr {[tcl::mathfunc::max {*}$xs] + 100}] \
+                [expr {$ty - $track_pitch}] [expr {$ty + $track_pitch}] $net]
+        }
     }
     set nets $ports
     dict for {net ys} $channels {
@@ -411,7 +425,11 @@ proc build {cellname rows ports {shields {}} {quiet {}} {noisy {}}} {
             foreach candidate [lsort -integer -index 0 $order] {
                 set px [lindex $candidate 1]
                 set clear 1
-                foreach t [concat $taken $keepout $quiet_risers] {
+                set obstacles [concat $taken $keepout $quiet_risers]
+                if {$net in $noisy} {
+                    lappend obstacles {*}$shielded_tracks
+                }
+                foreach t $obstacles {
                     lassign $t x1 x2 y1 y2 owner
                     if {$owner eq $net || ([dict exists $shields $owner] && [dict get $shields $owner] eq $net)} continue
                     set gap [expr {$owner in $quiet ? 3 * $trunk_pitch : $trunk_pitch}]
@@ -529,9 +547,12 @@ proc matched_row {model w l units devices source body} {
 
 # Build the table into rows of elements. A device whose row is a pattern name
 # is drawn in that pattern's matched rows, which start at the pattern's row.
+# Capacitors that follow one another in a row become one element.
 # outboard maps a device to the net and side of its outboard riser.
 proc elements {table memory {patterns {}} {outboard {}}} {
+    global capacitor_gap
     set rows [dict create]
+    set last_capacitor [dict create]
     set matched [dict create]
     foreach line [split [string trim $table] "\n"] {
         set line [string trim $line]
@@ -539,8 +560,22 @@ proc elements {table memory {patterns {}} {outboard {}}} {
         lassign $line name model W L nf d g s b row
         if {$model eq "mim"} {
             # top plate in the drain column, bottom plate in the gate column
-            dict lappend rows $row [mim $W $L $d $g]
-        } elseif {[dict exists $patterns $row]} {
+            set capacitor [mim $W $L $d $g]
+            if {[dict exists $last_capacitor $row]} {
+                lassign [dict get $last_capacitor $row] last_width last_x
+                set capacitor_x [expr {$last_x + ([u $last_width] + [u $W]) / 2 + $capacitor_gap}]
+                set row_elements [dict get $rows $row]
+                set pair [stack [list [lindex $row_elements end] [shift $capacitor $capacitor_x 0]]]
+                dict set rows $row [lreplace $row_elements end end $pair]
+            } else {
+                set capacitor_x 0
+                dict lappend rows $row $capacitor
+            }
+            dict set last_capacitor $row [list $W $capacitor_x]
+            continue
+        }
+        dict unset last_capacitor $row
+        if {[dict exists $patterns $row]} {
             dict set matched $row $name [list $model $W $L $nf $d $g $s $b]
         } elseif {$name in $memory} {
             dict lappend rows $row [memory_device $model $W $L $nf $d $g $s $b]
@@ -587,26 +622,37 @@ proc elements {table memory {patterns {}} {outboard {}}} {
 # camber_copier
 # Each line is one device of cells/camber_copier.spice: edit its size here and
 # rerun make layout. Rows are placed bottom up, devices left to right: the NMOS
-# booster, the NMOS side, the switch driver, the PMOS side, the PMOS booster.
+# booster, the NMOS side, the switch drivers, the PMOS side, the PMOS booster.
 # The two sample switches of each side sit either side of its cascode, with
 # their X risers turned toward it, so that the X track ends short of their
-# gate risers.
+# gate risers. The extra memory capacitor of each side sits beside the memory
+# capacitor, with its two switches to its right.
 set copier_table {
     # name  model    W     L     nf  drain  gate  source body  row
     XMN     nfet     20    1     4   DN     GN    VSSA   VSSA   2
-    XCN     mim      20    20    -   GN     VSSA  -      -      2
+    XCN     mim      19    19    -   GN     VSSA  -      -      2
+    XCNW    mim      23    23    -   CNW    VSSA  -      -      2
+    XWNN    nfet     0.84  0.15  1   GN     WON   CNW    VSSA   2
+    XWNP    pfet_lvt 0.84  0.35  1   GN     WOFF  CNW    VDDA   2
     XSNN    nfet     0.84  0.15  1   X      SON   GN     VSSA   2
     XMNC    nfet     10    0.5   2   X      BNC   DN     VSSA   2
     XSNP    pfet_lvt 0.84  0.35  1   X      SOFF  GN     VDDA   2
     XDNN    nfet     0.42  0.15  1   GN     SDN   GN     VSSA   2
     XDNP    pfet_lvt 0.42  0.35  1   GN     SON   GN     VDDA   2
     XMP     pfet_lvt 40    1     8   DP     GP    VCOP   VWELL  4
-    XCP     mim      20    20    -   GP     VCOP  -      -      4
+    XCP     mim      19    19    -   GP     VCOP  -      -      4
+    XCPW    mim      23    23    -   CPW    VCOP  -      -      4
+    XWPN    nfet     0.84  0.15  1   GP     WON   CPW    VSSA   4
+    XWPP    pfet_lvt 0.84  0.35  1   GP     WOFF  CPW    VDDA   4
     XSPN    nfet     0.84  0.15  1   X      SON   GP     VSSA   4
     XMPC    pfet_lvt 64    0.5   8   X      BPC   DP     VDDA   4
     XSPP    pfet_lvt 0.84  0.35  1   X      SOFF  GP     VDDA   4
     XDPN    nfet     0.42  0.15  1   GP     SDN   GP     VSSA   4
     XDPP    pfet_lvt 0.42  0.35  1   GP     SON   GP     VDDA   4
+    XW1P    pfet     0.84  0.15  1   WOFF   W     VDDA   VDDA   3
+    XW1N    nfet     0.42  0.15  1   WOFF   W     VSSA   VSSA   3
+    XW2P    pfet     0.84  0.15  1   WON    WOFF  VDDA   VDDA   3
+    XW2N    nfet     0.42  0.15  1   WON    WOFF  VSSA   VSSA   3
     XD1P    pfet     0.84  0.15  1   SOFF   S     VDDA   VDDA   3
     XD1N    nfet     0.42  0.15  1   SOFF   S     VSSA   VSSA   3
     XD2P    pfet     0.84  0.15  1   SON    SOFF  VDDA   VDDA   3
@@ -638,7 +684,7 @@ set copier_table {
 proc draw_copier {} {
     global copier_table
     build camber_copier [elements $copier_table {XMN XMP} {} {XSNN {X right} XSNP {X left} XSPN {X right} XSPP {X left}}] \
-        {X S VBN VBP VCOP VWELL BN BP VDDA VSSA} {GN VSSA GP VCOP} {X} {S SON SOFF SDN}
+        {X S W VBN VBP VCOP VWELL BN BP VDDA VSSA} {GN VSSA GP VCOP} {X} {S SON SOFF SDN W WON WOFF}
 }
 
 # camber_reference

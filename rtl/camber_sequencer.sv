@@ -15,6 +15,9 @@ module camber_sequencer (
     output logic       in3,
     output logic       rsrc,
     output logic       rsnk,
+    output logic       w1,
+    output logic       w2,
+    output logic       w3,
     output logic       STROBE,
     output logic [9:0] CODE,
     output logic       VALID,
@@ -22,8 +25,9 @@ module camber_sequencer (
 );
 
     localparam int WAKE_CLOCKS = 20;
-    localparam int ACQUIRE_CLOCKS = 11;
+    localparam int ACQUIRE_CLOCKS = 5;
     localparam int BIT_CYCLES = 10;
+    localparam int WIDE_CYCLES = 2;
 
     typedef enum logic [1:0] {
         ACQUIRE = 2'd0,
@@ -39,12 +43,16 @@ module camber_sequencer (
     logic [3:0] cycle;
     phase_t     phase;
     logic [8:0] bits_so_far;
+    logic       second;
+    logic       wide;
 
     logic       ready_next;
     logic [4:0] wake_count_next;
     logic [3:0] acquire_count_next;
     logic [3:0] cycle_next;
     phase_t     phase_next;
+    logic       second_next;
+    logic       step_end;
     logic       last_bit;
 
     // Synchronise power-down release
@@ -55,6 +63,10 @@ module camber_sequencer (
 
     assign released = release_sync[1];
 
+    // Steps of the first bit cycles take two clocks, for the extra memory capacitance
+    assign step_end = (cycle >= 4'(WIDE_CYCLES)) || second;
+    assign wide = (phase == ACQUIRE) || (cycle < 4'(WIDE_CYCLES));
+
     // Compute next state
     always_comb begin
         ready_next = READY;
@@ -62,6 +74,7 @@ module camber_sequencer (
         acquire_count_next = acquire_count;
         cycle_next = cycle;
         phase_next = phase;
+        second_next = 1'b0;
         last_bit = 1'b0;
 
         if (!READY) begin
@@ -99,6 +112,12 @@ module camber_sequencer (
                     cycle_next = cycle + 4'd1;
                 end
             endcase
+            if (phase != ACQUIRE && !step_end) begin
+                phase_next = phase;
+                cycle_next = cycle;
+                second_next = 1'b1;
+                last_bit = 1'b0;
+            end
         end
     end
 
@@ -110,6 +129,7 @@ module camber_sequencer (
             acquire_count <= '0;
             cycle <= '0;
             phase <= ACQUIRE;
+            second <= 1'b0;
             {s1, s2, s3} <= 3'b111;
             {t13, t23, t1c, in3, rsrc, rsnk} <= 6'b000000;
         end else begin
@@ -118,6 +138,7 @@ module camber_sequencer (
             acquire_count <= acquire_count_next;
             cycle <= cycle_next;
             phase <= phase_next;
+            second <= second_next;
 
             if (!ready_next) begin
                 {s1, s2, s3} <= 3'b111;
@@ -130,8 +151,9 @@ module camber_sequencer (
                 t23  <= (phase_next == STEP2) || (phase_next == STEP3);
                 t1c  <= (phase_next == STEP2);
                 in3  <= (phase_next == ACQUIRE);
-                rsnk <= (phase_next == STEP3) && BIT;
-                rsrc <= (phase_next == STEP3) && !BIT;
+                // Take BIT once, on entering step 3; the latch's output is not held through a two-clock step.
+                rsnk <= (phase_next == STEP3) && ((phase == STEP3) ? rsnk : BIT);
+                rsrc <= (phase_next == STEP3) && ((phase == STEP3) ? rsrc : !BIT);
             end
         end
     end
@@ -144,7 +166,7 @@ module camber_sequencer (
             VALID <= 1'b0;
         end else begin
             VALID <= 1'b0;
-            if (READY && phase == STEP2) begin
+            if (READY && phase == STEP2 && step_end) begin
                 bits_so_far <= {bits_so_far[7:0], BIT};
                 if (last_bit) begin
                     CODE <= {bits_so_far, BIT};
@@ -157,7 +179,18 @@ module camber_sequencer (
     // Hold the latch strobe across the rising edge that takes BIT
     always_ff @(negedge CLK or posedge PD) begin
         if (PD) STROBE <= 1'b0;
-        else STROBE <= READY && (phase == STEP2);
+        else STROBE <= READY && (phase == STEP2) && step_end;
+    end
+
+    // Move each copier's capacitor select in the middle of a clock in which that copier samples,
+    // so the switch's charge is sampled over
+    always_ff @(negedge CLK or posedge PD) begin
+        if (PD) {w1, w2, w3} <= 3'b000;
+        else begin
+            if (s1) w1 <= wide;
+            if (s2) w2 <= wide;
+            if (s3) w3 <= wide;
+        end
     end
 
 endmodule
