@@ -9,7 +9,7 @@ VVP := build/sim/camber_sequencer.vvp
 # oversubscribed benches then run into their time-outs.
 JOBS ?= $(shell python3 tools/usable_cores.py)
 
-.PHONY: all layout convert bench flow logic test signoff crossings mismatch clean
+.PHONY: all layout convert bench flow logic test signoff crossings mismatch noise clean
 
 all: $(VVP) cells/camber_phase_delay.spice layout
 
@@ -61,6 +61,12 @@ mismatch: $(VVP)
 	-$(SIGNOFF) sim -j $(JOBS) --out build/mismatch $(CONFIG) zero --corner tt --samples $(SAMPLES)
 	python3 tools/mismatch_spread.py build/mismatch/spec/zero --figure err_lsb --limit 3 > build/mismatch/spread.md
 	cat build/mismatch/spread.md
+
+# the copier bench's held noise by device group, with the sampling loop's bandwidth, at one corner
+# e.g. make noise CORNER=fast_hot; the bench's own noise row misses, so its status is ignored.
+noise: $(VVP)
+	-$(SIGNOFF) sim -j 1 --out build/noise/sim $(CONFIG) copier --corner $(CORNER)
+	python3 tools/copier_noise.py build/noise/sim/spec/copier/$(CORNER) --out build/noise/$(CORNER)
 
 # the sequencer and the phase delay through the stock OpenROAD flow on sky130hd, in build/flow
 flow:

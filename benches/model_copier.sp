@@ -4,6 +4,9 @@ camber-copier model: copier transfers over the held current range
 * supplies and bench reference
 VDDA vdda 0 {vdd}
 VSSA vssa 0 0
+
+* extra memory capacitance off, as in bit cycles 2 to 9
+VWIDE wide 0 0
 IREFB 0 iref_src 20u
 RREFB iref_src 0 10meg
 CREFB iref_src 0 0.5p
@@ -16,9 +19,10 @@ XREF xb dump vssa vdda vssa vdda iref irefn pd vdda vssa camber_reference
 
 * holding copier A and a second holding copier H, as drawn, and the sampling copier B
 * B's memory devices are read for the current it would hold, so B is the schematic with its probes.
-XA xa sa vbn vbp vcop vwell bn bp vdda vssa camber_copier
-XH xh sh vbn vbp vcop vwell bn bp vdda vssa camber_copier
-XB xb sb vbn vbp vcop vwell bn bp vdda vssa dnb dnb dpb dpb gnb gpb camber_copier_open
+* A keeps its extra capacitance off, because it samples the input for only 200 ns.
+XA xa sa 0 vbn vbp vcop vwell bn bp vdda vssa camber_copier
+XH xh sh wide vbn vbp vcop vwell bn bp vdda vssa camber_copier
+XB xb sb wide vbn vbp vcop vwell bn bp vdda vssa dnb dnb dpb dpb gnb gpb camber_copier_open
 XTA xa xb ta vdda vssa camber_switch
 XTH xh xb th vdda vssa camber_switch
 
@@ -42,7 +46,7 @@ VSB sb 0 PULSE({vdd} 0 {206n + 300n - 2n} 0.2n 0.2n 100n {t_cycle})
 
 .control
 set num_threads=1
-save i(viin) v(xa) @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+save i(viin) v(xa) v(vdda) @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 echo "model copier: nine transfers over 5.4 us"
 tran 0.2n 5.4u
 
@@ -51,5 +55,13 @@ let sampled_b = @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xb.xmp.msky130_fd_pr
 set wr_singlescale
 set wr_vecnames
 wrdata model_copier.txt i(viin) v(xa) sampled_b
+
+* Repeat with the extra memory capacitance on every copier, as in bit cycles 0 and 1.
+meas tran supply find v(vdda) at=10n
+alter vwide dc = $&supply
+echo "model copier: nine transfers with the extra capacitance"
+tran 0.2n 5.4u
+let sampled_b = @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata model_copier_wide.txt i(viin) v(xa) sampled_b
 .endc
 .end

@@ -17,12 +17,13 @@ module camber_model (
     real copier_offset = 0.0;       // o: held minus sampled current at zero
     real copier_gain = 0.0;         // g: relative, odd in the sampled current
     real copier_step = 0.0;         // a: gate step, 1/A, times the sampled current squared
+    real copier_wide_offset = 0.0;  // o, g and a with the extra memory capacitance, read at a two-clock window
+    real copier_wide_gain = 0.0;
+    real copier_wide_step = 0.0;
     real copier_leak = 0.0;         // l0: drift of the held current, A/s
     real copier_leak_slope = 0.0;   // l1: drift per ampere held, 1/s
-    real copier_read_time = 97e-9;  // t_fit: sample opening to the read that the fit used
-    real noise_variance = 0.0;      // v0: sampled noise variance at zero, A^2
-    real noise_variance_slope = 0.0;  // v1: per ampere sampled, A
-    real noise_variance_curve = 0.0;  // v2: per ampere squared, dimensionless
+    real copier_read_time = 92.5e-9;  // t_fit: sample opening to the read that the fit used
+    real noise_comparator = 0.0;    // input-referred rms noise of a decision, A
     real comparator_offset = 0.0;   // input sourced into the comparator at which BIT flips
     real source_error = 0.0;        // source against the bench IREF, relative, at zero sampled
     real source_slope = 0.0;        // per ampere that copier 3 samples, as the node moves
@@ -32,11 +33,22 @@ module camber_model (
     real sink_curve = 0.0;
     integer seed = 1;
 
+    // sampled noise variance v0 + v1 x + v2 x^2 (A^2, A, dimensionless), one law for each kind of transfer
+    // and the sampler's capacitance state
+    localparam int ACQUIRE = 0;
+    localparam int STEP_WIDE = 1;
+    localparam int STEP_NARROW = 2;
+    localparam int STEP3_WIDE = 3;
+    localparam int STEP3_NARROW = 4;
+    real noise_variance [0:4];
+    real noise_slope [0:4];
+    real noise_curve [0:4];
+
     // copier state: held current and the time its sample switch opened
     real held [1:3];
     real opened [1:3];
 
-    logic s1, s2, s3, t13, t23, t1c, in3, rsrc, rsnk, strobe;
+    logic s1, s2, s3, t13, t23, t1c, in3, rsrc, rsnk, w1, w2, w3, strobe;
     logic bit_value;
 
     // steps as they stood in the middle of the clock period
@@ -45,7 +57,7 @@ module camber_model (
     camber_sequencer sequencer (
         .CLK(CLK), .PD(PD), .BIT(bit_value),
         .s1(s1), .s2(s2), .s3(s3), .t13(t13), .t23(t23), .t1c(t1c), .in3(in3),
-        .rsrc(rsrc), .rsnk(rsnk), .STROBE(strobe),
+        .rsrc(rsrc), .rsnk(rsnk), .w1(w1), .w2(w2), .w3(w3), .STROBE(strobe),
         .CODE(CODE), .VALID(VALID), .READY(READY)
     );
 
@@ -81,12 +93,28 @@ module camber_model (
             "copier_offset":         copier_offset = value;
             "copier_gain":           copier_gain = value;
             "copier_step":           copier_step = value;
+            "copier_wide_offset":    copier_wide_offset = value;
+            "copier_wide_gain":      copier_wide_gain = value;
+            "copier_wide_step":      copier_wide_step = value;
             "copier_leak":           copier_leak = value;
             "copier_leak_slope":     copier_leak_slope = value;
             "copier_read_time":      copier_read_time = value;
-            "noise_variance":        noise_variance = value;
-            "noise_variance_slope":  noise_variance_slope = value;
-            "noise_variance_curve":  noise_variance_curve = value;
+            "noise_acquire_variance":      noise_variance[ACQUIRE] = value;
+            "noise_acquire_slope":         noise_slope[ACQUIRE] = value;
+            "noise_acquire_curve":         noise_curve[ACQUIRE] = value;
+            "noise_step_wide_variance":    noise_variance[STEP_WIDE] = value;
+            "noise_step_wide_slope":       noise_slope[STEP_WIDE] = value;
+            "noise_step_wide_curve":       noise_curve[STEP_WIDE] = value;
+            "noise_step_narrow_variance":  noise_variance[STEP_NARROW] = value;
+            "noise_step_narrow_slope":     noise_slope[STEP_NARROW] = value;
+            "noise_step_narrow_curve":     noise_curve[STEP_NARROW] = value;
+            "noise_step3_wide_variance":   noise_variance[STEP3_WIDE] = value;
+            "noise_step3_wide_slope":      noise_slope[STEP3_WIDE] = value;
+            "noise_step3_wide_curve":      noise_curve[STEP3_WIDE] = value;
+            "noise_step3_narrow_variance": noise_variance[STEP3_NARROW] = value;
+            "noise_step3_narrow_slope":    noise_slope[STEP3_NARROW] = value;
+            "noise_step3_narrow_curve":    noise_curve[STEP3_NARROW] = value;
+            "noise_comparator":            noise_comparator = value;
             "comparator_offset":     comparator_offset = value;
             "source_error":          source_error = value;
             "source_slope":          source_slope = value;
@@ -113,14 +141,23 @@ module camber_model (
         return held[k] + (copier_leak + copier_leak_slope * held[k]) * seconds;
     endfunction
 
-    // Copy a sampled current into a held one
+    // Copy a sampled current into a held one, with the error and noise laws of this kind of transfer
     //   i_held = (1 + g) x + a x^2 + o + sigma(x) n,  sigma(x)^2 = v0 + v1 x + v2 x^2
-    function automatic real transfer(input real sampled);
-        real variance;
-        variance = noise_variance + noise_variance_slope * sampled + noise_variance_curve * sampled * sampled;
+    // The sampler's extra capacitance is on in acquisition and in every wide step.
+    function automatic real transfer(input real sampled, input int law);
+        real variance, gain, step, offset;
+        variance = noise_variance[law] + noise_slope[law] * sampled + noise_curve[law] * sampled * sampled;
         if (variance < 0.0) variance = 0.0;
-        return (1.0 + copier_gain) * sampled + copier_step * sampled * sampled + copier_offset
-            + $sqrt(variance) * gaussian();
+        if (law == STEP_NARROW || law == STEP3_NARROW) begin
+            gain = copier_gain;
+            step = copier_step;
+            offset = copier_offset;
+        end else begin
+            gain = copier_wide_gain;
+            step = copier_wide_step;
+            offset = copier_wide_offset;
+        end
+        return (1.0 + gain) * sampled + step * sampled * sampled + offset + $sqrt(variance) * gaussian();
     endfunction
 
     // Reference current into copier 3's node while it samples x: sourced positive, sunk negative
@@ -137,32 +174,33 @@ module camber_model (
     end
 
     // Copier 3: the input in acquisition, else the sum of copiers 1 and 2 and the reference
+    // Each wk moves only in the middle of a clock in which copier k samples, so it is settled when sk falls.
     always @(negedge s3) begin
         real sampled;
-        if (mid_in3) sampled = IIN;
+        if (mid_in3) held[3] = transfer(IIN, ACQUIRE);
         else begin
             sampled = -now_held(1) - now_held(2) + reference(0.0);
             sampled = -now_held(1) - now_held(2) + reference(sampled);
+            held[3] = transfer(sampled, w3 ? STEP3_WIDE : STEP3_NARROW);
         end
-        held[3] = transfer(sampled);
         opened[3] = $realtime * 1e-9;
     end
 
     // Copiers 1 and 2 sample from copier 3 in steps 1 and 2
     always @(negedge s1) begin
-        held[1] = transfer(-now_held(3));
+        held[1] = transfer(-now_held(3), w1 ? STEP_WIDE : STEP_NARROW);
         opened[1] = $realtime * 1e-9;
     end
 
     always @(negedge s2) begin
-        held[2] = transfer(-now_held(3));
+        held[2] = transfer(-now_held(3), w2 ? STEP_WIDE : STEP_NARROW);
         opened[2] = $realtime * 1e-9;
     end
 
     // Decide on the current that copier 1 sources into the comparator
     always @(posedge strobe or posedge PD) begin
         if (PD) bit_value <= 1'b0;
-        else bit_value <= (-now_held(1) - comparator_offset) > 0.0;
+        else bit_value <= (-now_held(1) - comparator_offset + noise_comparator * gaussian()) > 0.0;
     end
 
     // Clear the copiers in power-down

@@ -1,5 +1,6 @@
 """Fit and readers of the model bench"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -76,46 +77,133 @@ def test_copier_fit_keeps_the_sign_of_the_gain():
     assert negative["copier_gain"] == pytest.approx(-2e-3, rel=1e-6)
 
 
+def test_copier_fit_reads_each_window():
+    print("fitting a copier that is 2 LSB off until 150 ns after A opens and 0.5 LSB off after it")
+    table = copier_table(2 * LSB, 0.0, 0.0, 0.0)
+    for index, moment in enumerate(table["time"]):
+        if moment % model_bench.CYCLE >= 350e-9:
+            table["sampled_b"][index] += 1.5 * LSB
+    narrow, *_ = model_bench.fit_copier(table)
+    wide, *_ = model_bench.fit_copier(table, model_bench.WIDE_READ)
+    assert narrow["copier_offset"] == pytest.approx(2 * LSB, rel=1e-6)
+    assert wide["copier_offset"] == pytest.approx(0.5 * LSB, rel=1e-6)
+
+
 def test_copier_fit_rejects_a_run_with_other_inputs():
     order = list(reversed(model_bench.COPIER_HELD))
     with pytest.raises(FigureError, match="expected"):
         model_bench.fit_copier(copier_table(0.0, 0.0, 0.0, 0.0, order=order))
 
 
-def noise_lines(values):
-    return [f"noise_hold_na {held} {value}\n" for held, value in values.items()]
+CASES = Path(__file__).resolve().parent / "cases"
 
 
-def test_noise_fit_known_answer():
-    print("fitting a noise of 20 nA at zero, 40 nA at either full scale")
-    values = {held: (400.0 + 1200.0 * (float(held.replace("u", "")) / 20.0) ** 2) ** 0.5
-              for held in model_bench.NOISE_HELD}
-    noise = model_bench.read_noise(noise_lines(values))
-    fit = model_bench.fit_noise(noise)
-    assert fit["noise_variance"] == pytest.approx((20e-9) ** 2, rel=1e-6)
-    assert fit["noise_variance_curve"] * 20e-6 ** 2 == pytest.approx((40e-9) ** 2 - (20e-9) ** 2, rel=1e-6)
-    assert abs(fit["noise_variance_slope"]) < 1e-6 * (20e-9) ** 2 / 20e-6
+def amperes(text):
+    return float(text.replace("u", "e-6"))
 
 
-def test_noise_slope_sign_in_both_orders():
-    rising = {held: 30.0 + 0.5 * float(held.replace("u", "")) for held in model_bench.NOISE_HELD}
-    falling = dict(zip(rising, reversed(list(rising.values()))))
-    up = model_bench.fit_noise(model_bench.read_noise(noise_lines(rising)))
-    down = model_bench.fit_noise(model_bench.read_noise(noise_lines(falling)))
-    assert up["noise_variance_slope"] > 0 > down["noise_variance_slope"]
-    assert up["noise_variance_slope"] == pytest.approx(-down["noise_variance_slope"], rel=1e-9)
+def noise_lines(law, tables=None, taken=None):
+    """Noise lines of every table, each sampled current's rms noise in nA from a variance law in A^2."""
+    lines = []
+    for kind, state in model_bench.NOISE_TABLES if tables is None else tables:
+        for text in model_bench.NOISE_SAMPLED:
+            x = amperes(text)
+            sigma = law(kind, state, x) ** 0.5 * 1e9
+            lines.append(f"noise_na {kind} {state} {text} {sigma:.12g} {x if taken is None else taken(x):.6e}\n")
+    return lines
 
 
-@pytest.mark.parametrize("lines, message", [
-    (["noise_hold_na -20u 30\n"], "missing"),
-    (["noise_hold_na -20u 30\n", "noise_hold_na -20u 31\n"], "repeated"),
-    (["noise_hold_na -20u thirty\n"], "not a number"),
-    (["noise_hold_na 7u 30\n"], "unreadable"),
-    (["noise_hold_na -20u\n"], "unreadable"),
+def quadratic(zero, slope, curve):
+    return lambda kind, state, x: zero + slope * x + curve * x * x
+
+
+def test_noise_fit_known_answer_in_both_signs():
+    print("fitting 20 nA at zero, rising to 40 nA at +20 uA sampled and 28 nA at -20 uA")
+    zero = (20e-9) ** 2
+    slope = ((40e-9) ** 2 - (28e-9) ** 2) / 40e-6
+    curve = ((40e-9) ** 2 + (28e-9) ** 2 - 2 * zero) / 2 / 20e-6 ** 2
+    fit = model_bench.fit_noise(model_bench.read_noise(noise_lines(quadratic(zero, slope, curve))))
+    assert len(fit) == 3 * len(model_bench.NOISE_LAWS)
+    for law in model_bench.NOISE_LAWS:
+        print(f"  {law}: {fit[law + '_variance']:.4g} A2, {fit[law + '_slope']:.4g} A, {fit[law + '_curve']:.4g}")
+        assert fit[f"{law}_variance"] == pytest.approx(zero, rel=1e-6)
+        assert fit[f"{law}_slope"] == pytest.approx(slope, rel=1e-6)
+        assert fit[f"{law}_curve"] == pytest.approx(curve, rel=1e-6)
+        positive = fit[f"{law}_variance"] + fit[f"{law}_slope"] * 20e-6 + fit[f"{law}_curve"] * 20e-6 ** 2
+        negative = fit[f"{law}_variance"] - fit[f"{law}_slope"] * 20e-6 + fit[f"{law}_curve"] * 20e-6 ** 2
+        assert positive ** 0.5 == pytest.approx(40e-9, rel=1e-6)
+        assert negative ** 0.5 == pytest.approx(28e-9, rel=1e-6)
+
+
+def test_noise_fit_keeps_each_law_apart():
+    print("fitting a law of its own for every table, the odd term mirrored in the narrow state")
+    laws = {"acquire": 1.0, "step": 2.0, "step3_sink": 3.0, "step3_source": 5.0}
+
+    def law(kind, state, x):
+        mirror = -1.0 if state == "narrow" else 1.0
+        return laws[kind] * (1e-16 + mirror * 2e-12 * x + 1e-6 * x * x)
+
+    fit = model_bench.fit_noise(model_bench.read_noise(noise_lines(law)))
+    assert fit["noise_acquire_variance"] == pytest.approx(1e-16, rel=1e-6)
+    assert fit["noise_step_wide_slope"] == pytest.approx(2 * 2e-12, rel=1e-6)
+    assert fit["noise_step_narrow_slope"] == pytest.approx(-2 * 2e-12, rel=1e-6)
+    assert fit["noise_step3_wide_variance"] == pytest.approx(4 * 1e-16, rel=1e-6)
+    assert fit["noise_step3_narrow_slope"] == pytest.approx(-4 * 2e-12, rel=1e-6)
+    assert fit["noise_step3_narrow_curve"] == pytest.approx(4 * 1e-6, rel=1e-6)
+
+
+def test_noise_rejects_a_sampler_with_the_other_sign():
+    lines = noise_lines(quadratic(1e-16, 0.0, 0.0), taken=lambda x: -x)
+    with pytest.raises(FigureError, match="expected"):
+        model_bench.read_noise(lines)
+
+
+def test_noise_missing_table_fails():
+    tables = [table for table in model_bench.NOISE_TABLES if table != ("step3_source", "narrow")]
+    with pytest.raises(FigureError, match="step3_source narrow is missing"):
+        model_bench.read_noise(noise_lines(quadratic(1e-16, 0.0, 0.0), tables=tables))
+    noise = model_bench.read_noise(noise_lines(quadratic(1e-16, 0.0, 0.0)))
+    del noise[("step", "wide")]
+    with pytest.raises(FigureError, match="no table for step wide"):
+        model_bench.fit_noise(noise)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:-1], "missing sampled currents 20u"),
+    (lambda lines: lines + lines[-1:], "repeated"),
+    (lambda lines: [line.replace(" 5u ", " 7u ") for line in lines], "unreadable"),
+    (lambda lines: [line.replace("step3_sink", "step4") for line in lines], "unreadable"),
+    (lambda lines: [line.replace(" narrow ", " half ") for line in lines], "unreadable"),
+    (lambda lines: [" ".join(line.split()[:5]) + "\n" for line in lines], "unreadable"),
+    (lambda lines: [" ".join(line.split()[:4] + ["nan"] + line.split()[5:]) + "\n" for line in lines], "not finite"),
+    (lambda lines: [], "missing"),
 ])
-def test_noise_garbled(lines, message):
+def test_noise_garbled(change, message):
+    lines = change(noise_lines(quadratic(1e-16, 1e-12, 1e-6)))
     with pytest.raises(FigureError, match=message):
         model_bench.read_noise(lines)
+
+
+def test_noise_case_from_a_bench_log():
+    print("reading the noise lines of a fast_hot model bench log")
+    lines = (CASES / "model_noise.log").read_text().splitlines()
+    fit = model_bench.fit_noise(model_bench.read_noise(lines))
+    for law in model_bench.NOISE_LAWS:
+        for x in (-20e-6, 0.0, 20e-6):
+            assert fit[f"{law}_variance"] + fit[f"{law}_slope"] * x + fit[f"{law}_curve"] * x * x > 0
+    damaged = [line for line in lines if not line.startswith("noise_na acquire wide 0 ")]
+    with pytest.raises(FigureError, match="acquire wide is missing sampled currents 0"):
+        model_bench.read_noise(damaged)
+
+
+def test_model_loads_every_coefficient_that_the_bench_writes():
+    model = (Path(__file__).resolve().parents[1] / "rtl" / "camber_model.sv").read_text()
+    task = model[model.index("task automatic set_coefficient"):model.index("endtask")]
+    names = set(re.findall(r'^\s*"(\w+)":', task, re.MULTILINE))
+    print(f"the model loads {len(names)} coefficients")
+    assert len(names) == model_bench.COEFFICIENT_COUNT
+    noise = model_bench.read_noise(noise_lines(quadratic(1e-16, 0.0, 0.0)))
+    assert set(model_bench.fit_noise(noise)) | {"noise_comparator"} <= names
 
 
 def test_measures_known_answer_and_garbled():

@@ -18,7 +18,17 @@ ROOT = Path(__file__).resolve().parent.parent
 LSB = 20e-6 / 512
 CYCLE = 600e-9
 COPIER_HELD = [-20e-6, 20e-6, -15e-6, 15e-6, -10e-6, 10e-6, -5e-6, 5e-6, 0.0]
-NOISE_HELD = ["-20u", "-15u", "-10u", "-5u", "0", "5u", "10u", "15u", "20u"]
+NOISE_SAMPLED = ["-20u", "-15u", "-10u", "-5u", "0", "5u", "10u", "15u", "20u"]
+NOISE_LAWS = {
+    "noise_acquire": [("acquire", "wide")],
+    "noise_step_wide": [("step", "wide")],
+    "noise_step_narrow": [("step", "narrow")],
+    "noise_step3_wide": [("step3_sink", "wide"), ("step3_source", "wide")],
+    "noise_step3_narrow": [("step3_sink", "narrow"), ("step3_source", "narrow")],
+}
+NOISE_TABLES = [table for tables in NOISE_LAWS.values() for table in tables]
+NOISE_KINDS = {"acquire": ["acquire"], "step": ["step"], "step3": ["step3_sink", "step3_source"]}
+NOISE_TAKEN_TOLERANCE = 3e-6
 DC_NAMES = ("m90", "m30", "p40", "p90")
 MID_INPUTS = (-97.66e-9, 97.66e-9)
 SINE_COUNT = 2048
@@ -27,7 +37,11 @@ SINE_AMPLITUDE = 0.98
 RAMP_COUNT = 40960
 RAMP_SPAN = 1.25
 MID_CODES = range(504, 520)
-COEFFICIENT_COUNT = 16
+COEFFICIENT_COUNT = 32
+
+# B's read after A opens, for steps of one and of two clocks
+NARROW_READ = 92.5e-9
+WIDE_READ = 192.5e-9
 
 # signoff's own settings for ngspice, as its plain decks get them
 SPICE_INIT = """set num_threads=1
@@ -95,10 +109,11 @@ def measures(lines, names, what):
     return found
 
 
-def fit_copier(table):
+def fit_copier(table, read_time=NARROW_READ):
     """Transfer error o + g x + a x^2 and drift l0 + l1 h from the nine transfers.
-    B's memorised current is read 91 ns after the transfer makes, as a sampler's in the converter,
-    and A's drift is taken from B's tracking between 194 and 294 ns after it makes, once B has settled.
+    B's memorised current is read read_time after A opens: a one-clock or two-clock sampler's window in the
+    converter with the slow Liberty td, 86.5 or 186.5 ns after the transfer makes. A's drift is taken from
+    B's tracking between 194 and 294 ns after it makes, once B has settled.
     """
     time = camber_figures.column(table, "time")
     iin = camber_figures.column(table, "i(viin)")
@@ -108,7 +123,7 @@ def fit_copier(table):
     for index in range(len(COPIER_HELD)):
         start = index * CYCLE
         x = camber_figures.mean_between(time, iin, start + 100e-9, start + 190e-9)
-        read = -camber_figures.value_at(time, sampled_b, start + 297e-9)
+        read = -camber_figures.value_at(time, sampled_b, start + 200e-9 + read_time)
         early = -camber_figures.value_at(time, sampled_b, start + 400e-9)
         late = -camber_figures.value_at(time, sampled_b, start + 500e-9)
         if abs(x - COPIER_HELD[index]) > 1e-6:
@@ -126,17 +141,29 @@ def fit_copier(table):
 
 
 def read_noise(lines):
-    """Sampled noise of a transfer at each held current, in A rms."""
-    noise = {}
+    """Sampled noise in A rms of each kind of transfer and capacitance state, at each sampled current.
+    Each line also carries the current that the sampler's memory devices take, which must match the sampled one.
+    """
+    noise = {table: {} for table in NOISE_TABLES}
     for line in lines:
-        if line.strip().startswith("noise_hold_na"):
-            fields = line.split()
-            if len(fields) != 3 or fields[1] not in NOISE_HELD or fields[1] in noise:
-                raise FigureError(f"noise: unreadable or repeated line {line.strip()!r}")
-            noise[fields[1]] = number(fields[2], "noise at " + fields[1]) * 1e-9
-    missing = [held for held in NOISE_HELD if held not in noise]
-    if missing:
-        raise FigureError("noise: missing held currents " + ", ".join(missing))
+        if not line.strip().startswith("noise_na"):
+            continue
+        fields = line.split()
+        if len(fields) != 6 or (fields[1], fields[2]) not in noise or fields[3] not in NOISE_SAMPLED:
+            raise FigureError(f"noise: unreadable line {line.strip()!r}")
+        table = noise[(fields[1], fields[2])]
+        if fields[3] in table:
+            raise FigureError(f"noise: repeated line {line.strip()!r}")
+        what = f"noise of {fields[1]} {fields[2]} at {fields[3]}"
+        sampled = float(fields[3].replace("u", "e-6"))
+        taken = number(fields[5], what + ", taken current")
+        if abs(taken - sampled) > NOISE_TAKEN_TOLERANCE:
+            raise FigureError(f"{what}: the sampler takes {taken:g} A, expected {sampled:g} A")
+        table[fields[3]] = number(fields[4], what) * 1e-9
+    for (kind, state), table in noise.items():
+        missing = [text for text in NOISE_SAMPLED if text not in table]
+        if missing:
+            raise FigureError(f"noise: {kind} {state} is missing sampled currents {', '.join(missing)}")
     return noise
 
 
@@ -153,12 +180,32 @@ def fit_reference(table, name, sampled, node):
     return {f"{name}_error": zero, f"{name}_slope": slope, f"{name}_curve": curve}
 
 
+def fit_variance(points):
+    """Variance v0 + v1 x + v2 x^2 through (sampled current, rms noise) points, least squares."""
+    sampled = [x for x, _ in points]
+    variance = [sigma ** 2 for _, sigma in points]
+    curve, slope, zero = np.polyfit(sampled, variance, 2)
+    return zero, slope, curve
+
+
 def fit_noise(noise):
-    """Variance v0 + v1 x + v2 x^2 through the .noise estimates."""
-    held = [float(text.replace("u", "e-6")) for text in NOISE_HELD]
-    variance = [noise[text] ** 2 for text in NOISE_HELD]
-    curve, slope, zero = np.polyfit(held, variance, 2)
-    return {"noise_variance": zero, "noise_variance_slope": slope, "noise_variance_curve": curve}
+    """One variance law for each kind of transfer and capacitance state, against the sampled current.
+    Step 3 meets every sampled current once with the sink and once with the source, so both go into its law.
+    """
+    coefficients = {}
+    for law, tables in NOISE_LAWS.items():
+        missing = [" ".join(table) for table in tables if table not in noise]
+        if missing:
+            raise FigureError(f"noise: no table for {', '.join(missing)}")
+        points = [(float(text.replace("u", "e-6")), noise[table][text]) for table in tables for text in NOISE_SAMPLED]
+        zero, slope, curve = fit_variance(points)
+        coefficients |= {f"{law}_variance": zero, f"{law}_slope": slope, f"{law}_curve": curve}
+    return coefficients
+
+
+def worst_noise(noise, kinds):
+    """Largest rms noise of any table of these kinds."""
+    return max(max(table.values()) for (kind, _), table in noise.items() if kind in kinds)
 
 
 def write_coefficients(path, coefficients, noise=True):
@@ -191,15 +238,22 @@ def bench(folder, header, netlist, vddd):
     run_spice(write_deck("model_copier.sp", folder, header, netlist))
     table = camber_figures.read_table(folder / "model_copier.txt")
     copier, sampled, errors, residual, node = fit_copier(table)
-    for x, error in zip(sampled, errors):
-        print(f"model: transfer at {x * 1e6:+6.2f} uA: {error / LSB:+.3f} LSB")
-    figures["fit_residual_lsb"] = float(np.max(np.abs(residual))) / LSB
+    wide, _, wide_errors, wide_residual, _ = fit_copier(camber_figures.read_table(folder / "model_copier_wide.txt"),
+                                                        WIDE_READ)
+    for x, error, wide_error in zip(sampled, errors, wide_errors):
+        print(f"model: transfer at {x * 1e6:+6.2f} uA: {error / LSB:+.3f} LSB, "
+              f"{wide_error / LSB:+.3f} LSB with the extra capacitance")
+    figures["fit_residual_lsb"] = float(max(np.max(np.abs(residual)), np.max(np.abs(wide_residual)))) / LSB
 
-    # sampled noise of a transfer
+    # sampled noise of each kind of transfer, and the comparator's input-referred noise
     noise = read_noise(run_spice(write_deck("model_noise.sp", folder, header, netlist)))
-    for held in NOISE_HELD:
-        print(f"model: noise at {held}A held: {noise[held] / LSB:.3f} LSB")
+    for (kind, state), table in noise.items():
+        values = " ".join(f"{table[text] / LSB:.3f}" for text in NOISE_SAMPLED)
+        print(f"model: noise of {kind}, {state}, in LSB from -20 to +20 uA sampled: {values}")
     noise_fit = fit_noise(noise)
+    comparator_noise = measures(run_spice(write_deck("model_noise_comparator.sp", folder, header, netlist)),
+                                ["noise_comparator_na", "transresistance_kohm"], "comparator noise")
+    noise_fit["noise_comparator"] = comparator_noise["noise_comparator_na"] * 1e-9
 
     # comparator at half an LSB of either sign
     comparator = measures(run_spice(write_deck("comparator.sp", folder, header, netlist)),
@@ -213,7 +267,8 @@ def bench(folder, header, netlist, vddd):
     reference |= fit_reference(camber_figures.read_table(folder / "model_source.txt"), "source", sampled, node)
 
     coefficients = dict(copier)
-    coefficients |= {"copier_read_time": 97e-9}
+    coefficients |= {f"copier_wide_{name}": wide[f"copier_{name}"] for name in ("offset", "gain", "step")}
+    coefficients |= {"copier_read_time": NARROW_READ}
     coefficients |= noise_fit
     coefficients |= {"comparator_offset": comparator["offset_lsb"] * LSB}
     coefficients |= reference
@@ -225,7 +280,10 @@ def bench(folder, header, netlist, vddd):
     figures |= {"offset_lsb": copier["copier_offset"] / LSB, "gain_error_pct": 100 * copier["copier_gain"],
                 "step_lsb": copier["copier_step"] * 20e-6 ** 2 / LSB,
                 "droop_lsb": (copier["copier_leak"] + copier["copier_leak_slope"] * 20e-6) * 203e-9 / LSB,
-                "noise_zero_lsb": noise["0"] / LSB, "noise_full_lsb": max(noise["-20u"], noise["20u"]) / LSB,
+                "noise_acquire_lsb": worst_noise(noise, NOISE_KINDS["acquire"]) / LSB,
+                "noise_step_lsb": worst_noise(noise, NOISE_KINDS["step"]) / LSB,
+                "noise_step3_lsb": worst_noise(noise, NOISE_KINDS["step3"]) / LSB,
+                "noise_comparator_lsb": noise_fit["noise_comparator"] / LSB,
                 "comparator_offset_lsb": comparator["offset_lsb"],
                 "sink_error_pct": 100 * reference["sink_error"], "source_error_pct": 100 * reference["source_error"],
                 "node_low_v": min(node), "node_high_v": max(node)}

@@ -43,6 +43,7 @@ SOURCES = {
     "wake": "extracted",
     "reference": "extracted",
     "copier": "schematic copier",
+    "copier_wide": "schematic copier",
     "rail": "schematic copier",
     "loop": "schematic copier",
     "comparator": "schematic",
