@@ -1,7 +1,7 @@
 camber-copier datasheet
 =======================
 
-camber-copier is a 10-bit current-mode cyclic analog-to-digital converter for the column of an imaging chip on SKY130. You feed it the pixel transconductor's current, ±20 uA full scale against a 20 uA reference that you supply, and it returns a 10-bit offset-binary code every 40 clocks: 250 kS/s from a 10 MHz clock. A power-down pin turns off the converter's own analog currents (0.44 uA remains at 1.98 V and 85 C), and a ready flag tells you when the converter is usable again after release.
+camber-copier is a 10-bit current-mode cyclic analog-to-digital converter for the column of an imaging chip on SKY130. You feed it the pixel transconductor's current, ±20 uA full scale against a 20 uA reference that you supply, and it returns a 10-bit offset-binary code every 40 clocks: 250 kS/s from a 10 MHz clock. A power-down pin turns off the converter's own analog currents (0.65 uA remains at 1.98 V and 85 C), and a ready flag tells you when the converter is usable again after release.
 
 Three class AB regulated cascode current copiers run the nonrestoring algorithm. Copier 3 samples the input, copiers 1 and 2 each copy its residue, and copier 3 then samples their sum with the reference sunk or sourced, so each bit cycle doubles the residue. Each copier's NMOS and PMOS memory devices sample from, and drive into, the same node, so no bias switches are needed. A shunt-feedback inverter with a clocked latch decides each bit from copier 1's copy.
 
@@ -98,14 +98,35 @@ The ideal code is 512 (IIN/IREF + 1) rounded down, so one LSB is IREF/512 (39.06
 Conversion timing
 -----------------
 
-A conversion takes 40 clock periods. The input is acquired for 11 periods, and copier 3 holds it from the rising edge at the end of the acquisition, so IIN must be steady over the last part of that period. Ten bit cycles of three periods follow (the last cycle drops its third step). The comparator's latch is strobed on the falling edge in the middle of each bit cycle, and the bit is registered on the next rising edge. CODE changes and VALID is high for one clock at the end of the conversion, on the same rising edge that starts the next acquisition.
+A conversion takes 40 clock periods. The input is acquired for 5 periods, and copier 3 holds it from the rising edge at the end of the acquisition, so IIN must be steady over the last part of that period. Ten bit cycles follow, each of three steps (the last cycle drops its third step). The steps of bit cycles 0 and 1 take two periods each and those of cycles 2 to 9 one period, because the first cycles carry most of the input-referred noise and their copiers sample with extra memory capacitance switched onto the gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - periods
+     - copiers sampling with extra capacitance
+   * - acquisition
+     - 5
+     - copier 3
+   * - bit cycles 0 and 1
+     - 6 each
+     - every copier
+   * - bit cycles 2 to 8
+     - 3 each
+     - none
+   * - bit cycle 9
+     - 2
+     - none
+
+The comparator's latch is strobed on the falling edge in the last period of step 2, and the bit is registered on the next rising edge. CODE changes and VALID is high for one clock at the end of the conversion, on the same rising edge that starts the next acquisition.
 
 Every rising edge starts the switch events of its step in a fixed order, td apart (1 to 3 ns): the sampling copier's switches open, the currents that must always flow (the input and the unused reference) make to their next node, the old transfer switches break, and the new ones make. The order is set by kit delay cells, so it follows the corner.
 
 Wake-up
 -------
 
-While PD is high, the sequencer is held in reset, every mirror gate is parked, VCOP is grounded and the input is tied to VSSA through its dump switch, so IIN stays within a few tens of millivolts of VSSA at full-scale input. The reference current then flows only through the input diode. PD is released through two synchronising registers, and READY rises on the 22nd rising edge of CLK after PD falls, 2.15 us after release at every corner. The first conversion starts on that edge, and its code equals that of the later ones at the same input (wake bench). The analog supply current is 194 uA while converting at 1.8 V and 27 C, and 0.44 uA in power-down at 1.98 V and 85 C. The plot shows the wake bench at tt: 1.5 us of power-down at full-scale input, the release, and three conversions of -7 uA. If PD rises during a conversion, READY falls at once and the cut conversion gives no VALID.
+While PD is high, the sequencer is held in reset, every mirror gate is parked, VCOP is grounded and the input is tied to VSSA through its dump switch, so IIN stays within a few tens of millivolts of VSSA at full-scale input. The reference current then flows only through the input diode. PD is released through two synchronising registers, and READY rises on the 22nd rising edge of CLK after PD falls, 2.15 us after release at every corner. The first conversion starts on that edge, and its code equals that of the later ones at the same input (wake bench). The analog supply current is 196 uA while converting at 1.8 V and 27 C, and 0.65 uA in power-down at 1.98 V and 85 C. The plot shows the wake bench at tt: 1.5 us of power-down at full-scale input, the release, and three conversions of -7 uA. If PD rises during a conversion, READY falls at once and the cut conversion gives no VALID.
 
 .. image:: img/wake.png
 
@@ -119,7 +140,7 @@ The table below holds every row of the specification's limits and the project's 
 Linearity and spectrum
 ----------------------
 
-The ramp and the sine below come from the real-number model at the corner named on each plot. The ramp runs from -1.25 to +1.25 times full scale over 40,960 conversions, about 32 per code,, and the sine is a coherent record of 2,048 conversions with 107 cycles at 98 % of full scale. The model's sampled noise grows with the held current, from about 0.5 LSB rms at zero to about 1 LSB at full scale per transfer, and it sets the ENOB.
+The ramp and the sine below come from the real-number model at the corner named on each plot. The ramp runs from -1.25 to +1.25 times full scale over 40,960 conversions, about 32 per code,, and the sine is a coherent record of 2,048 conversions with 107 cycles at 98 % of full scale. The model's sampled noise grows with the sampled current, from about 0.4 to 0.6 LSB rms at zero to 0.8 to 1.4 LSB at full scale per transfer, according to the kind of transfer and whether the extra memory capacitance is on, and it sets the ENOB.
 
 .. image:: img/model_ramp.png
 
@@ -139,10 +160,9 @@ What is still open
 
 These rows and findings are not met. Each is listed with its reason in signoff/pending, which every sign-off run prints, and the design notes hold the attempts.
 
-- Sampled noise of one copier is 0.8 to 1.1 LSB rms at full-scale residue against 0.25 LSB (estimated from .noise). A lower figure needs several times the memory capacitance, which the 91 ns sample window cannot settle at this clock.
-- The model's ENOB is 7.9 to 8.3 bits against 8.5, set by that noise. Without noise the model gives 9.96 bits.
-- The zero-input code has 3 of 30 fixed-seed mismatch samples at ±3.5 LSB against ±3 LSB, and inputs 2.5 LSB either side of zero convert 2 to 4 LSB further apart than ideal. Both come from the full-scale copy errors of the drawn copier. The model does not show this step.
-- At fast_hot the model's code at -18 uA is 3 LSB above the transistors', against ±2 LSB. The other three codes agree.
+- Sampled noise of one copier is 0.8 to 1.1 LSB rms at full-scale residue against 0.25 LSB (estimated from .noise), and each kind of transfer misses its 0.5 LSB budget. A lower figure needs more memory capacitance than the 86.5 ns and 186.5 ns sample windows can settle at this clock.
+- The model's ENOB is 8.1 to 8.2 bits against 8.5, set by that noise. Without noise the model gives 9.2 and 9.5 bits at slow_cold and fast_hot.
+- The zero-input code has 5 of 30 fixed-seed mismatch samples outside ±3 LSB, all at slow_cold (up to ±6.5 LSB), and inputs 2.5 LSB either side of zero convert 2.0 and 4.0 LSB further apart than ideal at tt and slow_cold. Both come from the full-scale copy errors of the drawn copier.
 - At the crossings of the ranges (for example ff at 1.98 V and 85 C with high passives) the copier's saturation margin and settling, the rail's supply rejection and the comparator front end's loop gain miss rows that hold at the three sign-off corners.
 - The phase delay's taps are 1.1 to 1.7 ns on the kit's transistor netlists, but 4.2 to 4.5 ns by the slow Liberty corner in the routed logic. The td rows are judged on the transistor netlists.
 - The comparator input peaks 0.17 to 0.24 V from quiescent in the first nanoseconds after its transfer switch makes at ±22 uA. The decisions stay right.

@@ -111,7 +111,223 @@ Three attempts were then made at the row as it is now defined, each run in the c
 
 Sample switches three times wider, longer booster mirror devices, and a larger regulator input pair with a larger VREF capacitor did not lower the figure (the longer mirror devices also cut the booster's output swing). The circuit keeps 20 um by 20 um capacitors, twice the quiescent current (the replica carries 5.6 uA, which starts the sampling loop faster) and booster references of 0.25 V, which keep the memory devices 50 to 70 mV further into saturation at fast_hot.
 
-The row is out of reach with this copier at this clock. In sample a class AB copier charges both gate capacitors, while at full scale only one device carries the current, so the settling time constant is (Cn + Cp)/gm and the held noise is about gm sqrt(gamma kT/C) for the conducting device, plus the holding copier's channel noise over the sampler's bandwidth. With gm near 290 uS at 22 uA (Vdsat 0.15 V, close to the 0.19 V that fast_hot headroom allows) and 1.0 pF on each gate, the sampler alone gives about 23 nA at fast_hot with the gamma of 1.3 that the breakdown implies. A quarter LSB (9.8 nA) for sampler and holder together needs about 5 times the capacitance at the same gm, a time constant near 38 ns, and 2.4 time constants in the 91 ns window. The figure is also above the 0.5 LSB per full-scale transfer that the binding ENOB row needs by the earlier estimate, which the model must now show.
+The row is out of reach with this copier at this clock. In sample a class AB copier holds both memory gates on its node X, so the loop charges both memory capacitors and the node's own capacitance, while at full scale only one device carries the current. The settling time constant is tau = (Cn + Cp + Cx)/gm, with gm = gm_n + gm_p, and the sampler's held noise is gm sqrt(gamma kT/(Cn + Cp + Cx)), plus the holding copier's channel noise over the sampler's bandwidth. At fast_hot with -20 uA held, where B samples with its NMOS, gm is 359 uS and Cn, Cp and Cx are 0.93, 0.82 and 0.29 pF, so tau is 5.7 ns. With the gamma of 2.0 that the kit gives this NMOS (see Sampled noise by device), that is 25 nA, and the breakdown reads 26 nA of thermal noise from the sampler's NMOS. A quarter LSB (9.8 nA) for sampler and holder together needs at least 7 times the capacitance at the same gm, a time constant near 40 ns, and 2.3 time constants in the 91 ns window. The figure is also above the 0.5 LSB per full-scale transfer that the binding ENOB row needs by the earlier estimate, which the model must now show.
+
+Sampled noise by device
+-----------------------
+
+``make noise CORNER=...`` runs the copier bench once through signoff and gives you the bench's two .noise runs broken down by device, at held currents of +20 and -20 uA, integrated from 100 kHz and from 2 MHz (``tools/copier_noise.py``, tables in ``build/noise/CORNER/tables.md``). Each device's integrated noise is taken from ngspice's per-device summary, and the devices are summed by group in variance. The tool stops if the groups do not add up to the total. In the sample run copier A is the sampler. In the hold run B is the sampler and A the holder. The figures below come from ``make noise`` at fast_hot, tt and slow_cold on 2026-12-22 (21:59, 22:00 and 22:02 UTC), on the copier as it stood before the switched capacitance (20 um memory capacitors), on the schematic of the bias block, the switches and copiers A and B, with copier H and the reference extracted. The hold runs at -20 uA read 42.0, 39.6 and 30.8 nA, within 0.1 nA of the copier bench.
+
+.. list-table:: Held noise at fast_hot from 100 kHz (nA rms)
+   :header-rows: 1
+
+   * - group
+     - sample +20 uA
+     - sample -20 uA
+     - hold +20 uA
+     - hold -20 uA
+   * - sampler memory NMOS
+     - 25.5
+     - 4.1
+     - 4.5
+     - 28.0
+   * - sampler memory PMOS
+     - 4.1
+     - 10.2
+     - 11.5
+     - 4.5
+   * - sampler cascodes
+     - 2.3
+     - 1.9
+     - 2.8
+     - 3.7
+   * - sampler switches, dummies and driver
+     - 15.6
+     - 9.7
+     - 8.9
+     - 12.7
+   * - sampler boosters
+     - 4.6
+     - 8.9
+     - 10.0
+     - 5.0
+   * - holder memory NMOS
+     -
+     -
+     - 22.9
+     - 5.8
+   * - holder memory PMOS
+     -
+     -
+     - 4.0
+     - 12.3
+   * - holder boosters, cascodes and switches
+     -
+     -
+     - 6.2
+     - 11.3
+   * - other copiers
+     - 2.1
+     - 3.1
+     - 2.0
+     - 2.3
+   * - input and transfer switches
+     - 4.7
+     - 2.8
+     - 0.8
+     - 1.2
+   * - bias legs, booster references, wells and dump
+     - 2.0
+     - 6.7
+     - 6.8
+     - 6.9
+   * - regulator and its replica
+     - 9.2
+     - 19.2
+     - 14.9
+     - 19.7
+   * - reference
+     - 1.4
+     - 2.0
+     - 0.7
+     - 2.8
+   * - bench sources
+     - 0.3
+     - 0.2
+     - 0.0
+     - 0.0
+   * - total
+     - 32.5
+     - 27.1
+     - 34.6
+     - 42.0
+   * - total from 2 MHz
+     - 31.5
+     - 26.2
+     - 32.9
+     - 40.8
+   * - memory devices' 1/f noise
+     - 9.2
+     - 1.3
+     - 9.2
+     - 9.3
+
+.. list-table:: Held noise in the hold runs at tt and slow_cold from 100 kHz (nA rms)
+   :header-rows: 1
+
+   * - group
+     - tt, +20 uA
+     - tt, -20 uA
+     - slow_cold, +20 uA
+     - slow_cold, -20 uA
+   * - sampler memory NMOS
+     - 4.2
+     - 26.8
+     - 3.8
+     - 24.5
+   * - sampler memory PMOS
+     - 11.0
+     - 4.1
+     - 10.4
+     - 3.8
+   * - sampler switches, dummies and driver
+     - 8.6
+     - 11.5
+     - 7.4
+     - 7.7
+   * - sampler cascodes and boosters
+     - 7.5
+     - 5.1
+     - 6.0
+     - 4.0
+   * - holder memory NMOS
+     - 22.3
+     - 5.5
+     - 21.4
+     - 4.9
+   * - holder memory PMOS
+     - 3.6
+     - 11.9
+     - 3.2
+     - 11.4
+   * - holder boosters, cascodes and switches
+     - 4.8
+     - 8.6
+     - 4.0
+     - 6.7
+   * - regulator and its replica
+     - 16.2
+     - 19.7
+     - 12.4
+     - 6.0
+   * - bias, reference, other copiers, switches and sources
+     - 5.8
+     - 6.3
+     - 4.7
+     - 5.2
+   * - total
+     - 33.2
+     - 39.6
+     - 29.6
+     - 30.8
+   * - total from 2 MHz
+     - 31.6
+     - 38.4
+     - 27.9
+     - 29.3
+
+The excess belongs to the NMOS memory device, not to the act of sampling. Its drain thermal noise in the kit's model is 4kT gamma gm with gamma 1.8 to 2.0 at 22 uA (slow_cold to fast_hot), against 0.73 to 0.78 for the LVT PMOS at the same current, taken from each device's density in the flat part of its transfer. At 22 uA the NMOS also has 1.4 times the PMOS's gm, so it gives 3.5 to 3.6 times the PMOS's noise power. The sampler is the loud copier when its NMOS carries the current, and at +20 uA in hold it is the holder's NMOS (22.9 nA at fast_hot) that leads, with the sampler's PMOS at 11.5 nA. The earlier reading of a gamma near 3.8 for the sampler and 0.9 for the holder was this NMOS and PMOS pair seen with one gm. The NMOS also carries 9 to 11 nA of 1/f noise counted from 100 kHz and 7 to 9 nA counted from 2 MHz, because its flicker density equals its thermal density near 1 MHz (fast_hot) and the loop passes both up to about 30 MHz.
+
+The sampler's non-conducting memory device gives 2.7 to 4.5 nA. With its channel and flicker noise switched off (a copy of the kit's device in which only the noise parameters tnoimod, ntnoi, noia, noib and noic change, used by a copy of camber_copier_open in the sampler's place), the totals fell by 0.15 to 0.31 nA in every run at every corner, and the operating point did not move.
+
+Most of the third of the variance that the earlier breakdown left unassigned comes from the rail. The regulator and its replica give 19.7 nA at fast_hot in hold at -20 uA, 22 % of the variance, with a density that peaks at 20 to 30 MHz. The holder's boosters and cascodes give 11.3 nA and the bias lines 6.9 nA. The sample switches' noise lies mostly between 20 and 300 MHz, beyond the sampling loop's bandwidth, and gives 7 to 16 nA.
+
+The sampling loop peaks in one case only. At fast_hot and tt the transfer from the conducting memory device's drain noise to the held current falls like one pole. The capacitances were measured at 10 MHz with the sampler's switches open and its gates kept at their sampled voltages.
+
+.. list-table:: Sampling loop at fast_hot
+   :header-rows: 1
+
+   * - run
+     - gm_n + gm_p (uS)
+     - Cn + Cp + Cx (pF)
+     - 1/(2 pi tau) (MHz)
+     - -3 dB (MHz)
+     - 1/(4 tau) (MHz)
+     - noise bandwidth (MHz)
+   * - sample +20 uA
+     - 367
+     - 1.95
+     - 30.0
+     - 30.3
+     - 47.1
+     - 43.0
+   * - sample -20 uA
+     - 247
+     - 1.85
+     - 21.3
+     - 17.8
+     - 33.4
+     - 28.8
+   * - hold +20 uA
+     - 249
+     - 1.81
+     - 21.9
+     - 23.3
+     - 34.4
+     - 36.5
+   * - hold -20 uA
+     - 359
+     - 2.03
+     - 28.2
+     - 35.6
+     - 44.3
+     - 54.8
+
+At tt the noise bandwidths are 0.88 to 1.20 times 1/(4 tau). At slow_cold the sample run at +20 uA has the only peak, 0.73 dB at 10 MHz, with its -3 dB point at 21 MHz against 29 MHz for one pole, and the hold run at -20 uA has 1.06 times 1/(4 tau). At fast_hot the noise bandwidths are 0.86 to 1.24 times 1/(4 tau), so the extra bandwidth in hold at -20 uA raises the memory devices' share of that figure by 11 % in rms.
+
+Low-frequency noise is a small part. At every corner and held current 4 to 11 % of the held variance lies below 2 MHz. A memory device's noise n(t) is held as -n(ts) when its copier samples at ts and comes back as +n(tu) when the held current is used at tu, so the error is n(tu) - n(ts), whose density is S(f) 4 sin^2(pi f dt) with dt = tu - ts. The bench counts each copier's noise twice, once as sampler and once as holder, so against the bench each count would carry 2 sin^2(pi f dt). Applied to the memory devices' noise, with dt of one clock (100 ns) or two (200 ns), the hold run at -20 uA would read 40.6 or 40.2 nA at fast_hot, 38.2 or 37.8 nA at tt and 29.9 or 28.6 nA at slow_cold. The bench's figures are not weighted.
+
+No change within the copier removes the excess without costing settling. The NMOS's gamma belongs to the kit's model and does not depend on the memory device's role. The other large shares come from the rail regulator in the bias block and from the sample switches, whose noise reaches the held current above the loop's bandwidth. An NMOS memory device of another type would shift X and the class AB quiescent current, so it needs the replica in the bias block and the drawn copier changed with it.
 
 Rail regulator gain
 -------------------
@@ -218,6 +434,64 @@ With that drawing the extracted copier still moved the zero code from -0.5 to -5
 
 LVS refuses the estimated wire capacitors, so they left the drawn cells, and the switch's 2 fF moved to the core-level switch nodes in camber_core. Once camber_copier has a layout, signoff replaces its whole file by the extraction, so the opened copier (camber_copier_open) is listed as a cell of its own with its schematic, and the rail bench reads its sampling copier from that schematic, because extraction renumbers the devices that the bench probes.
 
+The extra memory capacitors XCNW and XCPW are placed beside XCN and XCP, each with its two switches to its right, and their driver (XW1P to XW2N) is placed at the left of the driver row. W is labelled on its own trunk, as S is. Two capacitors side by side share one clearance, with their plates 3 um apart, because the generator's bottom plate reaches 1.66 um past the right of the top plate and capm.11 keeps other metal 3 1.34 um from a capacitor. In the first drawing the WON trunk ran over the PMOS row at its own riser and crossed the GP track on metal 4 (0.16 fF from WON to GP). The trunks of the switch-driver nets now keep clear of the shielded tracks, so WON and WOFF run right of the rows beside SON, SOFF and SDN. The copier grew from 79.48 um by 135.8 um to 114.24 um by 149.8 um with the memory capacitors at 19 um and the extra ones at 23 um, and DRC and LVS pass. The extracted coupling onto the memory gates and the extra capacitor nodes is given below (layout signoff run of 2026-12-22, 22:22 UTC).
+
+.. list-table::
+   :header-rows: 1
+
+   * - from (fF)
+     - GN
+     - GP
+     - CNW
+     - CPW
+   * - X
+     - 0.46
+     - 0.53
+     - 0.00
+     - 0.00
+   * - W
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - WON
+     - 0.06
+     - 0.10
+     - 0.06
+     - 0.06
+   * - WOFF
+     - 0.04
+     - 0.05
+     - 0.04
+     - 0.04
+   * - CNW
+     - 1.23
+     - 0.00
+     -
+     - 0.00
+   * - CPW
+     - 0.00
+     - 1.37
+     - 0.00
+     -
+   * - SON
+     - 0.12
+     - 0.13
+     - 0.00
+     - 0.00
+   * - SOFF
+     - 0.04
+     - 0.05
+     - 0.00
+     - 0.00
+   * - SDN
+     - 0.11
+     - 0.11
+     - 0.00
+     - 0.00
+
+X and the sample drivers are within 0.03 fF of the drawing before. WON and WOFF couple no more onto the gates than SON does, and they move only while the copier samples. CNW and CPW couple 1.2 and 1.4 fF onto their gates. While its switches are open a capacitor node holds still, so this coupling only adds to the gate capacitance. The transfer errors have not been simulated on this drawing.
+
 Long mismatch run
 -----------------
 
@@ -246,10 +520,148 @@ Reading the copies once settled, 294 ns after the make (gain error -0.097 %), ga
 
 The model keeps the fit of the first attempt and the node-dependent reference of the third. The cause of the difference was not found. The attempts show that it is not the copier's settling, its output conductance or the reference's node dependence. A single transfer equation fitted from one copier pair may miss how copies combine in the converter's own sequence, which was not simulated apart.
 
+Model noise estimate
+--------------------
+
+The model first applied one noise law to every transfer, fitted from .noise of a holding copier feeding a sampler at nine held currents. That law was wrong in four ways. In step 3 the second holder's transfer switch was open and the reference was off the node, which left step 3 about 14 % short of its variance. Acquisition was given a holder that does not exist (about 9 % too much). The law was fitted against the holder's current, but the model applies it at the sampled current, its negative, so the odd term was mirrored. And the decisions had no noise, although the comparator's noise weighs fully in the first one.
+
+The model bench now takes .noise (100 kHz to 10 GHz) of each kind of transfer at nine sampled currents from -20 to +20 uA, in every capacitance state that the converter uses, on the gm_n v(GN) + gm_p v(GP, VCOP) probe of the sampler:
+
+.. list-table::
+   :header-rows: 1
+
+   * - transfer
+     - sampler
+     - what drives the node
+     - extra capacitance
+   * - acquisition
+     - copier 3
+     - the input source (10 MOhm, 0.5 pF) through the input switch
+     - on
+   * - steps 1 and 2
+     - copier 1
+     - copier 3 holding the negated current, through its transfer switch
+     - on (cycles 0 and 1), off
+   * - step 3
+     - copier 3
+     - copiers 1 and 2 holding equal currents through their transfer switches, and the reference
+     - on (cycles 0 and 1), off
+
+Each law is v0 + v1 x + v2 x^2 in the current x that the sampler samples, with the sign that the model's transfer takes, and the model picks it by the kind of transfer and by the sampler's capacitance select at the end of its sample. The deck also prints the current that the sampler's memory devices take, and the bench stops if it is more than 3 uA from x, which catches a holder of the wrong sign. In step 3 the sink goes with negative held currents and the source with positive ones. Every sampled current is reached once each way (held -(x + IREF)/2 with the sink, (IREF - x)/2 with the source), and both are equally likely for a uniform residue, so the step-3 law is the least-squares fit through both sets of nine. All three copiers take the same capacitance state in the deck. In the converter the holder's state differs from the sampler's only in steps 1 and 2 of cycle 2, where copier 3 still holds what it sampled with the capacitance on.
+
+A holding copier's gates are kept through 100 MOhm in hold, not the 1 GOhm of the other benches (see Held gates in an operating point). At fast_hot the sample switches' leakage across 1 GOhm moved each held current by about 0.8 uA, while 100 MOhm leaves under 0.3 uA and still puts the keeper's corner with the memory capacitance below 2 kHz.
+
+The comparator's input-referred noise is .noise of the difference between its two front-end outputs from 100 Hz to 10 GHz, with the strobe low, the input node loaded like copier 1 in hold (70 fF) and driven by a silent source, divided by the transresistance at 1 kHz (420 kOhm at fast_hot). It starts at 100 Hz because no sample and hold cancels the front ends' low-frequency noise and a record lasts milliseconds. The model adds it to the held current at each decision. The channel noise of copier 1 itself while it holds into the comparator is not included.
+
+The worst noise of each kind, in LSB rms, is given below (model bench on the schematic copiers, 2026-12-22, fast_hot from 21:40 UTC and tt from 21:43 UTC). Every kind is quietest near zero and loudest at +20 uA sampled, and the extra capacitance lowers each step by about 0.1 to 0.2 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - fast_hot
+   * - noise_acquire_lsb
+     - 0.74
+     - 0.78
+   * - noise_step_lsb (capacitance off)
+     - 1.00
+     - 1.07
+   * - noise_step3_lsb (capacitance off, sink)
+     - 1.31
+     - 1.40
+   * - noise_comparator_lsb
+     - 0.08
+     - 0.10
+
 Model ENOB
 ----------
 
-With the sampled noise that .noise gives for one transfer (0.46 to 0.54 LSB at zero held current and 0.76 to 1.07 LSB at full scale, at nine held currents), the model's ENOB is 8.06, 8.26 and 7.95 bits at tt, slow_cold and fast_hot, against 8.5 (signoff run of 2026-12-22, 15:41 UTC). Without noise it is 9.96 bits at tt, so the noise sets it. Scaling the noise variance of the fast_hot fit (model bench run of 14:12 UTC), three seeds each, gave 8.17 bits at 0.7 times the variance, 8.37 at 0.5, 8.51 at 0.4 and 8.66 at 0.3, so the row needs every transfer's noise 0.63 times its present rms (0.68 LSB at full scale). By the analysis under Sampled noise that is about 2.5 times the memory capacitance at the same gm, and the third attempt there, 1.44 times the capacitance, already left the sampler 1.1 to 2.7 LSB unsettled. The row is out of reach with this copier at this clock for the same reason as the copier noise row, whose three attempts are recorded there.
+With the sampled noise that .noise gives for one transfer (0.46 to 0.54 LSB at zero held current and 0.76 to 1.07 LSB at full scale, at nine held currents), the model's ENOB was 8.06, 8.26 and 7.95 bits at tt, slow_cold and fast_hot, against 8.5 (signoff run of 2026-12-22, 15:41 UTC). Without noise it was 9.96 bits at tt, so the noise sets it. Scaling the noise variance of the fast_hot fit (model bench run of 14:12 UTC), three seeds each, gave 8.17 bits at 0.7 times the variance, 8.37 at 0.5, 8.51 at 0.4 and 8.66 at 0.3, so the row needed every transfer's noise 0.63 times its rms then (0.68 LSB at full scale). By the analysis under Sampled noise that is about 2.5 times the memory capacitance at the same gm, and the third attempt there, 1.44 times the capacitance, already left the sampler 1.1 to 2.7 LSB unsettled.
+
+The sequencer then gave acquisition 5 clocks and bit cycles 0 and 1 two clocks a step with extra memory capacitance (see Clock allocation and switched memory capacitance), and the model took a noise law for each kind of transfer and the comparator's noise (see Model noise estimate). On the schematic copiers with the first capacitor sizes (``signoff sim signoff/camber_copier.toml model --corner CORNER --schematic``, 2026-12-22, fast_hot from 21:40 UTC and tt from 21:43 UTC), the ENOB was 8.20 bits at tt and 8.17 bits at fast_hot. The old single law on the retimed sequencer gave 7.97 bits in the same kind of run (from 21:31 UTC). The sine record was also run with the noise switched on in part of the conversion only, on the coefficients of those runs (ENOB in bits, means of seeds 1 to 3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - noise in
+     - tt
+     - fast_hot
+   * - every transfer and decision
+     - 8.22
+     - 8.19
+   * - acquisition only
+     - 8.79
+     - 8.81
+   * - cycle 0 only (steps, step 3 and the decision)
+     - 8.63
+     - 8.63
+   * - cycles 1 to 9 only
+     - 9.11
+     - 9.16
+   * - none
+     - 9.53
+     - 9.77
+
+Acquisition and cycle 0 carry 70 to 75 % of the error power. The kept circuit, with the transfer law fitted at each window (see Clock allocation and switched memory capacitance), is given there.
+
+Clock allocation and switched memory capacitance
+------------------------------------------------
+
+The input-referred noise variance is the acquisition transfer's plus, for each bit cycle k from 0, its three transfers' divided by 4^(k+1). With one capacitance and one clock for every transfer, and 11 clocks in acquisition, acquisition and cycle 0 carried most of it (see Model ENOB). The sequencer now spends the 40 clocks where they count: acquisition takes 5 clocks, the three steps of bit cycles 0 and 1 take two clocks each, and cycles 2 to 9 one clock a step (5 + 12 + 21 + 2). Each copier has a second memory capacitor on each gate behind a transmission gate (XCNW and XCPW with XWNN to XWPP). Its select W is on in acquisition and in bit cycles 0 and 1, and off from cycle 2. The sequencer moves each select only on a falling edge in a clock where that copier samples, so the switch's charge is sampled over, and the logic bench checks this and the state each copier opens with. A detached capacitor floats at the gate voltage it last held, so its switch sees at most the gate's swing in hold and stays off by more than 0.3 V of gate drive. The droop figures of the copier bench are taken with the switch off: at fast_hot a held -20 uA drifts by 0.220 LSB over 203 ns against 0.216 LSB on the copier before the change (copier bench, 22:30 and 22:55 UTC), so the switch adds under 0.01 LSB to the droop that the model carries. With the new devices the power-down current at fast_hot rose from 0.44 to 0.65 uA (wake bench in the CI runs of bffec03 and of this revision); it was not broken down by device.
+
+The windows are sized for 3 td of 13.5 ns, the Liberty delay of the phase delay at the slow corner: 86.5 ns for a one-clock step, 186.5 ns for a two-clock step and about 490 ns for acquisition. At 86.5 ns the 20 um memory capacitors left copier_settle_m at 0.53 LSB at slow_cold (copier bench on the schematic copiers, 2026-12-22, 21:29 UTC). At 17 um it was 0.34 LSB, but rail_load_m and rail_supply_m then missed at fast_hot (-0.502 and -0.263 LSB), because a smaller capacitor lets the gate follow the rail less well. At 19 um the copier settles to 0.45 LSB at slow_cold and the rail rows read -0.46 and -0.24 LSB at fast_hot (signoff sim of the short benches at every corner, 22:30 UTC). The extra capacitor was sized at 186.5 ns and slow_cold: 20 um left 0.10 LSB, 23 um -0.17 LSB, and 26 um -0.88 LSB, so it is 23 um. Acquisition after a full-scale step at the input (copier_wide bench, +20 uA after -20 uA and the reverse, through the bench source) is within 0.004 LSB at 491 ns at every corner.
+
+The model's transfer law is fitted at each window: the copier deck runs its nine transfers once with the extra capacitance off, read 86.5 ns after the transfer makes, and once with it on, read 186.5 ns after. With the extra capacitance the errors are smaller (at tt 0.16 against 0.34 LSB at zero, and 0.44 against 0.80 LSB at -20 uA). The model takes the wide law for acquisition and every step of bit cycles 0 and 1.
+
+On the extracted copiers the model bench gives (``signoff sim``, 2026-12-22, from 23:11 UTC, on the sequencer of Reference select in a two-clock step 3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - enob_bits
+     - 8.14
+     - 8.24
+     - 8.12
+   * - noise_acquire_lsb
+     - 0.76
+     - 0.62
+     - 0.79
+   * - noise_step_lsb
+     - 1.04
+     - 0.80
+     - 1.10
+   * - noise_step3_lsb
+     - 1.34
+     - 1.04
+     - 1.42
+   * - noise_comparator_lsb
+     - 0.08
+     - 0.07
+     - 0.10
+   * - agreement of the four codes (LSB)
+     - +2, +1, 0, 0
+     - 0, +1, 0, -1
+     - +2, +1, -1, -1
+
+In the copier deck of the model the input copier A keeps its extra capacitance off, because it samples the input for only 200 ns. With it on, A was still settling from the last full-scale step at slow_cold, the wide law read -1.55 LSB at +20 uA against +0.44 LSB with it off, and the ENOB there was 8.09 bits against 8.24.
+
+The enob row stays missed. Three attempts were made at the retimed design (figures at fast_hot unless named):
+
+1. Memory capacitors of 17 um with extra ones of 23 um: ENOB 8.00 bits (model bench on the extracted copiers, 21:55 UTC), and the rail rows missed at fast_hot as above. Not kept.
+2. The rail decoupling raised from 25 um to 60 um by 60 um (about 7 pF), to cut the regulator's noise, which reaches a sampling copier's node through its PMOS memory capacitor (see Sampled noise by device). The regulator's share of the held noise at -20 uA fell from 18.8 to 9.8 nA and the total from 46.0 to 42.9 nA (make noise, 22:11 UTC), but the rail loop's phase margin at fast_hot fell from 100 to 79 degrees, copier_settle_p went from -0.02 to 0.82 LSB, and the model's ENOB from 8.00 to 7.75 bits, because the copies settled worse (with the 17 um memory capacitors of the first attempt; loop, copier and model benches from 22:12 to 22:25 UTC). Not kept.
+3. The kept circuit, 19 um and 23 um: 8.14, 8.24 and 8.12 bits at tt, slow_cold and fast_hot.
+
+The floor follows from the model with its noise laws scaled, on the coefficients of the kept circuit (sine record, means of seeds 1 to 3): at fast_hot 8.15 bits as fitted, 8.54 with every law's variance halved, 8.78 at 0.3 times and 9.50 with no noise; at slow_cold 8.26, 8.59, 8.79 and 9.21. The row needs the held noise variance of every transfer near half its present value. A transfer's held noise is the sampler's gm sqrt(gamma kT/(Cn + Cp + Cx)), with the kit's gamma of about 2 for the memory NMOS, the holder's channel noise over the sampler's bandwidth, and the regulator's noise carried by C dVCOP/dt while the copier samples. Halving it by capacitance alone needs twice the capacitance in every transfer that counts, and the capacitance cannot grow further at this clock: the two-clock window holds 23 um but not 26 um, the one-clock window holds 19 um but not 20 um, and the 40 clocks leave no third clock for the first cycles. The row stays listed with its best figure.
+
+Reference select in a two-clock step 3
+--------------------------------------
+
+With the first retimed sequencer, the zero bench's fixed-seed samples included codes of 1021 and 2 (sample 4 at tt and sample 7 at fast_hot, signoff sim of 2026-12-22 from 22:34 UTC). The sequencer set rsnk and rsrc from BIT at every rising edge in step 3, which was harmless while step 3 took one clock. In a two-clock step 3 the middle edge read BIT again, and by then the comparator's latch, its input left floating when T1C broke, could have turned over (in sample 4 at tt it fell within 25 ns of T1C breaking, with the strobe still high). The reference was then switched from sink to source in the middle of the step, and every later residue kept its sign. The sequencer now takes BIT once, on entering step 3, and holds the reference through the step. The logic bench turns the model's comparator output over at each falling edge of STROBE, so a sequencer that reads BIT outside its edge fails its reference and code checks (9,797 failures on the old sequencer, none on the new).
 
 Model ramp span
 ---------------

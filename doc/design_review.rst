@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by working concrete cases through it: headroom, range, stability and start-up at the worst corner, the sequencer's order of events, and the CPU time of the longest run. Every finding R1 to R9 was fixed in the plan before the first circuit. R10 to R13 were found by the benches, and R14 to R16 by a second review of the plan, each then simulated on the circuit at one corner before it was fixed. C1 to C5 come from a review of the copier at full-scale residue, and R17 to R23 were found while the corners were closed and the core was drawn. The last column names the bench that shows the fix.
+The plan was reviewed before circuit work by working concrete cases through it: headroom, range, stability and start-up at the worst corner, the sequencer's order of events, and the CPU time of the longest run. Every finding R1 to R9 was fixed in the plan before the first circuit. R10 to R13 were found by the benches, and R14 to R16 by a second review of the plan, each then simulated on the circuit at one corner before it was fixed. C1 to C5 come from a review of the copier at full-scale residue, and R17 to R23 were found while the corners were closed and the core was drawn. D1 to D3 come from a review of the noise by the weight of each transfer. The last column names the bench that shows the fix.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,18 @@ The plan was reviewed before circuit work by working concrete cases through it: 
      - blocks CI
      - KLU, a 5 ns step ceiling and chgtol of 5e-14 C, each checked for unchanged codes (design notes, Run time of the converter decks). The phase delay's kit cells remain the larger cost.
      - every converter deck; the fresh-clone CI times in the design notes
+   * - D1
+     - The floor analysis took the time constant from Cn + Cp but the noise from one gate's capacitance, and the breakdown seemed to give the sampler's memory devices a gamma near 3.8 against 0.9 for the holder's, with a third of the variance in no listed device.
+     - costs margin, blocks enob
+     - The floor is gm sqrt(gamma kT/(Cn + Cp + Cx)). The breakdown by device accounts for the whole total: the "excess" is the kit's nfet_01v8 (gamma 1.8 to 2.0 against 0.73 to 0.78 for the LVT PMOS), read with one gm for both; the unlisted third is mostly the regulator (19.7 nA at fast_hot), whose noise reaches the node through the PMOS memory capacitor in sample. The sampling loop does not peak at tt or fast_hot (0.73 dB at slow_cold), and only 4 to 11 % of the variance lies below 2 MHz. No excess was removed: a larger rail capacitor halved the regulator's share but cost the settling and rail rows (design notes, Clock allocation and switched memory capacitance).
+     - make noise at every corner (design notes, Sampled noise by device); copier bench (copier_noise)
+   * - D2
+     - Acquisition and bit cycle 0 carry most of the input-referred noise, yet every transfer had the same capacitance and one clock, and 11 of the 40 clocks sat in acquisition.
+     - blocks enob
+     - Acquisition takes 5 clocks and the steps of bit cycles 0 and 1 two clocks each; a second memory capacitor on each gate (23 um by 23 um, with a transmission gate) is switched on in acquisition and in bit cycles 0 and 1, and moves only on a falling edge while its copier samples. The one-clock windows are sized for 3 td of 13.5 ns, so the fixed capacitors shrank to 19 um by 19 um. The enob row stays listed with the model's figures.
+     - logic bench (capacitor select, strobe and step checks), copier and copier_wide benches (settling at 86.5 and 186.5 ns, acquisition after a full-scale step), model bench (enob at every corner)
+   * - D3
+     - The model's noise bench left the second holder and the reference out of step 3, gave acquisition a holder, fitted the variance against the held current while the model applied it at the sampled one, and had no comparator noise.
+     - costs margin
+     - One noise law for each kind of transfer and capacitance state (acquisition from the input source, steps 1 and 2 from one holder, step 3 from two holders and the reference), each fitted at the sampled current with its sign; the comparator's input noise from .noise on its front end is added at each decision. The cancellation of a copier's own slow noise was not weighted, because it changes the figure by 3 % (design notes, Sampled noise by device).
+     - model bench (noise_acquire_lsb, noise_step_lsb, noise_step3_lsb, noise_comparator_lsb); tests/test_model_bench.py

@@ -1,4 +1,4 @@
-.. Written by tools/results_table.py from the signoff run of 2026-12-22 (15:41 UTC, signoff/camber_copier.toml); do not edit.
+.. Written by tools/results_table.py from the CI run of a fresh clone, signoff run of 2026-12-22 from 23:33 UTC; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -13,14 +13,14 @@
      - Met
    * - code error at -18 uA input against the bench Iref, typical corner
      - ≥ -6, ≤ 6 LSB
-     - 0.09 LSB
+     - -0.02 LSB
      - not judged
      - not judged
      - extracted
      - yes
    * - code error at -6 uA input against the bench Iref, typical corner
      - ≥ -6, ≤ 6 LSB
-     - -0.97 LSB
+     - -1.05 LSB
      - not judged
      - not judged
      - extracted
@@ -34,51 +34,51 @@
      - yes
    * - code error at +18 uA input against the bench Iref, typical corner
      - ≥ -6, ≤ 6 LSB
-     - -1.08 LSB
+     - -1.02 LSB
      - not judged
      - not judged
      - extracted
      - yes
    * - code error at -18 uA input against the bench Iref, no trim
      - ≥ -6, ≤ 6 LSB
-     - 0.09 LSB
-     - 0.24 LSB
-     - -1.12 LSB
+     - -0.02 LSB
+     - 1.08 LSB
+     - -0.20 LSB
      - extracted
      - yes
    * - code error at -6 uA input against the bench Iref, no trim
      - ≥ -6, ≤ 6 LSB
-     - -0.97 LSB
-     - -0.87 LSB
-     - -1.07 LSB
+     - -1.05 LSB
+     - -0.91 LSB
+     - -0.18 LSB
      - extracted
      - yes
    * - code error at +8 uA input against the bench Iref, no trim
      - ≥ -6, ≤ 6 LSB
      - -0.37 LSB
-     - -0.24 LSB
-     - -0.42 LSB
+     - -0.31 LSB
+     - 0.54 LSB
      - extracted
      - yes
    * - code error at +18 uA input against the bench Iref, no trim
      - ≥ -6, ≤ 6 LSB
-     - -1.08 LSB
-     - -1.93 LSB
-     - -0.09 LSB
+     - -1.02 LSB
+     - -0.90 LSB
+     - -0.04 LSB
      - extracted
      - yes
    * - zero-input code against mid-scale (511.5), no trim
      - ≥ -3, ≤ 3 LSB
-     - -2.50 LSB
-     - -2.50 LSB
+     - 0.50 LSB
+     - 1.50 LSB
      - -1.50 LSB
      - extracted
      - yes
    * - zero-input code against mid-scale (511.5), every fixed-seed mismatch sample at every corner
      - ≥ -3, ≤ 3 LSB
-     - -2.50 LSB (worst of 10)
-     - -3.50 LSB (worst of 10)
-     - 2.50 LSB (worst of 10)
+     - 1.50 LSB (worst of 10)
+     - -6.50 LSB (worst of 10)
+     - -1.50 LSB (worst of 10)
      - extracted
      - no
    * - power-down release to the ready flag
@@ -97,7 +97,7 @@
      - yes
    * - mean analog supply current while converting
      - ≤ 250 uA
-     - 194 uA
+     - 196 uA
      - not judged
      - not judged
      - extracted
@@ -106,14 +106,14 @@
      - ≤ 1 uA
      - not judged
      - not judged
-     - 0.44 uA
+     - 0.65 uA
      - extracted
      - yes
    * - sampled noise of one copier, rms, estimated from .noise
      - ≤ 0.25 LSB
-     - 1.01 LSB
-     - 0.79 LSB
-     - 1.07 LSB
+     - 1.04 LSB
+     - 0.82 LSB
+     - 1.10 LSB
      - schematic copier
      - no
    * - least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold
@@ -125,99 +125,99 @@
      - yes
    * - phase margin of the NMOS booster loop in hold
      - ≥ 55 deg
-     - 75.17 deg
-     - 75.77 deg
-     - 79.06 deg
+     - 75.20 deg
+     - 75.79 deg
+     - 79.10 deg
      - schematic copier
      - yes
    * - phase margin of the PMOS booster loop in hold
      - ≥ 55 deg
-     - 70.18 deg
-     - 72.51 deg
-     - 70.06 deg
+     - 70.17 deg
+     - 72.46 deg
+     - 70.03 deg
      - schematic copier
      - yes
    * - phase margin of the copier rail regulator at its lightest and heaviest load
      - ≥ 55 deg
      - 114 deg
      - 120 deg
-     - 99.84 deg
+     - 99.94 deg
      - schematic copier
      - yes
    * - phase margin of the comparator's shunt-feedback loop
      - ≥ 55 deg
-     - 80.95 deg
-     - 78.81 deg
-     - 82.50 deg
+     - 81.72 deg
+     - 78.89 deg
+     - 83.32 deg
      - schematic copier
      - yes
    * - model ENOB from a 2,048-point coherent sine
      - ≥ 8.5 bits
-     - 8.06 bits
-     - 8.26 bits
-     - 7.95 bits
+     - 8.14 bits
+     - 8.24 bits
+     - 8.12 bits
      - model
      - no
    * - model INL, highest, from a ramp histogram
      - ≤ 3 LSB
-     - 0.54 LSB
-     - 0.52 LSB
-     - 1.04 LSB
+     - 1.05 LSB
+     - 1.14 LSB
+     - 0.77 LSB
      - model
      - yes
    * - model INL, lowest, from a ramp histogram
      - ≥ -3 LSB
-     - -0.30 LSB
-     - -0.45 LSB
-     - -0.78 LSB
+     - -1.21 LSB
+     - -1.12 LSB
+     - -0.91 LSB
      - model
      - yes
    * - model DNL, highest, from a ramp histogram
      - ≤ 0.75 LSB
-     - 0.50 LSB
-     - 0.44 LSB
-     - 0.50 LSB
+     - 0.46 LSB
+     - 0.59 LSB
+     - 0.43 LSB
      - model
      - yes (stretch)
    * - model DNL, lowest, from a ramp histogram
      - ≥ -0.75 LSB
-     - -0.38 LSB
-     - -0.41 LSB
-     - -0.81 LSB
+     - -0.91 LSB
+     - -0.94 LSB
+     - -0.75 LSB
      - model
      - no (stretch)
    * - model ENOB from a 2,048-point coherent sine
      - ≥ 9.3 bits
-     - 8.06 bits
-     - 8.26 bits
-     - 7.95 bits
+     - 8.14 bits
+     - 8.24 bits
+     - 8.12 bits
      - model
      - no (stretch)
    * - model code minus transistor code at -18 uA
      - ≥ -2, ≤ 2 LSB
+     - 2 LSB
      - 0 LSB
-     - 0 LSB
-     - 3 LSB
+     - 2 LSB
      - model
-     - no
+     - yes
    * - model code minus transistor code at -6 uA
      - ≥ -2, ≤ 2 LSB
      - 1 LSB
      - 1 LSB
-     - 2 LSB
+     - 1 LSB
      - model
      - yes
    * - model code minus transistor code at +8 uA
      - ≥ -2, ≤ 2 LSB
      - 0 LSB
      - 0 LSB
-     - 0 LSB
+     - -1 LSB
      - model
      - yes
    * - model code minus transistor code at +18 uA
      - ≥ -2, ≤ 2 LSB
-     - 1 LSB
-     - 1 LSB
+     - 0 LSB
+     - -1 LSB
      - -1 LSB
      - model
      - yes
@@ -244,14 +244,14 @@
      - yes
    * - worst setup slack of the routed sequencer at the slow corner, 5% derate
      - ≥ 0 ns
-     - 2.93 ns
+     - 2.96 ns
      - not judged
      - not judged
      - routed netlist
      - yes
    * - worst setup slack of the routed sequencer at the fast corner, 5% derate
      - ≥ 0 ns
-     - 4.33 ns
+     - 4.34 ns
      - not judged
      - not judged
      - routed netlist
@@ -272,58 +272,86 @@
      - yes
    * - held +20 uA moved by 20 uA more load on VCOP once the copier holds
      - ≥ -0.5, ≤ 0.5 LSB
+     - -0.17 LSB
      - -0.16 LSB
-     - -0.15 LSB
-     - -0.31 LSB
+     - -0.34 LSB
      - schematic copier
      - yes
    * - held -20 uA moved by 20 uA more load on VCOP once the copier holds
      - ≥ -0.5, ≤ 0.5 LSB
-     - -0.29 LSB
-     - -0.30 LSB
-     - -0.42 LSB
+     - -0.32 LSB
+     - -0.33 LSB
+     - -0.46 LSB
      - schematic copier
      - yes
    * - held +20 uA moved by a 1 mV step on VDDA once the copier holds
      - ≥ -0.25, ≤ 0.25 LSB
+     - -0.17 LSB
      - -0.15 LSB
-     - -0.13 LSB
-     - -0.16 LSB
+     - -0.18 LSB
      - schematic copier
      - yes
    * - held -20 uA moved by a 1 mV step on VDDA once the copier holds
      - ≥ -0.25, ≤ 0.25 LSB
-     - -0.21 LSB
-     - -0.17 LSB
-     - -0.22 LSB
-     - schematic copier
-     - yes
-   * - sampling copier against what a copier holding +20 uA feeds it, 91 ns after the transfer makes
-     - ≥ -0.5, ≤ 0.5 LSB
+     - -0.23 LSB
      - -0.19 LSB
-     - -0.38 LSB
-     - -0.05 LSB
+     - -0.24 LSB
      - schematic copier
      - yes
-   * - sampling copier against what a copier holding -20 uA feeds it, 91 ns after the transfer makes
+   * - sampling copier against what a copier holding +20 uA feeds it, 86.5 ns after the transfer makes
      - ≥ -0.5, ≤ 0.5 LSB
-     - 0.12 LSB
-     - 0.46 LSB
-     - 0.12 LSB
+     - -0.23 LSB
+     - -0.40 LSB
+     - -0.06 LSB
+     - schematic copier
+     - yes
+   * - sampling copier against what a copier holding -20 uA feeds it, 86.5 ns after the transfer makes
+     - ≥ -0.5, ≤ 0.5 LSB
+     - 0.13 LSB
+     - 0.45 LSB
+     - 0.14 LSB
+     - schematic copier
+     - yes
+   * - sampling copier with its extra capacitance against what a copier holding +20 uA feeds it, 186.5 ns after the transfer makes
+     - ≥ -0.5, ≤ 0.5 LSB
+     - -0.00 LSB
+     - -0.07 LSB
+     - -0.03 LSB
+     - schematic copier
+     - yes
+   * - sampling copier with its extra capacitance against what a copier holding -20 uA feeds it, 186.5 ns after the transfer makes
+     - ≥ -0.5, ≤ 0.5 LSB
+     - 0.02 LSB
+     - -0.17 LSB
+     - 0.03 LSB
+     - schematic copier
+     - yes
+   * - copier with its extra capacitance 491 ns after the input switch makes on +20 uA, against 695 ns, after holding -20 uA
+     - ≥ -0.5, ≤ 0.5 LSB
+     - -0.00 LSB
+     - -0.00 LSB
+     - -0.00 LSB
+     - schematic copier
+     - yes
+   * - copier with its extra capacitance 491 ns after the input switch makes on -20 uA, against 695 ns, after holding +20 uA
+     - ≥ -0.5, ≤ 0.5 LSB
+     - -0.00 LSB
+     - -0.00 LSB
+     - -0.00 LSB
      - schematic copier
      - yes
    * - least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold, every corner
      - ≥ 0 mV
      - 94.38 mV
      - 114 mV
-     - 51.66 mV
+     - 51.70 mV
      - schematic copier
      - yes
    * - step between the codes of inputs 2.5 LSB either side of zero, against the ideal step
      - ≥ -1.5, ≤ 1.5 LSB
-     - 1.98 LSB
-     - 3.99 LSB
-     - 2.00 LSB
+     - 1.97 LSB
+     - 4.00 LSB
+     - 0.97 LSB
      - extracted
      - no
    * - largest excursion of IIN beyond VSSA or VDDA in power-down at -20 and +20 uA input
@@ -363,8 +391,8 @@
      - yes
    * - least spacing td of the switch events after a clock edge
      - ≥ 1 ns
-     - 1.49 ns
-     - 1.14 ns
+     - 1.48 ns
+     - 1.16 ns
      - 1.09 ns
      - schematic
      - yes
@@ -416,4 +444,32 @@
      - -0.00 %
      - -0.00 %
      - extracted
+     - yes
+   * - sampled noise of the acquisition, copier 3 with its extra capacitance from the input source, worst from -20 to +20 uA
+     - ≤ 0.5 LSB
+     - 0.76 LSB
+     - 0.62 LSB
+     - 0.79 LSB
+     - model
+     - no
+   * - sampled noise of step 1 or 2, one holder into a sampler, with or without the extra capacitance, worst from -20 to +20 uA
+     - ≤ 0.5 LSB
+     - 1.04 LSB
+     - 0.80 LSB
+     - 1.10 LSB
+     - model
+     - no
+   * - sampled noise of step 3, two holders and the reference into copier 3, with or without the extra capacitance, worst from -20 to +20 uA
+     - ≤ 0.5 LSB
+     - 1.34 LSB
+     - 1.04 LSB
+     - 1.42 LSB
+     - model
+     - no
+   * - comparator's input-referred noise at each decision, within the quarter-LSB decision margin
+     - ≤ 0.25 LSB
+     - 0.08 LSB
+     - 0.07 LSB
+     - 0.10 LSB
+     - model
      - yes

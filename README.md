@@ -23,81 +23,89 @@ camber-copier is a 10-bit current-mode cyclic ADC hard macro on SKY130, the colu
 
 | cell | what it holds |
 |---|---|
-| camber_copier | class AB memory pair (nfet_01v8 and pfet_01v8_lvt, n-well on the memory well VWELL), LVT PMOS and NMOS cascodes, one current-mirror booster per side, 1 pF memory capacitors returned to each device's own source, sample switches with half-size dummies; drawn, and simulated from its extraction |
+| camber_copier | class AB memory pair (nfet_01v8 and pfet_01v8_lvt, n-well on the memory well VWELL), LVT PMOS and NMOS cascodes, one current-mirror booster per side, memory capacitors returned to each device's own source (about 0.85 pF on each gate, and 1.1 pF more switched on by W in acquisition and bit cycles 0 and 1), sample switches with half-size dummies; drawn, and simulated from its extraction |
 | camber_switch | transmission gate with its two-inverter driver from VDDA |
 | camber_reference | cascoded input diode on IREF, 1:1 sink and source (3,000 um2 NMOS, 1,125 um2 PMOS) in common-centroid rows, make-before-break steering to X3 or DUMP, mirror gates held at their working voltage in power-down; drawn, and simulated from its extraction |
 | camber_comparator | shunt-feedback inverter on VCOP with LVT follower clamps, matched reference inverter with a dummy transfer switch closed by T1C, StrongARM latch with set-reset output |
 | camber_bias | filtered booster bias from IREFN, class AB replica on a well of its own and the VCOP regulator (6 to 14 MHz), booster references VBN and VBP, the memory well VWELL (returned to VCOP, filtered from VDDA over about 10 us, held at VDDA until READY), the dump node and its power-down park to VSSA |
 | camber_phase_delay | sky130_fd_sc_hd delay and logic cells that order each switch enable after every clock edge |
-| camber_sequencer | step counter, bit register, CODE and VALID, READY on the 22nd clock edge after power-down release (two synchronising stages and 20 counted clocks) |
+| camber_sequencer | step counter (5 clocks of acquisition, two-clock steps in bit cycles 0 and 1), bit register, capacitor selects W1 to W3, CODE and VALID, READY on the 22nd clock edge after power-down release (two synchronising stages and 20 counted clocks) |
 | camber_logic | the sequencer and the phase delay as one design for the stock OpenROAD flow |
 | camber_model | real-number SystemVerilog model of the converter with the sequencer inside, fitted from block runs at each corner |
 | camber_core | wires the leaf cells, with estimated wire capacitance on the nets between them; every transistor deck includes it |
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.toml` (signoff 1.6c) wrote on 2026-12-22 from 15:41 UTC, for the sources of this revision. The copier and the reference are simulated from their extracted layouts in every transistor bench, except where a bench opens a copier's loops or reads its memory devices (the opened copier, camber_copier_open, stays a schematic). The status column reads "on the schematic" because the bias block, the switches, the comparator and the phase delay are not drawn and are simulated from their netlists in the same benches. The model rows (ENOB, INL, DNL and the model's codes) come from the real-number model fitted at each corner; the logic rows from Icarus; the flow rows from the routed logic timed by OpenSTA. Worst is the worst value over the corners (tt, slow_cold and fast_hot) and, for the mismatch row, over 10 fixed-seed samples at each. The rows after the locked ones are the project's own. A row that is missed is listed with its reason in `signoff/pending`, which CI prints. The sampled noise is an estimate from .noise, because ngspice has no periodic noise analysis. The datasheet (doc/datasheet.rst) gives every row at each corner, from `doc/results.rst`, which `tools/results_table.py` writes from the run's values. Its plots of the model's ramp and spectrum (fast_hot) and of the wake-up on transistors (tt) are drawn by `python3 tools/datasheet_plots.py` from the same run's model and wake folders.
+The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.toml` (signoff 1.6c) wrote in the CI run of a fresh clone on 2026-12-22 from 23:33 UTC, for the sources of this revision. The copier and the reference are simulated from their extracted layouts in every transistor bench, except where a bench opens a copier's loops or reads its memory devices (the opened copier, camber_copier_open, stays a schematic). The status column reads "on the schematic" because the bias block, the switches, the comparator and the phase delay are not drawn and are simulated from their netlists in the same benches. The model rows (ENOB, INL, DNL and the model's codes) come from the real-number model fitted at each corner; the logic rows from Icarus; the flow rows from the routed logic timed by OpenSTA. Worst is the worst value over the corners (tt, slow_cold and fast_hot) and, for the mismatch row, over 10 fixed-seed samples at each. The rows after the locked ones are the project's own. A row that is missed is listed with its reason in `signoff/pending`, which CI prints. The sampled noise is an estimate from .noise, because ngspice has no periodic noise analysis. The datasheet (doc/datasheet.rst) gives every row at each corner, from `doc/results.rst`, which `tools/results_table.py` writes from the run's values. Its plots of the model's ramp and spectrum (fast_hot) and of the wake-up on transistors (tt) are drawn by `python3 tools/datasheet_plots.py` from the same run's model and wake folders.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| code error at -18 uA input against the bench Iref, typical corner | at least -6, at most 6 | 0.086174 | LSB | tt | 0.086174 | 0.086174 | met on the schematic |
-| code error at -6 uA input against the bench Iref, typical corner | at least -6, at most 6 | -0.97171 | LSB | tt | -0.97171 | -0.97171 | met on the schematic |
-| code error at +8 uA input against the bench Iref, typical corner | at least -6, at most 6 | -0.36716 | LSB | tt | -0.36716 | -0.36716 | met on the schematic |
-| code error at +18 uA input against the bench Iref, typical corner | at least -6, at most 6 | -1.082 | LSB | tt | -1.082 | -1.082 | met on the schematic |
-| code error at -18 uA input against the bench Iref, no trim | at least -6, at most 6 | -1.121 | LSB | fast_hot | -1.121 | 0.24031 | met on the schematic |
-| code error at -6 uA input against the bench Iref, no trim | at least -6, at most 6 | -1.0686 | LSB | fast_hot | -1.0686 | -0.86777 | met on the schematic |
-| code error at +8 uA input against the bench Iref, no trim | at least -6, at most 6 | -0.41608 | LSB | fast_hot | -0.41608 | -0.2438 | met on the schematic |
-| code error at +18 uA input against the bench Iref, no trim | at least -6, at most 6 | -1.9348 | LSB | slow_cold | -1.9348 | -0.087723 | met on the schematic |
-| zero-input code against mid-scale (511.5), no trim | at least -3, at most 3 | -2.5 | LSB | tt | -2.5 | -1.5 | met on the schematic |
-| zero-input code against mid-scale (511.5), every fixed-seed mismatch sample at every corner | at least -3, at most 3 | -3.5 | LSB | slow_cold sample 4 | -3.5 | 3.5 | missed on the schematic |
+| code error at -18 uA input against the bench Iref, typical corner | at least -6, at most 6 | -0.02245 | LSB | tt | -0.02245 | -0.02245 | met on the schematic |
+| code error at -6 uA input against the bench Iref, typical corner | at least -6, at most 6 | -1.0519 | LSB | tt | -1.0519 | -1.0519 | met on the schematic |
+| code error at +8 uA input against the bench Iref, typical corner | at least -6, at most 6 | -0.37229 | LSB | tt | -0.37229 | -0.37229 | met on the schematic |
+| code error at +18 uA input against the bench Iref, typical corner | at least -6, at most 6 | -1.021 | LSB | tt | -1.021 | -1.021 | met on the schematic |
+| code error at -18 uA input against the bench Iref, no trim | at least -6, at most 6 | 1.0818 | LSB | slow_cold | -0.19501 | 1.0818 | met on the schematic |
+| code error at -6 uA input against the bench Iref, no trim | at least -6, at most 6 | -1.0519 | LSB | tt | -1.0519 | -0.17557 | met on the schematic |
+| code error at +8 uA input against the bench Iref, no trim | at least -6, at most 6 | 0.54476 | LSB | fast_hot | -0.37229 | 0.54476 | met on the schematic |
+| code error at +18 uA input against the bench Iref, no trim | at least -6, at most 6 | -1.021 | LSB | tt | -1.021 | -0.036389 | met on the schematic |
+| zero-input code against mid-scale (511.5), no trim | at least -3, at most 3 | 1.5 | LSB | slow_cold | -1.5 | 1.5 | met on the schematic |
+| zero-input code against mid-scale (511.5), every fixed-seed mismatch sample at every corner | at least -3, at most 3 | -6.5 | LSB | slow_cold sample 4 | -6.5 | 6.5 | missed on the schematic |
 | power-down release to the ready flag | at most 3 | 2.1508 | us | tt | 2.1508 | 2.1508 | met on the schematic |
 | first conversion after ready against the settled code of the same input | at least -2, at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| mean analog supply current while converting | at most 250 | 194.38 | uA | tt | 194.38 | 194.38 | met on the schematic |
-| mean analog supply current in power-down, from a transient | at most 1 | 0.44057 | uA | fast_hot | 0.44057 | 0.44057 | met on the schematic |
-| sampled noise of one copier, rms, estimated from .noise | at most 0.25 | 1.0737 | LSB | fast_hot | 0.7876 | 1.0737 | missed on the schematic |
+| mean analog supply current while converting | at most 250 | 196.07 | uA | tt | 196.07 | 196.07 | met on the schematic |
+| mean analog supply current in power-down, from a transient | at most 1 | 0.64686 | uA | fast_hot | 0.64686 | 0.64686 | met on the schematic |
+| sampled noise of one copier, rms, estimated from .noise | at most 0.25 | 1.0994 | LSB | fast_hot | 0.81597 | 1.0994 | missed on the schematic |
 | least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold | at least 0 | 114.38 | mV | slow_cold | 114.38 | 114.38 | met on the schematic |
-| phase margin of the NMOS booster loop in hold | at least 55 | 75.17 | deg | tt | 75.17 | 79.06 | met on the schematic |
-| phase margin of the PMOS booster loop in hold | at least 55 | 70.06 | deg | fast_hot | 70.06 | 72.51 | met on the schematic |
-| phase margin of the copier rail regulator at its lightest and heaviest load | at least 55 | 99.84 | deg | fast_hot | 99.84 | 119.6 | met on the schematic |
-| phase margin of the comparator's shunt-feedback loop | at least 55 | 78.81 | deg | slow_cold | 78.81 | 82.5 | met on the schematic |
-| model ENOB from a 2,048-point coherent sine | at least 8.5 | 7.9474 | bits | fast_hot | 7.9474 | 8.2571 | missed on the schematic |
-| model INL, highest, from a ramp histogram | at most 3 | 1.0354 | LSB | fast_hot | 0.5242 | 1.0354 | met on the schematic |
-| model INL, lowest, from a ramp histogram | at least -3 | -0.77532 | LSB | fast_hot | -0.77532 | -0.2991 | met on the schematic |
-| model DNL, highest, from a ramp histogram | at most 0.75 | 0.49936 | LSB | tt | 0.43623 | 0.49936 | met on the schematic (stretch) |
-| model DNL, lowest, from a ramp histogram | at least -0.75 | -0.81312 | LSB | fast_hot | -0.81312 | -0.37527 | missed on the schematic (stretch) |
-| model ENOB from a 2,048-point coherent sine | at least 9.3 | 7.9474 | bits | fast_hot | 7.9474 | 8.2571 | missed on the schematic (stretch) |
-| model code minus transistor code at -18 uA | at least -2, at most 2 | 3 | LSB | fast_hot | 0 | 3 | missed on the schematic |
-| model code minus transistor code at -6 uA | at least -2, at most 2 | 2 | LSB | fast_hot | 1 | 2 | met on the schematic |
-| model code minus transistor code at +8 uA | at least -2, at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| model code minus transistor code at +18 uA | at least -2, at most 2 | 1 | LSB | tt | -1 | 1 | met on the schematic |
+| phase margin of the NMOS booster loop in hold | at least 55 | 75.2 | deg | tt | 75.2 | 79.1 | met on the schematic |
+| phase margin of the PMOS booster loop in hold | at least 55 | 70.03 | deg | fast_hot | 70.03 | 72.46 | met on the schematic |
+| phase margin of the copier rail regulator at its lightest and heaviest load | at least 55 | 99.94 | deg | fast_hot | 99.94 | 119.6 | met on the schematic |
+| phase margin of the comparator's shunt-feedback loop | at least 55 | 78.89 | deg | slow_cold | 78.89 | 83.32 | met on the schematic |
+| model ENOB from a 2,048-point coherent sine | at least 8.5 | 8.1238 | bits | fast_hot | 8.1238 | 8.2404 | missed on the schematic |
+| model INL, highest, from a ramp histogram | at most 3 | 1.142 | LSB | slow_cold | 0.77453 | 1.142 | met on the schematic |
+| model INL, lowest, from a ramp histogram | at least -3 | -1.2133 | LSB | tt | -1.2133 | -0.90614 | met on the schematic |
+| model DNL, highest, from a ramp histogram | at most 0.75 | 0.587 | LSB | slow_cold | 0.43259 | 0.587 | met on the schematic (stretch) |
+| model DNL, lowest, from a ramp histogram | at least -0.75 | -0.93776 | LSB | slow_cold | -0.93776 | -0.75085 | missed on the schematic (stretch) |
+| model ENOB from a 2,048-point coherent sine | at least 9.3 | 8.1238 | bits | fast_hot | 8.1238 | 8.2404 | missed on the schematic (stretch) |
+| model code minus transistor code at -18 uA | at least -2, at most 2 | 2 | LSB | tt | 0 | 2 | met on the schematic |
+| model code minus transistor code at -6 uA | at least -2, at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| model code minus transistor code at +8 uA | at least -2, at most 2 | -1 | LSB | fast_hot | -1 | 0 | met on the schematic |
+| model code minus transistor code at +18 uA | at least -2, at most 2 | -1 | LSB | slow_cold | -1 | 0 | met on the schematic |
 | failed checks of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the routed sequencer at the slow corner, 5% derate | at least 0 | 2.9288 | ns | tt | 2.9288 | 2.9288 | met |
-| worst setup slack of the routed sequencer at the fast corner, 5% derate | at least 0 | 4.335 | ns | tt | 4.335 | 4.335 | met |
-| worst hold slack of the routed sequencer at the slow corner, 5% derate | at least 0 | 0.6795 | ns | tt | 0.6795 | 0.6795 | met |
-| worst hold slack of the routed sequencer at the fast corner, 5% derate | at least 0 | 0.2088 | ns | tt | 0.2088 | 0.2088 | met |
-| held +20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.3095 | LSB | fast_hot | -0.3095 | -0.14899 | met on the schematic |
-| held -20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.42394 | LSB | fast_hot | -0.42394 | -0.2903 | met on the schematic |
-| held +20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.15718 | LSB | fast_hot | -0.15718 | -0.13005 | met on the schematic |
-| held -20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.22298 | LSB | fast_hot | -0.22298 | -0.16819 | met on the schematic |
-| sampling copier against what a copier holding +20 uA feeds it, 91 ns after the transfer makes | at least -0.5, at most 0.5 | -0.37971 | LSB | slow_cold | -0.37971 | -0.051822 | met on the schematic |
-| sampling copier against what a copier holding -20 uA feeds it, 91 ns after the transfer makes | at least -0.5, at most 0.5 | 0.45692 | LSB | slow_cold | 0.12216 | 0.45692 | met on the schematic |
-| least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold, every corner | at least 0 | 51.662 | mV | fast_hot | 51.662 | 114.38 | met on the schematic |
-| step between the codes of inputs 2.5 LSB either side of zero, against the ideal step | at least -1.5, at most 1.5 | 3.9941 | LSB | slow_cold | 1.9778 | 3.9941 | missed on the schematic |
+| worst setup slack of the routed sequencer at the slow corner, 5% derate | at least 0 | 2.9585 | ns | tt | 2.9585 | 2.9585 | met |
+| worst setup slack of the routed sequencer at the fast corner, 5% derate | at least 0 | 4.3427 | ns | tt | 4.3427 | 4.3427 | met |
+| worst hold slack of the routed sequencer at the slow corner, 5% derate | at least 0 | 0.6813 | ns | tt | 0.6813 | 0.6813 | met |
+| worst hold slack of the routed sequencer at the fast corner, 5% derate | at least 0 | 0.2103 | ns | tt | 0.2103 | 0.2103 | met |
+| held +20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.33818 | LSB | fast_hot | -0.33818 | -0.16333 | met on the schematic |
+| held -20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.46285 | LSB | fast_hot | -0.46285 | -0.31616 | met on the schematic |
+| held +20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.18202 | LSB | fast_hot | -0.18202 | -0.15488 | met on the schematic |
+| held -20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.24269 | LSB | fast_hot | -0.24269 | -0.18637 | met on the schematic |
+| sampling copier against what a copier holding +20 uA feeds it, 86.5 ns after the transfer makes | at least -0.5, at most 0.5 | -0.4001 | LSB | slow_cold | -0.4001 | -0.056743 | met on the schematic |
+| sampling copier against what a copier holding -20 uA feeds it, 86.5 ns after the transfer makes | at least -0.5, at most 0.5 | 0.44864 | LSB | slow_cold | 0.12973 | 0.44864 | met on the schematic |
+| sampling copier with its extra capacitance against what a copier holding +20 uA feeds it, 186.5 ns after the transfer makes | at least -0.5, at most 0.5 | -0.067606 | LSB | slow_cold | -0.067606 | -0.0034669 | met on the schematic |
+| sampling copier with its extra capacitance against what a copier holding -20 uA feeds it, 186.5 ns after the transfer makes | at least -0.5, at most 0.5 | -0.16557 | LSB | slow_cold | -0.16557 | 0.03282 | met on the schematic |
+| copier with its extra capacitance 491 ns after the input switch makes on +20 uA, against 695 ns, after holding -20 uA | at least -0.5, at most 0.5 | -0.002816 | LSB | fast_hot | -0.002816 | -0.00128 | met on the schematic |
+| copier with its extra capacitance 491 ns after the input switch makes on -20 uA, against 695 ns, after holding +20 uA | at least -0.5, at most 0.5 | -0.003584 | LSB | fast_hot | -0.003584 | -0.001792 | met on the schematic |
+| least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold, every corner | at least 0 | 51.701 | mV | fast_hot | 51.701 | 114.38 | met on the schematic |
+| step between the codes of inputs 2.5 LSB either side of zero, against the ideal step | at least -1.5, at most 1.5 | 4.0023 | LSB | slow_cold | 0.97351 | 4.0023 | missed on the schematic |
 | largest excursion of IIN beyond VSSA or VDDA in power-down at -20 and +20 uA input | at most 100 | 13.804 | mV | fast_hot | 12.486 | 13.804 | met on the schematic |
 | wrong decisions of six, at +0.5, -0.5, +0.5, -0.5 LSB and at +22 and -22 uA held current | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | wrong decisions of four, at +0.25 and -0.25 LSB held current, each after a decision of either sign | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | comparator input above its quiescent voltage at +22 uA, from the strobe to the end of the hold | at most 150 | 112.82 | mV | slow_cold | 63.612 | 112.82 | met on the schematic |
 | comparator input below its quiescent voltage at -22 uA, from the strobe to the end of the hold | at least -150 | -91.13 | mV | fast_hot | -91.13 | -36.163 | met on the schematic |
-| least spacing td of the switch events after a clock edge | at least 1 | 1.0948 | ns | fast_hot | 1.0948 | 1.4948 | met on the schematic |
-| greatest spacing td of the switch events after a clock edge | at most 3 | 1.6713 | ns | tt | 1.1974 | 1.6713 | met on the schematic |
+| least spacing td of the switch events after a clock edge | at least 1 | 1.09 | ns | fast_hot | 1.09 | 1.4763 | met on the schematic |
+| greatest spacing td of the switch events after a clock edge | at most 3 | 1.6678 | ns | tt | 1.2016 | 1.6678 | met on the schematic |
 | switch events out of order (sample open, steering make, break, make, each at least 0.5 ns after the step before), repeated or stray | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | lowest copier node at which the sink, switch included, is within 0.1 % of its current at the top of the node range | at most 350 | 326.97 | mV | fast_hot | 308.71 | 326.97 | met on the schematic |
 | sink current against the current entering IREF, worst over the copier node range | at least -0.5, at most 0.5 | -0.047126 | % | fast_hot | -0.047126 | -0.038342 | met on the schematic |
 | source current against the current entering IREF, worst over the copier node range | at least -0.5, at most 0.5 | 0.10968 | % | fast_hot | -0.04239 | 0.10968 | met on the schematic |
-| sink current at its first use, 3.4 us after power-down release, against its settled value | at least -0.1, at most 0.1 | 0.00045176 | % | slow_cold | 0 | 0.00045176 | met on the schematic |
-| source current at its first use, 3.4 us after power-down release, against its settled value | at least -0.1, at most 0.1 | -0.00045093 | % | fast_hot | -0.00045093 | 0.00020058 | met on the schematic |
+| sink current at its first use, 3.4 us after power-down release, against its settled value | at least -0.1, at most 0.1 | 0.00075242 | % | fast_hot | 0 | 0.00075242 | met on the schematic |
+| source current at its first use, 3.4 us after power-down release, against its settled value | at least -0.1, at most 0.1 | -0.0014537 | % | fast_hot | -0.0014537 | 5.0146e-05 | met on the schematic |
+| sampled noise of the acquisition, copier 3 with its extra capacitance from the input source, worst from -20 to +20 uA | at most 0.5 | 0.79382 | LSB | fast_hot | 0.6201 | 0.79382 | missed on the schematic |
+| sampled noise of step 1 or 2, one holder into a sampler, with or without the extra capacitance, worst from -20 to +20 uA | at most 0.5 | 1.0991 | LSB | fast_hot | 0.79865 | 1.0991 | missed on the schematic |
+| sampled noise of step 3, two holders and the reference into copier 3, with or without the extra capacitance, worst from -20 to +20 uA | at most 0.5 | 1.4246 | LSB | fast_hot | 1.0388 | 1.4246 | missed on the schematic |
+| comparator's input-referred noise at each decision, within the quarter-LSB decision margin | at most 0.25 | 0.10438 | LSB | fast_hot | 0.070641 | 0.10438 | met on the schematic |
 
 ## Model
 
@@ -105,11 +113,11 @@ The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.to
 
     i_held = (1 + g) x + a x^2 + o + sigma(x) n,   sigma(x)^2 = v0 + v1 x + v2 x^2
 
-with x the sampled current and n a Gaussian draw from a fixed seed, and the held current drifts by (l0 + l1 i_held) per second from the read that the fit used. The reference's source and sink each carry IREF (1 + e + s x + c x^2), with x the current that copier 3 samples, and the comparator flips at its fitted offset.
+with x the sampled current and n a Gaussian draw from a fixed seed. o, g and a come in two sets, one for a one-clock step without the extra memory capacitance and one for a two-clock step with it, and the noise law in five, one for each kind of transfer (acquisition, steps 1 and 2, step 3) and capacitance state. The comparator's input noise is added at each decision, and the held current drifts by (l0 + l1 i_held) per second from the read that the fit used. The reference's source and sink each carry IREF (1 + e + s x + c x^2), with x the current that copier 3 samples, and the comparator flips at its fitted offset.
 
-The model bench (`tools/model_bench.py`, a command bench of the models configuration) simulates at each corner, through the corner's models and the extracted cells: a drawn copier holding nine currents from -20 to +20 uA into a sampling copier whose memory devices are read 91 ns after the transfer makes (`benches/model_copier.sp`), .noise of that transfer at the same nine held currents (`benches/model_noise.sp`), the comparator bench's decisions at half an LSB of either sign, the reference swept over the copier's node range (`benches/model_reference.sp`), and the four DC inputs on transistors (`benches/model_convert.sp`). It fits every coefficient, prints them, converts the same four pin currents with the model (noise off, as ngspice's devices are silent in a transient), and runs a 2,048-point coherent sine and a ramp of 40,960 conversions from -1.25 to +1.25 times full scale through the model with noise (`benches/model_tb.sv`). `tools/linearity.py` gives SINAD and ENOB from the sine and DNL and INL from the ramp's histogram. The model bench runs its own transistor conversion because a figure named model is taken only from the bench named model, so the convert bench cannot carry the agreement rows.
+The model bench (`tools/model_bench.py`, a command bench of the models configuration) simulates at each corner, through the corner's models and the extracted cells: a drawn copier holding nine currents from -20 to +20 uA into a sampling copier whose memory devices are read 86.5 ns after the transfer makes, and again with the extra capacitance 186.5 ns after (`benches/model_copier.sp`), .noise of each kind of transfer at nine sampled currents (`benches/model_noise.sp`) and of the comparator's front end (`benches/model_noise_comparator.sp`), the comparator bench's decisions at half an LSB of either sign, the reference swept over the copier's node range (`benches/model_reference.sp`), and the four DC inputs on transistors (`benches/model_convert.sp`). It fits every coefficient, prints them, converts the same four pin currents with the model (noise off, as ngspice's devices are silent in a transient), and runs a 2,048-point coherent sine and a ramp of 40,960 conversions from -1.25 to +1.25 times full scale through the model with noise (`benches/model_tb.sv`). `tools/linearity.py` gives SINAD and ENOB from the sine and DNL and INL from the ramp's histogram. The model bench runs its own transistor conversion because a figure named model is taken only from the bench named model, so the convert bench cannot carry the agreement rows.
 
-The sequencer's self-checking bench (`benches/logic_tb.sv`) runs around the ideal model (every coefficient zero) and checks codes, VALID, READY after release, power-down in the middle of a conversion, STROBE and the step enables at every clock. The reset test (`benches/logic_reset_tb.sv`) counts unknown outputs. `flow/run.sh` takes `camber_logic` (the sequencer and the phase delay, whose cells are kept) through the stock OpenROAD flow on sky130hd, then times the routed design with OpenSTA at each Liberty corner alone with a 5 % derate.
+The sequencer's self-checking bench (`benches/logic_tb.sv`) runs around the ideal model (every coefficient zero) and checks codes, VALID, READY after release, power-down in the middle of a conversion, STROBE, the step enables and the capacitor selects at every clock. The reset test (`benches/logic_reset_tb.sv`) counts unknown outputs. `flow/run.sh` takes `camber_logic` (the sequencer and the phase delay, whose cells are kept) through the stock OpenROAD flow on sky130hd, then times the routed design with OpenSTA at each Liberty corner alone with a 5 % derate.
 
 ## Commands
 
@@ -127,7 +135,7 @@ Run the tests (pytest on the measurement code, then `signoff run` on every confi
 make test
 ```
 
-`make all` builds the sequencer for co-simulation, the phase delay netlist and the layout. The Makefile passes signoff `-j` with the cores that the CPU quota grants (`tools/usable_cores.py`), so a container that reports more cores than it may use does not run its benches into their time-outs. `make bench BENCH=copier CORNER=fast_hot` runs one bench at one corner, `make bench BENCH=model CORNER=tt` the model bench, `make logic` the sequencer's checks and `make flow` the stock flow of the logic. Two targets run outside CI: `make crossings` runs the copier, loop, rail, reference, comparator and phase benches at five crossings of the ranges (corners/crossings.toml) and prints a table of their figures, and `make mismatch SAMPLES=N` runs the zero bench with N fixed-seed samples at tt and prints the spread and every seed outside ±3 LSB.
+`make all` builds the sequencer for co-simulation, the phase delay netlist and the layout. The Makefile passes signoff `-j` with the cores that the CPU quota grants (`tools/usable_cores.py`), so a container that reports more cores than it may use does not run its benches into their time-outs. `make bench BENCH=copier CORNER=fast_hot` runs one bench at one corner, `make bench BENCH=model CORNER=tt` the model bench, `make logic` the sequencer's checks and `make flow` the stock flow of the logic. Three targets run outside CI: `make crossings` runs the copier, loop, rail, reference, comparator and phase benches at five crossings of the ranges (corners/crossings.toml) and prints a table of their figures, and `make mismatch SAMPLES=N` runs the zero bench with N fixed-seed samples at tt and prints the spread and every seed outside ±3 LSB. `make noise CORNER=fast_hot` breaks the copier bench's held noise down by device group at ±20 uA, with the sampling loop's bandwidth (tables in build/noise/CORNER/tables.md).
 
 ## Benches
 
@@ -135,20 +143,21 @@ Each deck is a plain ngspice deck in `benches/`. The converter decks feed IIN an
 
 | bench | what it runs | time at tt |
 |---|---|---|
-| convert | wake-up, then -18, -6, +8 and +18 uA and 2.5 LSB either side of zero, one conversion each, in one 26.6 us transient | 9.6 min |
-| zero | wake-up, then one conversion with no current into IIN (6.6 us) | 2.1 min |
-| wake | 1.5 us of power-down at -20 uA and then +20 uA input, release, three conversions of -7 uA | 4.2 min |
-| copier | one copier sampling and holding ±20 uA into a sampling neighbour, a second holding copier and the reference steering on the node, settling 91 ns after the transfer, droop, .noise in sample and hold at -20, 0 and +20 uA, saturation margins | 24 s |
-| rail | a copier holding ±20 uA into a sampling neighbour while VCOP takes 20 uA more load, and while VDDA steps by 1 mV | 72 s |
-| loop | loop gain of both boosters, the rail regulator (light and heavy load) and the comparator front end, each opened in hold | 12 s |
+| convert | wake-up, then -18, -6, +8 and +18 uA and 2.5 LSB either side of zero, one conversion each, in one 26.6 us transient | 6.9 min |
+| zero | wake-up, then one conversion with no current into IIN (6.6 us) | 80 s |
+| wake | 1.5 us of power-down at -20 uA and then +20 uA input, release, three conversions of -7 uA | 3.5 min |
+| copier | one copier sampling and holding ±20 uA into a sampling neighbour, a second holding copier and the reference steering on the node, settling 86.5 ns after the transfer, droop, .noise in sample and hold at -20, 0 and +20 uA, saturation margins | 26 s |
+| copier_wide | the same pair with the extra capacitance on, acquiring from the input for 700 ns after a full-scale step (read at 491 ns) and holding into the sampler for two clocks (read 186.5 ns after the transfer) | 58 s |
+| rail | a copier holding ±20 uA into a sampling neighbour while VCOP takes 20 uA more load, and while VDDA steps by 1 mV | 63 s |
+| loop | loop gain of both boosters, the rail regulator (light and heavy load) and the comparator front end, each opened in hold | 10 s |
 | reference | sink and source current against the bench reference over the copier node range, compliance, power-down, and both currents at their first use after release | 12 s |
-| comparator | ten decisions (±0.5 LSB, ±22 uA, ±0.25 LSB after each sign) on the bias block's rail and dump node, strobe 40 ns after the transfer makes, input excursion | 18 s |
-| phase | the sequencer and the phase delay on kit transistors through one conversion; td and the order of every event at ten edges, one of each kind | 54 s |
-| model | the model's block runs (copier transfers and .noise at nine currents, the comparator, the reference sweep), the four DC inputs on transistors, the fit, and the model's four codes, sine and ramp in Icarus | 8.3 min |
-| logic | the sequencer's self-checking bench around the model and its reset test, in Icarus (no corner) | 6 s |
-| flow | the stock OpenROAD flow on camber_logic, KLayout DRC, and OpenSTA at four Liberty corners (no corner) | 1.7 min |
+| comparator | ten decisions (±0.5 LSB, ±22 uA, ±0.25 LSB after each sign) on the bias block's rail and dump node, strobe 40 ns after the transfer makes, input excursion | 12 s |
+| phase | the sequencer and the phase delay on kit transistors through one conversion; td and the order of every event at ten edges, one of each kind | 36 s |
+| model | the model's block runs (copier transfers and .noise at nine currents, the comparator, the reference sweep), the four DC inputs on transistors, the fit, and the model's four codes, sine and ramp in Icarus | 10.9 min |
+| logic | the sequencer's self-checking bench around the model and its reset test, in Icarus (no corner) | 4 s |
+| flow | the stock OpenROAD flow on camber_logic, KLayout DRC, and OpenSTA at four Liberty corners (no corner) | 1.6 min |
 
-Each time is the wall time of that bench at tt in the signoff run of 2026-12-22 from 15:41 UTC (from its deck's creation to its figures), with eight simulations at once on this machine (8 cores), so a bench alone runs faster. The spec check of that run took 20 minutes wall; the 33 zero runs and the converter decks take most of it, and those decks are dominated by the phase delay's kit-cell transistors (design notes, Run time of the converter decks). The layout configuration takes about a minute.
+Each time is the wall time of that bench at tt (the logic and flow benches have no corner) in the CI run of a fresh clone on 2026-12-22 from 23:33 UTC (from its deck's creation to its figures), with eight simulations at once on this machine (8 cores), so a bench alone runs faster. The spec check of that run took 20 minutes wall and the planted faults 20 more, most of it the model bench rerun at every corner under the model fault; the 33 zero runs, the model bench and the converter decks take most of the spec check, and those decks are dominated by the phase delay's kit-cell transistors (design notes, Run time of the converter decks). The layout configuration takes about a minute.
 
 ## Layout
 
@@ -156,7 +165,7 @@ The copier and the reference are drawn by `layout/camber_core_layout.tcl` from t
 
 | cell | drawn | area |
 |---|---|---|
-| camber_copier | XMN and XMP each with a dummy finger at both ends and a dummy row above and below, in one guard ring; memory capacitors beside their devices; rows: NMOS booster, NMOS side, switch driver, PMOS side, PMOS booster | 10,680 um2 |
+| camber_copier | XMN and XMP each with a dummy finger at both ends and a dummy row above and below, in one guard ring; memory capacitors beside their devices, the extra ones beside them with their switches; rows: NMOS booster, NMOS side, switch drivers, PMOS side, PMOS booster | 16,958 um2 |
 | camber_reference | XMN1, XMN2 and XMN5 in five common-centroid rows of two-finger units, XMP1 and XMP2 in four; cascodes, bias and the four steering switches drawn flat | 49,246 um2 |
 
 ![camber_copier](doc/img/camber_copier.png) ![camber_reference](doc/img/camber_reference.png)
