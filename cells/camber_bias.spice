@@ -65,14 +65,17 @@ XCVP VBP VCOP sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 * memory well: VDDA through a low-pass filter, returned to the copier rail
 * A rail step between sample and hold would move every held PMOS current through the body effect,
 * so the well follows VCOP at once and VDDA only over about 10 us.
-XWR VWELL VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1.5 MOhm in triode
+* Two halves in series, because the W 0.42 L 20 bin fails BSIM4's parameter check at ss (Pclm below zero).
+XWR1 VWELL VSSA VWMID VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1.5 MOhm in triode, both halves
+XWR2 VWMID VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XWC VWELL VCOP sky130_fd_pr__cap_mim_m3_1 W=60 L=60 $ about 7 pF
 
 * Hold the well at VDDA until READY, because VCOP rises by 1 V on release and would lift the well above VDDA.
 XWS VWELL READY VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica well: VDDA through a low-pass filter
-XWRR VWREF VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1.5 MOhm in triode
+XWRR1 VWREF VSSA VWRMID VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XWR1 and XWR2
+XWRR2 VWRMID VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XWCR VSSA VWREF VSSA VSSA sky130_fd_pr__nfet_01v8 W=40 L=20 nf=2 ad=2.9 as=5.8 pd=21.5 ps=43 $ about 7 pF of gate
 
 * dump node: a class AB pair that is always sampling
