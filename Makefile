@@ -9,13 +9,18 @@ VVP := build/sim/camber_sequencer.vvp
 # oversubscribed benches then run into their time-outs.
 JOBS ?= $(shell python3 tools/usable_cores.py)
 
-.PHONY: all layout convert bench flow logic test signoff crossings mismatch noise clean
+.PHONY: all layout convert bench flow logic test signoff crossings mismatch noise phase_models clean
 
 all: $(VVP) cells/camber_phase_delay.spice layout
 
-# the phase delay netlist is generated from its structural SystemVerilog
+# the phase delay netlist, from its structural SystemVerilog and the kit's cell layouts
+# Magic extracts each kit cell in build/phase_cells, so the netlist is not kept in git.
 cells/camber_phase_delay.spice: rtl/camber_phase_delay.sv tools/phase_delay_spice.py
 	python3 tools/phase_delay_spice.py
+
+# the phase delay's devices through ngspice's model check at tt, ss and ff, in build/phase_models
+phase_models: cells/camber_phase_delay.spice
+	python3 tools/phase_cell_models.py
 
 # the drawn copier and reference, from the kit's device generators
 layout:
@@ -85,4 +90,4 @@ test: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do $(SIGNOFF) run -j $(JOBS) $$config || exit 1; done
 
 clean:
-	rm -rf build
+	rm -rf build cells/camber_phase_delay.spice
