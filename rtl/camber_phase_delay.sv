@@ -40,95 +40,98 @@ module camber_phase_delay (
     wire rsnk_tap1_stage1, rsnk_tap1_stage2, rsnk_tap1_stage3, rsnk_tap1_stage4, rsnk_tap1_n;
     wire rsnk_tap2_stage1, rsnk_tap2_stage2, rsnk_tap2_stage3, rsnk_tap2_stage4, rsnk_tap2;
 
-    // Each tap is four delay cells with an inverter in the middle, so a rising and a falling
-    // edge both pass two rising and two falling cells. Odd taps come out inverted (_n).
+    // Each tap is a clkdlybuf4s25_1 and a clkdlybuf4s50_1 on either side of a clkinvlp_2, so a
+    // rising and a falling edge both pass each delay cell once rising and once falling. Their
+    // long-channel stages spread least over the corners, which keeps td within 1 to 3 ns.
+    // dlygate4sd3_1 is not used, because its delay stages take a PMOS bin that fails the
+    // model check at ss. Odd taps come out inverted (_n).
 
     // Delay transfer 1 to 3
-    sky130_fd_sc_hd__dlygate4sd3_1 t13_tap1_delay1 (.A(t13), .X(t13_tap1_stage1));
-    sky130_fd_sc_hd__dlygate4sd3_1 t13_tap1_delay2 (.A(t13_tap1_stage1), .X(t13_tap1_stage2));
-    sky130_fd_sc_hd__inv_1 t13_tap1_invert (.A(t13_tap1_stage2), .Y(t13_tap1_stage3));
-    sky130_fd_sc_hd__dlygate4sd3_1 t13_tap1_delay3 (.A(t13_tap1_stage3), .X(t13_tap1_stage4));
-    sky130_fd_sc_hd__dlygate4sd3_1 t13_tap1_delay4 (.A(t13_tap1_stage4), .X(t13_tap1_n));
-    sky130_fd_sc_hd__dlygate4sd3_1 t13_tap2_delay1 (.A(t13_tap1_n), .X(t13_tap2_stage1));
-    sky130_fd_sc_hd__dlygate4sd3_1 t13_tap2_delay2 (.A(t13_tap2_stage1), .X(t13_tap2_stage2));
-    sky130_fd_sc_hd__inv_1 t13_tap2_invert (.A(t13_tap2_stage2), .Y(t13_tap2_stage3));
-    sky130_fd_sc_hd__dlygate4sd3_1 t13_tap2_delay3 (.A(t13_tap2_stage3), .X(t13_tap2_stage4));
-    sky130_fd_sc_hd__dlygate4sd3_1 t13_tap2_delay4 (.A(t13_tap2_stage4), .X(t13_tap2));
-    sky130_fd_sc_hd__dlygate4sd3_1 t13_tap3_delay1 (.A(t13_tap2), .X(t13_tap3_stage1));
-    sky130_fd_sc_hd__dlygate4sd3_1 t13_tap3_delay2 (.A(t13_tap3_stage1), .X(t13_tap3_stage2));
-    sky130_fd_sc_hd__inv_1 t13_tap3_invert (.A(t13_tap3_stage2), .Y(t13_tap3_stage3));
-    sky130_fd_sc_hd__dlygate4sd3_1 t13_tap3_delay3 (.A(t13_tap3_stage3), .X(t13_tap3_stage4));
-    sky130_fd_sc_hd__dlygate4sd3_1 t13_tap3_delay4 (.A(t13_tap3_stage4), .X(t13_tap3_n));
-    sky130_fd_sc_hd__dlygate4sd3_1 t13_tap4_delay1 (.A(t13_tap3_n), .X(t13_tap4_stage1));
-    sky130_fd_sc_hd__dlygate4sd3_1 t13_tap4_delay2 (.A(t13_tap4_stage1), .X(t13_tap4_stage2));
-    sky130_fd_sc_hd__inv_1 t13_tap4_invert (.A(t13_tap4_stage2), .Y(t13_tap4_stage3));
-    sky130_fd_sc_hd__dlygate4sd3_1 t13_tap4_delay3 (.A(t13_tap4_stage3), .X(t13_tap4_stage4));
-    sky130_fd_sc_hd__dlygate4sd3_1 t13_tap4_delay4 (.A(t13_tap4_stage4), .X(t13_tap4));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 t13_tap1_delay1 (.A(t13), .X(t13_tap1_stage1));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 t13_tap1_delay2 (.A(t13_tap1_stage1), .X(t13_tap1_stage2));
+    sky130_fd_sc_hd__clkinvlp_2 t13_tap1_invert (.A(t13_tap1_stage2), .Y(t13_tap1_stage3));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 t13_tap1_delay3 (.A(t13_tap1_stage3), .X(t13_tap1_stage4));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 t13_tap1_delay4 (.A(t13_tap1_stage4), .X(t13_tap1_n));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 t13_tap2_delay1 (.A(t13_tap1_n), .X(t13_tap2_stage1));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 t13_tap2_delay2 (.A(t13_tap2_stage1), .X(t13_tap2_stage2));
+    sky130_fd_sc_hd__clkinvlp_2 t13_tap2_invert (.A(t13_tap2_stage2), .Y(t13_tap2_stage3));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 t13_tap2_delay3 (.A(t13_tap2_stage3), .X(t13_tap2_stage4));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 t13_tap2_delay4 (.A(t13_tap2_stage4), .X(t13_tap2));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 t13_tap3_delay1 (.A(t13_tap2), .X(t13_tap3_stage1));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 t13_tap3_delay2 (.A(t13_tap3_stage1), .X(t13_tap3_stage2));
+    sky130_fd_sc_hd__clkinvlp_2 t13_tap3_invert (.A(t13_tap3_stage2), .Y(t13_tap3_stage3));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 t13_tap3_delay3 (.A(t13_tap3_stage3), .X(t13_tap3_stage4));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 t13_tap3_delay4 (.A(t13_tap3_stage4), .X(t13_tap3_n));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 t13_tap4_delay1 (.A(t13_tap3_n), .X(t13_tap4_stage1));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 t13_tap4_delay2 (.A(t13_tap4_stage1), .X(t13_tap4_stage2));
+    sky130_fd_sc_hd__clkinvlp_2 t13_tap4_invert (.A(t13_tap4_stage2), .Y(t13_tap4_stage3));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 t13_tap4_delay3 (.A(t13_tap4_stage3), .X(t13_tap4_stage4));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 t13_tap4_delay4 (.A(t13_tap4_stage4), .X(t13_tap4));
 
     // Delay transfer 2 to 3
-    sky130_fd_sc_hd__dlygate4sd3_1 t23_tap1_delay1 (.A(t23), .X(t23_tap1_stage1));
-    sky130_fd_sc_hd__dlygate4sd3_1 t23_tap1_delay2 (.A(t23_tap1_stage1), .X(t23_tap1_stage2));
-    sky130_fd_sc_hd__inv_1 t23_tap1_invert (.A(t23_tap1_stage2), .Y(t23_tap1_stage3));
-    sky130_fd_sc_hd__dlygate4sd3_1 t23_tap1_delay3 (.A(t23_tap1_stage3), .X(t23_tap1_stage4));
-    sky130_fd_sc_hd__dlygate4sd3_1 t23_tap1_delay4 (.A(t23_tap1_stage4), .X(t23_tap1_n));
-    sky130_fd_sc_hd__dlygate4sd3_1 t23_tap2_delay1 (.A(t23_tap1_n), .X(t23_tap2_stage1));
-    sky130_fd_sc_hd__dlygate4sd3_1 t23_tap2_delay2 (.A(t23_tap2_stage1), .X(t23_tap2_stage2));
-    sky130_fd_sc_hd__inv_1 t23_tap2_invert (.A(t23_tap2_stage2), .Y(t23_tap2_stage3));
-    sky130_fd_sc_hd__dlygate4sd3_1 t23_tap2_delay3 (.A(t23_tap2_stage3), .X(t23_tap2_stage4));
-    sky130_fd_sc_hd__dlygate4sd3_1 t23_tap2_delay4 (.A(t23_tap2_stage4), .X(t23_tap2));
-    sky130_fd_sc_hd__dlygate4sd3_1 t23_tap3_delay1 (.A(t23_tap2), .X(t23_tap3_stage1));
-    sky130_fd_sc_hd__dlygate4sd3_1 t23_tap3_delay2 (.A(t23_tap3_stage1), .X(t23_tap3_stage2));
-    sky130_fd_sc_hd__inv_1 t23_tap3_invert (.A(t23_tap3_stage2), .Y(t23_tap3_stage3));
-    sky130_fd_sc_hd__dlygate4sd3_1 t23_tap3_delay3 (.A(t23_tap3_stage3), .X(t23_tap3_stage4));
-    sky130_fd_sc_hd__dlygate4sd3_1 t23_tap3_delay4 (.A(t23_tap3_stage4), .X(t23_tap3_n));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 t23_tap1_delay1 (.A(t23), .X(t23_tap1_stage1));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 t23_tap1_delay2 (.A(t23_tap1_stage1), .X(t23_tap1_stage2));
+    sky130_fd_sc_hd__clkinvlp_2 t23_tap1_invert (.A(t23_tap1_stage2), .Y(t23_tap1_stage3));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 t23_tap1_delay3 (.A(t23_tap1_stage3), .X(t23_tap1_stage4));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 t23_tap1_delay4 (.A(t23_tap1_stage4), .X(t23_tap1_n));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 t23_tap2_delay1 (.A(t23_tap1_n), .X(t23_tap2_stage1));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 t23_tap2_delay2 (.A(t23_tap2_stage1), .X(t23_tap2_stage2));
+    sky130_fd_sc_hd__clkinvlp_2 t23_tap2_invert (.A(t23_tap2_stage2), .Y(t23_tap2_stage3));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 t23_tap2_delay3 (.A(t23_tap2_stage3), .X(t23_tap2_stage4));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 t23_tap2_delay4 (.A(t23_tap2_stage4), .X(t23_tap2));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 t23_tap3_delay1 (.A(t23_tap2), .X(t23_tap3_stage1));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 t23_tap3_delay2 (.A(t23_tap3_stage1), .X(t23_tap3_stage2));
+    sky130_fd_sc_hd__clkinvlp_2 t23_tap3_invert (.A(t23_tap3_stage2), .Y(t23_tap3_stage3));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 t23_tap3_delay3 (.A(t23_tap3_stage3), .X(t23_tap3_stage4));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 t23_tap3_delay4 (.A(t23_tap3_stage4), .X(t23_tap3_n));
 
     // Delay transfer 1 to comparator
-    sky130_fd_sc_hd__dlygate4sd3_1 t1c_tap1_delay1 (.A(t1c), .X(t1c_tap1_stage1));
-    sky130_fd_sc_hd__dlygate4sd3_1 t1c_tap1_delay2 (.A(t1c_tap1_stage1), .X(t1c_tap1_stage2));
-    sky130_fd_sc_hd__inv_1 t1c_tap1_invert (.A(t1c_tap1_stage2), .Y(t1c_tap1_stage3));
-    sky130_fd_sc_hd__dlygate4sd3_1 t1c_tap1_delay3 (.A(t1c_tap1_stage3), .X(t1c_tap1_stage4));
-    sky130_fd_sc_hd__dlygate4sd3_1 t1c_tap1_delay4 (.A(t1c_tap1_stage4), .X(t1c_tap1_n));
-    sky130_fd_sc_hd__dlygate4sd3_1 t1c_tap2_delay1 (.A(t1c_tap1_n), .X(t1c_tap2_stage1));
-    sky130_fd_sc_hd__dlygate4sd3_1 t1c_tap2_delay2 (.A(t1c_tap2_stage1), .X(t1c_tap2_stage2));
-    sky130_fd_sc_hd__inv_1 t1c_tap2_invert (.A(t1c_tap2_stage2), .Y(t1c_tap2_stage3));
-    sky130_fd_sc_hd__dlygate4sd3_1 t1c_tap2_delay3 (.A(t1c_tap2_stage3), .X(t1c_tap2_stage4));
-    sky130_fd_sc_hd__dlygate4sd3_1 t1c_tap2_delay4 (.A(t1c_tap2_stage4), .X(t1c_tap2));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 t1c_tap1_delay1 (.A(t1c), .X(t1c_tap1_stage1));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 t1c_tap1_delay2 (.A(t1c_tap1_stage1), .X(t1c_tap1_stage2));
+    sky130_fd_sc_hd__clkinvlp_2 t1c_tap1_invert (.A(t1c_tap1_stage2), .Y(t1c_tap1_stage3));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 t1c_tap1_delay3 (.A(t1c_tap1_stage3), .X(t1c_tap1_stage4));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 t1c_tap1_delay4 (.A(t1c_tap1_stage4), .X(t1c_tap1_n));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 t1c_tap2_delay1 (.A(t1c_tap1_n), .X(t1c_tap2_stage1));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 t1c_tap2_delay2 (.A(t1c_tap2_stage1), .X(t1c_tap2_stage2));
+    sky130_fd_sc_hd__clkinvlp_2 t1c_tap2_invert (.A(t1c_tap2_stage2), .Y(t1c_tap2_stage3));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 t1c_tap2_delay3 (.A(t1c_tap2_stage3), .X(t1c_tap2_stage4));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 t1c_tap2_delay4 (.A(t1c_tap2_stage4), .X(t1c_tap2));
 
     // Delay input steering
-    sky130_fd_sc_hd__dlygate4sd3_1 in3_tap1_delay1 (.A(in3), .X(in3_tap1_stage1));
-    sky130_fd_sc_hd__dlygate4sd3_1 in3_tap1_delay2 (.A(in3_tap1_stage1), .X(in3_tap1_stage2));
-    sky130_fd_sc_hd__inv_1 in3_tap1_invert (.A(in3_tap1_stage2), .Y(in3_tap1_stage3));
-    sky130_fd_sc_hd__dlygate4sd3_1 in3_tap1_delay3 (.A(in3_tap1_stage3), .X(in3_tap1_stage4));
-    sky130_fd_sc_hd__dlygate4sd3_1 in3_tap1_delay4 (.A(in3_tap1_stage4), .X(in3_tap1_n));
-    sky130_fd_sc_hd__dlygate4sd3_1 in3_tap2_delay1 (.A(in3_tap1_n), .X(in3_tap2_stage1));
-    sky130_fd_sc_hd__dlygate4sd3_1 in3_tap2_delay2 (.A(in3_tap2_stage1), .X(in3_tap2_stage2));
-    sky130_fd_sc_hd__inv_1 in3_tap2_invert (.A(in3_tap2_stage2), .Y(in3_tap2_stage3));
-    sky130_fd_sc_hd__dlygate4sd3_1 in3_tap2_delay3 (.A(in3_tap2_stage3), .X(in3_tap2_stage4));
-    sky130_fd_sc_hd__dlygate4sd3_1 in3_tap2_delay4 (.A(in3_tap2_stage4), .X(in3_tap2));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 in3_tap1_delay1 (.A(in3), .X(in3_tap1_stage1));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 in3_tap1_delay2 (.A(in3_tap1_stage1), .X(in3_tap1_stage2));
+    sky130_fd_sc_hd__clkinvlp_2 in3_tap1_invert (.A(in3_tap1_stage2), .Y(in3_tap1_stage3));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 in3_tap1_delay3 (.A(in3_tap1_stage3), .X(in3_tap1_stage4));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 in3_tap1_delay4 (.A(in3_tap1_stage4), .X(in3_tap1_n));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 in3_tap2_delay1 (.A(in3_tap1_n), .X(in3_tap2_stage1));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 in3_tap2_delay2 (.A(in3_tap2_stage1), .X(in3_tap2_stage2));
+    sky130_fd_sc_hd__clkinvlp_2 in3_tap2_invert (.A(in3_tap2_stage2), .Y(in3_tap2_stage3));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 in3_tap2_delay3 (.A(in3_tap2_stage3), .X(in3_tap2_stage4));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 in3_tap2_delay4 (.A(in3_tap2_stage4), .X(in3_tap2));
 
     // Delay reference source
-    sky130_fd_sc_hd__dlygate4sd3_1 rsrc_tap1_delay1 (.A(rsrc), .X(rsrc_tap1_stage1));
-    sky130_fd_sc_hd__dlygate4sd3_1 rsrc_tap1_delay2 (.A(rsrc_tap1_stage1), .X(rsrc_tap1_stage2));
-    sky130_fd_sc_hd__inv_1 rsrc_tap1_invert (.A(rsrc_tap1_stage2), .Y(rsrc_tap1_stage3));
-    sky130_fd_sc_hd__dlygate4sd3_1 rsrc_tap1_delay3 (.A(rsrc_tap1_stage3), .X(rsrc_tap1_stage4));
-    sky130_fd_sc_hd__dlygate4sd3_1 rsrc_tap1_delay4 (.A(rsrc_tap1_stage4), .X(rsrc_tap1_n));
-    sky130_fd_sc_hd__dlygate4sd3_1 rsrc_tap2_delay1 (.A(rsrc_tap1_n), .X(rsrc_tap2_stage1));
-    sky130_fd_sc_hd__dlygate4sd3_1 rsrc_tap2_delay2 (.A(rsrc_tap2_stage1), .X(rsrc_tap2_stage2));
-    sky130_fd_sc_hd__inv_1 rsrc_tap2_invert (.A(rsrc_tap2_stage2), .Y(rsrc_tap2_stage3));
-    sky130_fd_sc_hd__dlygate4sd3_1 rsrc_tap2_delay3 (.A(rsrc_tap2_stage3), .X(rsrc_tap2_stage4));
-    sky130_fd_sc_hd__dlygate4sd3_1 rsrc_tap2_delay4 (.A(rsrc_tap2_stage4), .X(rsrc_tap2));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 rsrc_tap1_delay1 (.A(rsrc), .X(rsrc_tap1_stage1));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 rsrc_tap1_delay2 (.A(rsrc_tap1_stage1), .X(rsrc_tap1_stage2));
+    sky130_fd_sc_hd__clkinvlp_2 rsrc_tap1_invert (.A(rsrc_tap1_stage2), .Y(rsrc_tap1_stage3));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 rsrc_tap1_delay3 (.A(rsrc_tap1_stage3), .X(rsrc_tap1_stage4));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 rsrc_tap1_delay4 (.A(rsrc_tap1_stage4), .X(rsrc_tap1_n));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 rsrc_tap2_delay1 (.A(rsrc_tap1_n), .X(rsrc_tap2_stage1));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 rsrc_tap2_delay2 (.A(rsrc_tap2_stage1), .X(rsrc_tap2_stage2));
+    sky130_fd_sc_hd__clkinvlp_2 rsrc_tap2_invert (.A(rsrc_tap2_stage2), .Y(rsrc_tap2_stage3));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 rsrc_tap2_delay3 (.A(rsrc_tap2_stage3), .X(rsrc_tap2_stage4));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 rsrc_tap2_delay4 (.A(rsrc_tap2_stage4), .X(rsrc_tap2));
 
     // Delay reference sink
-    sky130_fd_sc_hd__dlygate4sd3_1 rsnk_tap1_delay1 (.A(rsnk), .X(rsnk_tap1_stage1));
-    sky130_fd_sc_hd__dlygate4sd3_1 rsnk_tap1_delay2 (.A(rsnk_tap1_stage1), .X(rsnk_tap1_stage2));
-    sky130_fd_sc_hd__inv_1 rsnk_tap1_invert (.A(rsnk_tap1_stage2), .Y(rsnk_tap1_stage3));
-    sky130_fd_sc_hd__dlygate4sd3_1 rsnk_tap1_delay3 (.A(rsnk_tap1_stage3), .X(rsnk_tap1_stage4));
-    sky130_fd_sc_hd__dlygate4sd3_1 rsnk_tap1_delay4 (.A(rsnk_tap1_stage4), .X(rsnk_tap1_n));
-    sky130_fd_sc_hd__dlygate4sd3_1 rsnk_tap2_delay1 (.A(rsnk_tap1_n), .X(rsnk_tap2_stage1));
-    sky130_fd_sc_hd__dlygate4sd3_1 rsnk_tap2_delay2 (.A(rsnk_tap2_stage1), .X(rsnk_tap2_stage2));
-    sky130_fd_sc_hd__inv_1 rsnk_tap2_invert (.A(rsnk_tap2_stage2), .Y(rsnk_tap2_stage3));
-    sky130_fd_sc_hd__dlygate4sd3_1 rsnk_tap2_delay3 (.A(rsnk_tap2_stage3), .X(rsnk_tap2_stage4));
-    sky130_fd_sc_hd__dlygate4sd3_1 rsnk_tap2_delay4 (.A(rsnk_tap2_stage4), .X(rsnk_tap2));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 rsnk_tap1_delay1 (.A(rsnk), .X(rsnk_tap1_stage1));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 rsnk_tap1_delay2 (.A(rsnk_tap1_stage1), .X(rsnk_tap1_stage2));
+    sky130_fd_sc_hd__clkinvlp_2 rsnk_tap1_invert (.A(rsnk_tap1_stage2), .Y(rsnk_tap1_stage3));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 rsnk_tap1_delay3 (.A(rsnk_tap1_stage3), .X(rsnk_tap1_stage4));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 rsnk_tap1_delay4 (.A(rsnk_tap1_stage4), .X(rsnk_tap1_n));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 rsnk_tap2_delay1 (.A(rsnk_tap1_n), .X(rsnk_tap2_stage1));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 rsnk_tap2_delay2 (.A(rsnk_tap2_stage1), .X(rsnk_tap2_stage2));
+    sky130_fd_sc_hd__clkinvlp_2 rsnk_tap2_invert (.A(rsnk_tap2_stage2), .Y(rsnk_tap2_stage3));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 rsnk_tap2_delay3 (.A(rsnk_tap2_stage3), .X(rsnk_tap2_stage4));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 rsnk_tap2_delay4 (.A(rsnk_tap2_stage4), .X(rsnk_tap2));
 
     // Break transfers at two taps, make at three
     sky130_fd_sc_hd__and2b_1 t13_gate (.A_N(t13_tap3_n), .B(t13_tap2), .X(T13_SW));
