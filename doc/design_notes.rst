@@ -868,3 +868,56 @@ Each block's shortest bench was run once on the final circuit at five crossings 
      - 76.11
 
 The misses, each listed in the pending list: the copier's saturation margin is -53 mV at ff_rc_high, where high poly resistance lifts the booster reference VBN and the NMOS cascode has no room at the start of hold (its memory device has 265 mV); settle_p is -0.78 LSB at ss_hot_low and -0.62 LSB at ff_rc_high; rail_supply_m is -0.26 LSB at ff_cold_low; and at ff_hot_low, where VCOP is 1.00 V, the loop bench reads the comparator front end's loop gain as 0.59 at 10 Hz, so it has no phase margin to give, although the comparator bench decides right there. Every other row of these benches holds at every crossing. The earlier run of the same target (01:42 to 02:27 UTC, before the rail amplifier's loads were widened and the BP leg mirror's gate was held on IREFN) also had rail_load_m at -0.53 LSB at ff_rc_high and the reference 0.11 to 0.13 % from settled at its first use at ss_rc_low; both now hold.
+
+Phase delay on extracted kit cells
+----------------------------------
+
+The phase delay is simulated from the kit's cell layouts. When you run ``make cells/camber_phase_delay.spice``, Magic extracts every kit cell of the structural phase delay in build/phase_cells (capacitance only, with junction areas and perimeters), and the writer wraps each extraction as a subcircuit camber_phase_CELL in the kit's port order. Because of these names, a kit netlist of the same cell in the same deck can neither replace the extraction nor be replaced by it. The writer stops if an extraction lacks a port or has another number of devices than the kit's netlist. The netlist holds extraction output, so it is generated at build and not kept in git.
+
+Before this, the phase delay was simulated on the kit's cell netlists, which carry no junction areas and no wiring. With the former taps of four dlygate4sd3_1 and an inverter, the phase bench read td of 1.476 to 1.668 ns at tt on the kit's netlists and 2.276 to 2.529 ns on the extracted cells, while the flow gave 4.208 to 4.505 ns a tap at the slow Liberty corner.
+
+The delay stages of dlygate4sd3_1 also use pfet_01v8_hvt at W 0.42 um and L 0.5 um. In the combined models that signoff simulates, this bin fails BSIM4's parameter check at ss (Dsub -0.14, Pclm -0.19). signoff sets ng_nomodcheck, so the bin ran silently, and on the extracted cells td at slow_cold read 1.929 to 2.405 ns, shorter than at tt. The models in libs.tech/ngspice pass the same bin. ``make phase_models`` runs the generated netlist in ngspice without ng_nomodcheck at tt (27 C, 1.8 V), ss (-20 C, 1.62 V) and ff (85 C, 1.98 V), in both model sets, and fails on any fatal parameter. On the former netlist it stops at ss in the combined models on that bin. On the present netlist every device passes in both sets at every corner (2026-12-23, 02:45 UTC).
+
+The figures of the former taps come from runs of 2026-12-23: the phase bench on the kit's netlists at 02:24 UTC, on the extracted cells at tt at 02:50 UTC and at slow_cold at 02:52 UTC, and ``SIGNOFF_DIR=build/flow_old bash flow/run.sh`` at 02:50 UTC.
+
+Each tap is now a clkdlybuf4s25_1 and a clkdlybuf4s50_1 on either side of a clkinvlp_2, so both edges pass each delay cell once rising and once falling. From ff_n40C_1v95 to ss_n40C_1v60 the delay of every kit cell grows by 2.8 to 3 times, so a window of 1 to 3 ns leaves only a few percent at either end. The long-channel stages of these three cells spread least. A first mix with clkdlybuf4s50_1 ahead and inv_1 in the middle gave td of 1.027 ns at fast_hot (phase bench, 02:36 UTC) and taps of 0.907 to 2.77 ns in the flow (02:39 UTC).
+
+The figures below come from the runs of 2026-12-23 on the present taps. The phase bench was run as ``signoff sim -j 1 --out build/ph signoff/camber_copier.toml phase --corner CORNER`` at tt (02:42 UTC), fast_hot and slow_cold (02:44 UTC, with the output folders build/ph_fh and build/ph_sc). The flow was run as ``bash flow/run.sh`` (02:42 UTC), which times each tap from its first cell's input to its last cell's output without derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - corner
+     - least td (ns)
+     - greatest td (ns)
+   * - phase bench, extracted cells
+     - tt
+     - 1.409
+     - 1.711
+   * - phase bench, extracted cells
+     - slow_cold
+     - 2.359
+     - 2.908
+   * - phase bench, extracted cells
+     - fast_hot
+     - 1.049
+     - 1.246
+   * - flow, Liberty
+     - ss_100C_1v60
+     - 2.532
+     - 2.693
+   * - flow, Liberty
+     - ss_n40C_1v60
+     - 2.684
+     - 2.838
+   * - flow, Liberty
+     - ff_n40C_1v95
+     - 0.938
+     - 0.998
+   * - flow, Liberty
+     - ff_100C_1v95
+     - 1.023
+     - 1.098
+
+No switch event is out of order at any corner. Every td row holds except flow_td_fast_min, because at ff_n40C_1v95 the shortest tap takes 0.938 ns. That library lies 20 C under the coldest operating point, and at ff_100C_1v95 every tap takes at least 1.023 ns. The taps of one library differ by about 6 %: t13_tap3 and t13_tap4 are the slowest, because their last cell drives three gates and the next tap, and the first taps falling are the fastest. With that spread added to the cells' own, none of the mixes of up to three kit delay cells on either side of an inverter that were estimated from the Liberty tables holds both ends of the window at the Liberty corners.
