@@ -34,7 +34,7 @@ def test_extracted_devices_and_capacitors(tmp_path):
     print(f"read {len(lines)} lines")
     assert len(lines) == 4
     assert lines[1].endswith("w=1 l=0.15")
-    assert lines[3] == "C1 A Y 0"
+    assert lines[2:] == ["C0 A Y 0", "C1 VPB Y 0.01774f"]
 
 
 @pytest.mark.parametrize("line", ["R0 A Y 10", "D0 VNB Y sky130_fd_pr__diode_pw2nd_05v5", ".subckt inv A Y"])

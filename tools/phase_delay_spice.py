@@ -93,21 +93,25 @@ def extract_cells(cells, work, magicrc):
 
 def read_extracted(path):
     """Devices and capacitors of one flat extraction; anything else stops the build."""
-    lines = []
+    devices = []
+    capacitors = []
     for line in path.read_text().splitlines():
         line = line.split("**")[0].strip()
         if not line or line.startswith("*"):
             continue
         fields = line.split()
         if fields[0][0] in "Xx" and len(fields) > 5 and fields[5].startswith("sky130_fd_pr__"):
-            lines.append(" ".join(fields))
+            devices.append(" ".join(fields))
         elif fields[0][0] in "Cc" and len(fields) == 4:
-            lines.append(" ".join(fields))
+            capacitors.append(fields[1:])
         else:
             sys.exit(f"error: {path}: unexpected line: {line[:60]}")
-    if not any(line[0] in "Xx" for line in lines):
+    if not devices:
         sys.exit(f"error: {path}: no devices")
-    return lines
+
+    # Magic lists the capacitors in no fixed order, so sort and renumber them for a repeatable netlist
+    capacitors.sort()
+    return devices + [f"C{index} {' '.join(fields)}" for index, fields in enumerate(capacitors)]
 
 
 def main():
