@@ -876,13 +876,13 @@ The phase delay is simulated from the kit's cell layouts. When you run ``make ce
 
 Before this, the phase delay was simulated on the kit's cell netlists, which carry no junction areas and no wiring. With the former taps of four dlygate4sd3_1 and an inverter, the phase bench read td of 1.476 to 1.668 ns at tt on the kit's netlists and 2.276 to 2.529 ns on the extracted cells, while the flow gave 4.208 to 4.505 ns a tap at the slow Liberty corner.
 
-The delay stages of dlygate4sd3_1 also use pfet_01v8_hvt at W 0.42 um and L 0.5 um. In the combined models that signoff simulates, this bin fails BSIM4's parameter check at ss (Dsub -0.14, Pclm -0.19). signoff sets ng_nomodcheck, so the bin ran silently, and on the extracted cells td at slow_cold read 1.929 to 2.405 ns, shorter than at tt. The models in libs.tech/ngspice pass the same bin. ``make phase_models`` runs the generated netlist in ngspice without ng_nomodcheck at tt (27 C, 1.8 V), ss (-20 C, 1.62 V) and ff (85 C, 1.98 V), in both model sets, and fails on any fatal parameter. On the former netlist it stops at ss in the combined models on that bin. On the present netlist every device passes in both sets at every corner (2026-12-23, 02:45 UTC).
+The delay stages of dlygate4sd3_1 also use pfet_01v8_hvt at W 0.42 um and L 0.5 um. In the combined models that signoff simulates, this bin fails BSIM4's parameter check at ss (Dsub -0.14, Pclm -0.19). signoff sets ng_nomodcheck, so the bin ran silently, and on the extracted cells td at slow_cold read 1.929 to 2.405 ns, shorter than at tt. The models in libs.tech/ngspice pass the same bin. ``make phase_models`` runs the generated netlist in ngspice without ng_nomodcheck at tt (27 C, 1.8 V), ss (-20 C, 1.62 V) and ff (85 C, 1.98 V), in both model sets, and fails on any fatal parameter. On the former netlist it stops at ss in the combined models on that bin. On the present netlist every device passes in both sets at every corner (2026-12-23, 02:58 UTC).
 
 The figures of the former taps come from runs of 2026-12-23: the phase bench on the kit's netlists at 02:24 UTC, on the extracted cells at tt at 02:50 UTC and at slow_cold at 02:52 UTC, and ``SIGNOFF_DIR=build/flow_old bash flow/run.sh`` at 02:50 UTC.
 
 Each tap is now a clkdlybuf4s25_1 and a clkdlybuf4s50_1 on either side of a clkinvlp_2, so both edges pass each delay cell once rising and once falling. From ff_n40C_1v95 to ss_n40C_1v60 the delay of every kit cell grows by 2.8 to 3 times, so a window of 1 to 3 ns leaves only a few percent at either end. The long-channel stages of these three cells spread least. A first mix with clkdlybuf4s50_1 ahead and inv_1 in the middle gave td of 1.027 ns at fast_hot (phase bench, 02:36 UTC) and taps of 0.907 to 2.77 ns in the flow (02:39 UTC).
 
-The figures below come from the runs of 2026-12-23 on the present taps. The phase bench was run as ``signoff sim -j 1 --out build/ph signoff/camber_copier.toml phase --corner CORNER`` at tt (02:42 UTC), fast_hot and slow_cold (02:44 UTC, with the output folders build/ph_fh and build/ph_sc). The flow was run as ``bash flow/run.sh`` (02:42 UTC), which times each tap from its first cell's input to its last cell's output without derate.
+The figures below come from the runs of 2026-12-23 on the present taps. The phase bench was run as ``signoff sim -j 1 --out build/ph signoff/camber_copier.toml phase --corner CORNER`` at tt and fast_hot (02:55 UTC, fast_hot in build/ph_fh) and at slow_cold (02:56 UTC, in build/ph_sc). The flow was run as ``bash flow/run.sh`` (02:42 UTC), which times each tap from its first cell's input to its last cell's output without derate.
 
 .. list-table::
    :header-rows: 1
