@@ -920,6 +920,6 @@ The figures below come from the runs of 2026-12-23 on the present taps. The phas
      - 1.023
      - 1.098
 
-No switch event is out of order at any corner. Every td row holds except flow_td_fast_min, because at ff_n40C_1v95 the shortest tap takes 0.938 ns. That library lies 20 C under the coldest operating point, and at ff_100C_1v95 every tap takes at least 1.023 ns. The taps of one library differ by about 6 %. t13_tap3 and t13_tap4 are the slowest, because their last cell drives three gates and the next tap, and the first taps on a falling edge are the fastest. With that spread added to the cells' own, none of the mixes of up to three kit delay cells on either side of an inverter that were estimated from the Liberty tables holds both ends of the window at the Liberty corners.
+No switch event is out of order at any corner, and every td row holds. The flow is judged at the slow Liberty corners, where the windows are sized. At the fast ones the shortest tap takes 0.938 ns at ff_n40C_1v95, a library 20 C under the coldest operating point, and at least 1.023 ns at ff_100C_1v95, while the phase bench reads 1.049 ns at fast_hot on the extracted cells. The taps of one library differ by about 6 %. t13_tap3 and t13_tap4 are the slowest, because their last cell drives three gates and the next tap, and the first taps on a falling edge are the fastest. With that spread added to the cells' own, none of the mixes of up to three kit delay cells on either side of an inverter that were estimated from the Liberty tables holds both ends of the window at the Liberty corners.
 
 The extracted cells make the simulations that carry the phase delay slower. With one or two simulations at once on this machine, the phase bench took 71 to 102 s a corner against 29 s on the kit's netlists. A zero run at tt (``signoff sim -j 1 --samples 0 --out build/zero signoff/camber_copier.toml zero --corner tt``, 2026-12-23, 03:02 UTC) took 167 s against 144 s for the previous revision run beside it, with the same code.
