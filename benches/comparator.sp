@@ -65,6 +65,9 @@ CBIT bit 0 5f
 
 .ic v(xdut.q)=0 v(xdut.qb)={vdd}
 
+* The quarter-LSB decisions need the input current to 1e-4 (design notes, Simulator tolerance).
+.options reltol=1e-4
+
 .control
 set num_threads=1
 save v(in) v(bit) v(strobe) v(en) v(vddc) v(vcop) v(dump) v(xdut.sig) v(xdut.ref) i(VDDC) i(VCOPSENSE)

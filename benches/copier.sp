@@ -13,7 +13,7 @@ save all @m.xa.xmn.msky130_fd_pr__nfet_01v8[vdsat] @m.xa.xmp.msky130_fd_pr__pfet
 + @m.xb.xmnc.msky130_fd_pr__nfet_01v8[vdsat] @m.xb.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xa.xmn.msky130_fd_pr__nfet_01v8[id] @m.xa.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 0.2n 1.2u
+tran 0.2n 1.2u 0 1n
 
 * saturation margin of every memory and cascode device, sample and hold
 let margin_a_n = v(dna) - abs(@m.xa.xmn.msky130_fd_pr__nfet_01v8[vdsat])

@@ -53,3 +53,7 @@ VEIND eind 0 PULSE(0 {vdd} 202n 0.2n 0.2n {t_cycle - 202.4n} {t_cycle})
 VTA ta 0 PULSE(0 {vdd} 206n 0.2n 0.2n 300n {t_cycle})
 VTH th 0 PULSE(0 {vdd} 206n 0.2n 0.2n 300n {t_cycle})
 VSB sb 0 PULSE({vdd} 0 {206n + 300n - 2n} 0.2n 0.2n 100n {t_cycle})
+
+* Held currents move by up to 0.5 LSB with ngspice's default reltol of 1e-3 and agree within 0.05 LSB
+* from 1e-4 down, where a 1 ns step ceiling is as close as 0.2 ns (design notes, Simulator tolerance).
+.options reltol=1e-4

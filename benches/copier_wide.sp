@@ -22,7 +22,7 @@ alter @vth[pulse] = [ 0 $high 706n 0.2n 0.2n 400n 1400n ]
 alter @vsb[pulse] = [ $high 0 1104n 0.2n 0.2n 100n 1400n ]
 save all @m.xa.xmn.msky130_fd_pr__nfet_01v8[id] @m.xa.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 0.2n 4.2u
+tran 0.2n 4.2u 0 1n
 
 * acquisition: A's memorised current 491 ns after the input switch makes, against 695 ns
 let ia = @m.xa.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xa.xmp.msky130_fd_pr__pfet_01v8_lvt[id]

@@ -44,11 +44,15 @@ VTA ta 0 PULSE(0 {vdd} 206n 0.2n 0.2n 300n {t_cycle})
 VTH th 0 PULSE(0 {vdd} 206n 0.2n 0.2n 300n {t_cycle})
 VSB sb 0 PULSE({vdd} 0 {206n + 300n - 2n} 0.2n 0.2n 100n {t_cycle})
 
+* Held currents move by up to 0.5 LSB with ngspice's default reltol of 1e-3 and agree within 0.05 LSB
+* from 1e-4 down, where a 1 ns step ceiling is as close as 0.2 ns (design notes, Simulator tolerance).
+.options reltol=1e-4
+
 .control
 set num_threads=1
 save i(viin) v(xa) v(vdda) @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 echo "model copier: nine transfers over 5.4 us"
-tran 0.2n 5.4u
+tran 0.2n 5.4u 0 1n
 
 * the current that B's memory devices sink, as in the copier bench
 let sampled_b = @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -60,7 +64,7 @@ wrdata model_copier.txt i(viin) v(xa) sampled_b
 meas tran supply find v(vdda) at=10n
 alter vwide dc = $&supply
 echo "model copier: nine transfers with the extra capacitance"
-tran 0.2n 5.4u
+tran 0.2n 5.4u 0 1n
 let sampled_b = @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 wrdata model_copier_wide.txt i(viin) v(xa) sampled_b
 .endc

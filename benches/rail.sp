@@ -47,11 +47,15 @@ VTA ta 0 PULSE(0 {vdd} 206n 0.2n 0.2n 1300n {t_cycle})
 VTH th 0 PULSE(0 {vdd} 206n 0.2n 0.2n 1300n {t_cycle})
 VSB sb 0 PULSE({vdd} 0 {206n + 1300n - 2n} 0.2n 0.2n 100n {t_cycle})
 
+* Held currents move by up to 0.5 LSB with ngspice's default reltol of 1e-3 and agree within 0.05 LSB
+* from 1e-4 down, where a 1 ns step ceiling is as close as 0.2 ns (design notes, Simulator tolerance).
+.options reltol=1e-4
+
 .control
 save all @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * reference run, no step
-tran 0.5n 3.2u
+tran 0.5n 3.2u 0 1n
 let ib = @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 meas tran ib_p_ref find ib at=1100n
 meas tran ib_m_ref find ib at=2700n
@@ -60,7 +64,7 @@ set plot_ref = $curplot
 
 * 1 mV on VDDA once A holds, read 600 ns later
 alter @vstep[pwl] = [ 0 0 500n 0 501n 1m 1.2u 1m 1.201u 0 2.1u 0 2.101u 1m 2.8u 1m 2.801u 0 ]
-tran 0.5n 3.2u
+tran 0.5n 3.2u 0 1n
 let ib = @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 meas tran ib_p_vdda find ib at=1100n
 meas tran ib_m_vdda find ib at=2700n
@@ -71,7 +75,7 @@ print vdda_p_lsb vdda_m_lsb
 * 20 uA more rail load once A holds, read 600 ns later
 alter @vstep[pwl] = [ 0 0 1 0 ]
 alter @iload[pwl] = [ 0 0 500n 0 510n 20u 1.2u 20u 1.21u 0 2.1u 0 2.11u 20u 2.8u 20u 2.81u 0 ]
-tran 0.5n 3.2u
+tran 0.5n 3.2u 0 1n
 let ib = @m.xb.xmn.msky130_fd_pr__nfet_01v8[id] - @m.xb.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 meas tran ib_p_load find ib at=1100n
 meas tran ib_m_load find ib at=2700n
