@@ -869,6 +869,11 @@ Each block's shortest bench was run once on the final circuit at five crossings 
 
 The misses, each listed in the pending list: the copier's saturation margin is -53 mV at ff_rc_high, where high poly resistance lifts the booster reference VBN and the NMOS cascode has no room at the start of hold (its memory device has 265 mV); settle_p is -0.78 LSB at ss_hot_low and -0.62 LSB at ff_rc_high; rail_supply_m is -0.26 LSB at ff_cold_low; and at ff_hot_low, where VCOP is 1.00 V, the loop bench reads the comparator front end's loop gain as 0.59 at 10 Hz, so it has no phase margin to give, although the comparator bench decides right there. Every other row of these benches holds at every crossing. The earlier run of the same target (01:42 to 02:27 UTC, before the rail amplifier's loads were widened and the BP leg mirror's gate was held on IREFN) also had rail_load_m at -0.53 LSB at ff_rc_high and the reference 0.11 to 0.13 % from settled at its first use at ss_rc_low; both now hold.
 
+Model check of the converter
+----------------------------
+
+signoff runs ngspice with ng_nomodcheck, so a device whose model bin fails BSIM4's parameter check runs on silently. The whole converter was therefore run once for 2 ns without that option, on the zero deck that signoff writes (extracted copier and reference, bias block, switches, comparator and extracted phase delay), with signoff's corner models at tt (27 C), ss (-20 C) and ff (85 C). At ss it stopped first on the former delay cells (see Phase delay on extracted kit cells) and, with those set aside, on the memory-well filter PMOS XWR and XWRR of W 0.42 um and L 20 um (Pclm -0.001). Each filter PMOS is now two halves of L 10 um in series, which take 3.09, 3.38 and 2.77 MOhm with 1.7 V across them at tt, ss and ff against 3.12, 3.40 and 2.78 MOhm for one device of L 20 um. With both changes every device passes at all three corners (2026-12-23, 03:13 UTC). The rail rows, which the well filter sets, did not move (rail_supply_m -0.2432 LSB at fast_hot before and after).
+
 Phase delay on extracted kit cells
 ----------------------------------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by working concrete cases through it: headroom, range, stability and start-up at the worst corner, the sequencer's order of events, and the CPU time of the longest run. Every finding R1 to R9 was fixed in the plan before the first circuit. R10 to R13 were found by the benches, and R14 to R16 by a second review of the plan, each then simulated on the circuit at one corner before it was fixed. C1 to C5 come from a review of the copier at full-scale residue, and R17 to R23 were found while the corners were closed and the core was drawn. D1 to D3 come from a review of the noise by the weight of each transfer. The last column names the bench that shows the fix.
+The plan was reviewed before circuit work by working concrete cases through it: headroom, range, stability and start-up at the worst corner, the sequencer's order of events, and the CPU time of the longest run. Every finding R1 to R9 was fixed in the plan before the first circuit. R10 to R13 were found by the benches, and R14 to R16 by a second review of the plan, each then simulated on the circuit at one corner before it was fixed. C1 to C5 come from a review of the copier at full-scale residue, and R17 to R23 were found while the corners were closed and the core was drawn. D1 to D3 come from a review of the noise by the weight of each transfer, and D4 and D5 from a review of the zero code and the phase delay. The last column names the bench that shows the fix.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,8 @@ The plan was reviewed before circuit work by working concrete cases through it: 
      - costs margin
      - One noise law for each kind of transfer and capacitance state (acquisition from the input source, steps 1 and 2 from one holder, step 3 from two holders and the reference), each fitted at the sampled current with its sign; the comparator's input noise from .noise on its front end is added at each decision. The cancellation of a copier's own slow noise was not weighted, because it changes the figure by 3 % (design notes, Sampled noise by device).
      - model bench (noise_acquire_lsb, noise_step_lsb, noise_step3_lsb, noise_comparator_lsb); tests/test_model_bench.py
+   * - D5
+     - The kit's standard-cell netlists carry no junction areas and no wiring, so td on them (1.1 to 1.7 ns) was far below the kit's Liberty (4.2 to 4.5 ns a tap at the slow corner), and dlygate4sd3_1's delay stages use the pfet_01v8_hvt bin (W 0.42, L 0.5) that fails the model check at ss, so td at slow_cold read shorter than at tt. The memory-well filter PMOS (W 0.42, L 20) fails the same check.
+     - blocks the td rows, costs settling margin
+     - Each tap is clkdlybuf4s25_1 and clkdlybuf4s50_1 on either side of a clkinvlp_2, simulated from Magic extractions of the kit's cell layouts made at build. td is 1.41 to 1.71 ns at tt, 2.36 to 2.91 ns at slow_cold and 1.05 to 1.25 ns at fast_hot, and 2.53 to 2.84 ns a tap at the slow Liberty corners. The filter PMOS is two halves of L 10 in series. Every device of the converter passes the model check at tt, ss and ff.
+     - phase bench (phase_td_min, phase_td_max, phase_order) and flow bench (flow_td_slow_min, flow_td_slow_max) at every corner; make phase_models; the design notes (Phase delay on extracted kit cells, Model check of the converter)
