@@ -28,7 +28,7 @@ camber-copier is a 10-bit current-mode cyclic ADC hard macro on SKY130, the colu
 | camber_reference | cascoded input diode on IREF, 1:1 sink and source (3,000 um2 NMOS, 1,125 um2 PMOS) in common-centroid rows, make-before-break steering to X3 or DUMP, mirror gates held at their working voltage in power-down; drawn, and simulated from its extraction |
 | camber_comparator | shunt-feedback inverter on VCOP with LVT follower clamps, matched reference inverter with a dummy transfer switch closed by T1C, StrongARM latch with set-reset output |
 | camber_bias | filtered booster bias from IREFN, class AB replica on a well of its own and the VCOP regulator (6 to 14 MHz), booster references VBN and VBP, the memory well VWELL (returned to VCOP, filtered from VDDA over about 10 us, held at VDDA until READY), the dump node and its power-down park to VSSA |
-| camber_phase_delay | sky130_fd_sc_hd delay and logic cells that order each switch enable after every clock edge |
+| camber_phase_delay | sky130_fd_sc_hd clock delay cells that order each switch enable after every clock edge, simulated from the kit's cell layouts as Magic extracts them |
 | camber_sequencer | step counter (5 clocks of acquisition, two-clock steps in bit cycles 0 and 1), bit register, capacitor selects W1 to W3, CODE and VALID, READY on the 22nd clock edge after power-down release (two synchronising stages and 20 counted clocks) |
 | camber_logic | the sequencer and the phase delay as one design for the stock OpenROAD flow |
 | camber_model | real-number SystemVerilog model of the converter with the sequencer inside, fitted from block runs at each corner |
@@ -135,7 +135,7 @@ Run the tests (pytest on the measurement code, then `signoff run` on every confi
 make test
 ```
 
-`make all` builds the sequencer for co-simulation, the phase delay netlist and the layout. The Makefile passes signoff `-j` with the cores that the CPU quota grants (`tools/usable_cores.py`), so a container that reports more cores than it may use does not run its benches into their time-outs. `make bench BENCH=copier CORNER=fast_hot` runs one bench at one corner, `make bench BENCH=model CORNER=tt` the model bench, `make logic` the sequencer's checks and `make flow` the stock flow of the logic. Three targets run outside CI: `make crossings` runs the copier, loop, rail, reference, comparator and phase benches at five crossings of the ranges (corners/crossings.toml) and prints a table of their figures, and `make mismatch SAMPLES=N` runs the zero bench with N fixed-seed samples at tt and prints the spread and every seed outside ±3 LSB. `make noise CORNER=fast_hot` breaks the copier bench's held noise down by device group at ±20 uA, with the sampling loop's bandwidth (tables in build/noise/CORNER/tables.md).
+`make all` builds the sequencer for co-simulation, the phase delay netlist (Magic extracts its kit cells from the kit's layouts into build/phase_cells, so the netlist is not kept in git) and the layout. `make phase_models` runs that netlist through ngspice's model check at tt, ss and ff. The Makefile passes signoff `-j` with the cores that the CPU quota grants (`tools/usable_cores.py`), so a container that reports more cores than it may use does not run its benches into their time-outs. `make bench BENCH=copier CORNER=fast_hot` runs one bench at one corner, `make bench BENCH=model CORNER=tt` the model bench, `make logic` the sequencer's checks and `make flow` the stock flow of the logic. Three targets run outside CI: `make crossings` runs the copier, loop, rail, reference, comparator and phase benches at five crossings of the ranges (corners/crossings.toml) and prints a table of their figures, and `make mismatch SAMPLES=N` runs the zero bench with N fixed-seed samples at tt and prints the spread and every seed outside ±3 LSB. `make noise CORNER=fast_hot` breaks the copier bench's held noise down by device group at ±20 uA, with the sampling loop's bandwidth (tables in build/noise/CORNER/tables.md).
 
 ## Benches
 
@@ -152,7 +152,7 @@ Each deck is a plain ngspice deck in `benches/`. The converter decks feed IIN an
 | loop | loop gain of both boosters, the rail regulator (light and heavy load) and the comparator front end, each opened in hold | 10 s |
 | reference | sink and source current against the bench reference over the copier node range, compliance, power-down, and both currents at their first use after release | 12 s |
 | comparator | ten decisions (±0.5 LSB, ±22 uA, ±0.25 LSB after each sign) on the bias block's rail and dump node, strobe 40 ns after the transfer makes, input excursion | 12 s |
-| phase | the sequencer and the phase delay on kit transistors through one conversion; td and the order of every event at ten edges, one of each kind | 36 s |
+| phase | the sequencer and the phase delay on its extracted kit cells through one conversion; td and the order of every event at ten edges, one of each kind | 36 s |
 | model | the model's block runs (copier transfers and .noise at nine currents, the comparator, the reference sweep), the four DC inputs on transistors, the fit, and the model's four codes, sine and ramp in Icarus | 10.9 min |
 | logic | the sequencer's self-checking bench around the model and its reset test, in Icarus (no corner) | 4 s |
 | flow | the stock OpenROAD flow on camber_logic, KLayout DRC, and OpenSTA at four Liberty corners (no corner) | 1.6 min |
@@ -182,7 +182,7 @@ The two pictures are generated: `$PYTHON_EXE tools/layout_png.py build/layout do
 | benches | ngspice decks and the shared drive and d_cosim includes, the model's block decks and its record testbench, and the sequencer's self-checking bench and reset test |
 | rtl | camber_sequencer, the structural camber_phase_delay, camber_logic for the flow, and the real-number camber_model |
 | flow | the stock OpenROAD flow's configuration, constraints and timing script for camber_logic, and the script that runs it |
-| tools | figures from the transients, the copier bench's worst cases, the loop gains and the phase order, the model bench, SINAD and INL from the model's records, the flow's figures, the datasheet's table and plots, the crossing table and the mismatch spread, the generator of the phase delay netlist, and the count of usable cores for signoff |
+| tools | figures from the transients, the copier bench's worst cases, the loop gains and the phase order, the model bench, SINAD and INL from the model's records, the flow's figures, the datasheet's table and plots, the crossing table and the mismatch spread, the generator of the phase delay netlist and its model check, and the count of usable cores for signoff |
 | tests | pytest cases for the tools, and the planted faults (two in circuits, one in the layout, one in the logic) |
 | signoff | the models configuration with the locked limits, the layout configuration, and the pending list |
 | corners | the crossings of the ranges, a configuration outside CI |
