@@ -383,6 +383,64 @@ The whole signoff run of the models configuration then took 31 minutes wall and 
 
 The whole signoff run of the models configuration took 60 minutes wall and 388 CPU-minutes on this machine's eight cores (2026-12-22, 01:42 to 02:43 UTC), with one more simulation job beside it. The zero bench took 7 to 9 minutes a run, so its 33 runs took about two thirds, and the convert bench 41 to 45 minutes a corner after the step across mid-scale was added to it. Within CI's 120 minutes this fits on eight cores but not on two. The earlier estimate of 27 s a zero run came from a faster machine; a lighter phase delay (fewer cells switching at each edge) is the way to bring the converter decks back near the 30 minutes that CI aims at.
 
+Simulator tolerance
+-------------------
+
+A held current is set by the voltage stored on a memory gate, where 1 LSB (39 nA) is well under a millivolt, while ngspice's default reltol of 1e-3 allows about 0.7 mV of error on a node near 0.7 V. The model bench's copier deck was run by hand at fast_hot with other tolerances and step ceilings (plain ngspice with signoff's settings, on the deck of ``signoff sim -j 1 --out build/m_fh signoff/camber_copier.toml model --corner fast_hot``, 2026-12-23 from 02:29 to 02:50 UTC). Each figure is held minus sampled in LSB at -20, +20 and 0 uA, read 86.5 ns after the transfer makes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - step ceiling
+     - -20 uA
+     - +20 uA
+     - 0 uA
+   * - 1e-3
+     - 1 ns
+     - +1.075
+     - +0.355
+     - +0.714
+   * - 1e-3
+     - 0.2 ns (the deck as it was)
+     - +0.758
+     - +0.017
+     - +0.364
+   * - 1e-3
+     - 0.1 ns
+     - +0.495
+     - -0.560
+     - -0.088
+   * - 3e-4
+     - 1 ns
+     - +0.330
+     - -0.635
+     - -0.191
+   * - 1e-4
+     - 1 ns
+     - +0.573
+     - -0.478
+     - +0.002
+   * - 1e-4
+     - 0.2 ns
+     - +0.573
+     - -0.473
+     - +0.003
+   * - 1e-4
+     - 0.1 ns
+     - +0.591
+     - -0.502
+     - +0.001
+   * - 1e-5
+     - 1 ns
+     - +0.561
+     - -0.525
+     - -0.026
+
+From reltol 1e-4 down the figures agree within 0.05 LSB, at any step ceiling from 0.1 to 1 ns. At the default they wander by 0.6 LSB with the step ceiling, so the earlier transfer errors carried an offset of about +0.35 LSB and an odd part of 0.37 LSB, where the converged odd part is 0.52 LSB. A smaller trtol (1) or vntol (1e-7) at the default reltol did not converge them. The copier, copier_wide, rail, comparator and model copier decks now run at reltol 1e-4 with a 1 ns step ceiling, which costs about the same as the default with 0.2 ns. On the copier bench at fast_hot that moved the full-scale transfer errors from -0.226 and -0.390 to +0.234 and -0.289 LSB, while the rows, which compare currents within one run, moved by less than 0.02 LSB (settle_p -0.057 to -0.074, settle_m 0.136 to 0.127, rail_supply_m -0.243 to -0.242). Every row of these benches still holds at tt, slow_cold and fast_hot (signoff sim runs of 2026-12-23 from 03:12 to 03:20 UTC). The reference decks already ran at 1e-5.
+
+The converter decks run at the default reltol. The zero deck at tt (the deck of a signoff sim run at 02:43 UTC, before the phase delay was extracted) converts to 512 at the default, and to 510 at reltol 3e-4, 1e-4 and 1e-5, with chgtol from 1e-14 to 2e-13 C, so the converged zero code at tt is -1.5 LSB, not +0.5. The tighter runs took 1.6 to 6.6 times as long (3.5 to 14.7 minutes against 2.2, with four to seven other simulations on the machine). The convert deck at tt (same revision, 03:03 UTC) gave the same six codes at reltol 1e-4 as at the default (48, 355, 715, 971, 506 and 513, mid_step 1.98 against 1.97 LSB) and took 37.7 minutes against about 10. At reltol 1e-4 the 45 converter runs of CI would take two to three times their present CPU time, which CI's budget does not hold, so the converter codes in CI carry this numerical error and the item is listed.
+
 Input in power-down
 -------------------
 
