@@ -199,7 +199,158 @@ def test_too_few_conversions_fail(tmp_path):
 
 
 def test_command_line_prints_figures(tmp_path, capsys):
-    path = write_table(tmp_path / "zero.txt", [(0.0, 512)])
-    assert figures.main(["zero", str(path), "--supply", str(SUPPLY)]) == 0
-    assert "err_lsb = 0.5" in capsys.readouterr().out
+    path = write_table(tmp_path / "convert.txt", CONVERT_CODES)
+    assert figures.main(["convert", str(path), "--supply", str(SUPPLY)]) == 0
+    assert "code_p90 = 972" in capsys.readouterr().out
     assert figures.main(["zero", str(tmp_path / "absent.txt"), "--supply", str(SUPPLY)]) == 1
+
+
+LSB = 39.0625e-9
+REFERENCE = 20e-6
+
+
+def sequence():
+    """Phases of one conversion in clocks: acquisition 5, two clocks a step in cycles 0 and 1, one after."""
+    phases = [("acquisition", None, 5)]
+    for cycle in range(10):
+        clocks = 2 if cycle < 2 else 1
+        steps = ("1", "2") if cycle == 9 else ("1", "2", "3")
+        phases += [(step, cycle, clocks) for step in steps]
+    return phases
+
+
+def write_transfer_table(path, errors, input_current=0.4 * LSB, droop=0.0, drop=(), stuck_s2=False, both_references=False):
+    """A wrdata file of one conversion in which each copier holds its sampled current plus a known error.
+
+    errors maps "acquisition", "1", "2", "3" and "comparator" to a function of the sampled current giving the
+    held-minus-sampled error in A; copier 3 also loses droop between steps 1 and 2.
+    """
+    start = 5 * CLOCK
+    intervals, moment = [], start
+    for step, cycle, clocks in sequence():
+        intervals.append((moment, moment + clocks * CLOCK, step, cycle))
+        moment += clocks * CLOCK
+    done = moment
+
+    # currents of every phase, from the recurrence with the errors
+    currents = []
+    residue = input_current + errors["acquisition"](input_current)
+    sampled1 = sampled2 = 0.0
+    for _, _, step, cycle in intervals:
+        flow = {"t13": 0.0, "t23": 0.0, "t1c": 0.0, "in3": 0.0}
+        reference = (False, False)
+        if step == "acquisition":
+            flow["in3"] = input_current
+        elif step == "1":
+            flow["t13"] = residue
+            sampled1 = -residue
+        elif step == "2":
+            flow["t23"] = residue - droop
+            sampled2 = -(residue - droop)
+            flow["t1c"] = -(sampled1 + errors["comparator"](sampled1))
+        else:
+            sink = residue > 0
+            flow["t13"] = -(sampled1 + errors["1"](sampled1))
+            flow["t23"] = -(sampled2 + errors["2"](sampled2))
+            into = flow["t13"] + flow["t23"] + (-REFERENCE if sink else REFERENCE)
+            residue = into + errors["3"](into)
+            reference = (not sink, sink)
+        currents.append((flow, reference))
+
+    names = ["time", "v(valid)", "v(ready)", "v(in3)"] + [f"v(code{bit})" for bit in range(10)] + ["i(viin)", "i(viref)", "i(vdda)"]
+    names += ["v(s1)", "v(s2)", "v(s3)", "v(rsrc)", "v(rsnk)"]
+    for name in ("t13", "t23", "t1c", "in3"):
+        names += [f"{name}_i", f"{name}_v"]
+    rows = []
+    time = 0.0
+    while time <= done + 3 * CLOCK:
+        # enables switch at the interval edges, currents 2 ns later
+        phase = next((index for index, (first, last, *_) in enumerate(intervals) if first <= time < last), None)
+        lagged = next((index for index, (first, last, *_) in enumerate(intervals) if first <= time - 2e-9 < last), None)
+        step = intervals[phase][2] if phase is not None else "idle"
+        s1 = step in ("idle", "acquisition", "1")
+        s2 = step != "3" or stuck_s2
+        s3 = step in ("idle", "acquisition", "3")
+        flow = currents[lagged][0] if lagged is not None else dict.fromkeys(("t13", "t23", "t1c", "in3"), 0.0)
+        source, sink = currents[phase][1] if phase is not None else (False, False)
+        if step == "3" and both_references:
+            source = sink = True
+        valid = done <= time < done + CLOCK
+        row = [time, SUPPLY * valid, SUPPLY, SUPPLY * (step == "acquisition")] + [SUPPLY * (bit == 9) for bit in range(10)]
+        row += [input_current, REFERENCE, -150e-6, SUPPLY * s1, SUPPLY * s2, SUPPLY * s3, SUPPLY * source, SUPPLY * sink]
+        for name in ("t13", "t23", "t1c", "in3"):
+            row += [abs(flow[name]), 0.01 if flow[name] > 0 else -0.01 if flow[name] < 0 else 0.0]
+        rows.append(row)
+        time += STEP
+    keep = [index for index, name in enumerate(names) if name not in drop]
+    path.write_text(" ".join(names[index] for index in keep) + "\n"
+                    + "\n".join(" ".join(f"{row[index]:.12e}" for index in keep) for row in rows) + "\n")
+    return path
+
+
+def signed(even, odd):
+    """An error of even + odd times the sign of the sampled current, both in LSB."""
+    return lambda current: (even + (odd if current > 0 else -odd)) * LSB
+
+
+KNOWN_ERRORS = {"acquisition": signed(0.1, 0.0), "1": signed(0.3, 0.0), "2": signed(-0.2, 0.0),
+                "3": signed(0.5, 0.25), "comparator": signed(0.05, 0.0)}
+
+
+def transfer_rows(path):
+    table = figures.read_table(path)
+    found = figures.conversions(table, SUPPLY)
+    return figures.transfer_errors(table, SUPPLY, found[0])
+
+
+def test_transfer_errors_known_answer(tmp_path):
+    print("known held-minus-sampled errors of each copier, read back for every cycle, in both branches")
+    for input_current, third in ((0.4 * LSB, 0.25), (-0.4 * LSB, 0.75)):
+        rows = transfer_rows(write_transfer_table(tmp_path / "zero.txt", KNOWN_ERRORS, input_current))
+        assert len(rows) == 1 + 3 * 9
+        assert rows[0]["step"] == "acquisition" and rows[0]["error"] == pytest.approx(0.1, abs=1e-6)
+        for row in rows[1:]:
+            expected = {"1": 0.3, "2": -0.2, "3": third}[row["step"]]
+            assert row["error"] == pytest.approx(expected, abs=1e-6)
+        for row in rows[3::3]:
+            assert row["residue"] == pytest.approx(third - 0.3 + 0.2, abs=1e-6)
+        assert rows[1]["comparator"] == pytest.approx(0.05, abs=1e-6)
+        sampled = [row["sampled"] for row in rows if row["step"] == "3"]
+        assert all((value < -100) if input_current > 0 else (value > 500) for value in sampled)
+
+
+def test_transfer_droop_counts_in_the_cycle_error(tmp_path):
+    print("copier 3 losing 1 LSB between steps 1 and 2 adds 1 LSB to each cycle's residue error only")
+    rows = transfer_rows(write_transfer_table(tmp_path / "zero.txt", KNOWN_ERRORS, droop=LSB))
+    assert rows[2]["error"] == pytest.approx(-0.2, abs=1e-6)
+    assert rows[3]["residue"] == pytest.approx(0.25 - 0.3 + 0.2 - 1.0, abs=1e-6)
+
+
+def test_transfer_table_lines(tmp_path):
+    print("the printed table has a line for each transfer and the input-referred sum")
+    lines = figures.transfer_table(transfer_rows(write_transfer_table(tmp_path / "zero.txt", KNOWN_ERRORS)))
+    assert len(lines) == 2 + 1 + 27 + 1
+    referred = 0.1 + sum(0.15 / 2 ** (cycle + 1) for cycle in range(9))
+    assert lines[-1].endswith(f"{referred:+.3f} LSB")
+
+
+def test_transfer_missing_column_fails(tmp_path):
+    print("a table without one switch's current fails")
+    with pytest.raises(figures.FigureError):
+        transfer_rows(write_transfer_table(tmp_path / "zero.txt", KNOWN_ERRORS, drop=("t23_i",)))
+
+
+def test_transfer_garbled_sequence_fails(tmp_path):
+    print("a sample enable that never falls, or both references on, fails")
+    with pytest.raises(figures.FigureError):
+        transfer_rows(write_transfer_table(tmp_path / "zero.txt", KNOWN_ERRORS, stuck_s2=True))
+    with pytest.raises(figures.FigureError):
+        transfer_rows(write_transfer_table(tmp_path / "zero.txt", KNOWN_ERRORS, both_references=True))
+
+
+def test_zero_command_line_prints_transfers(tmp_path, capsys):
+    path = write_transfer_table(tmp_path / "zero.txt", KNOWN_ERRORS)
+    assert figures.main(["zero", str(path), "--supply", str(SUPPLY)]) == 0
+    output = capsys.readouterr().out
+    assert "code = 512" in output and "err_lsb = 0.5" in output
+    assert "transfer errors, held minus sampled" in output
