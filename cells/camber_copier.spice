@@ -22,11 +22,15 @@ XWPP GP WOFF CPW VDDA sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.24 as=0.24 
 XMNC X BNC DN VSSA sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.5 as=2.9 pd=11.5 ps=23 $ 0.1 V Vdsat at 22 uA keeps X above 0.3 V
 XMPC X BPC DP VDDA sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5 nf=8 ad=9.3 as=10.4 pd=70 ps=76 $ LVT so its gate stays above the booster floor; wide for headroom at fast_hot
 
-* sample switches
-XSNN X SON GN VSSA sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ Ron*Cg under 2 ns
-XSNP X SOFF GN VDDA sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XSPN X SON GP VSSA sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XSPP X SOFF GP VDDA sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* sample switches, each gate's behind a series switch from X
+* In hold the node between them floats, so X couples onto the gate only through that node's capacitance.
+* The series switch opens last, so the gate's switch opens with X still on its other side.
+XSNX X SLATE MN VSSA sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.48 as=0.48 pd=3.94 ps=3.94 $ wide, so the pair adds about half a switch to Ron
+XSNN MN SON GN VSSA sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ Ron*Cg under 2 ns
+XSNP MN SOFF GN VDDA sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSPX X SLATE MP VSSA sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.48 as=0.48 pd=3.94 ps=3.94
+XSPN MP SON GP VSSA sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSPP MP SOFF GP VDDA sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * half-size dummies take back the channel charge
 XDNN GN SDN GN VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -42,6 +46,8 @@ XD2P SON SOFF VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd
 XD2N SON SOFF VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XD3P SDN SON VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XD3N SDN SON VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD4P SLATE SDN VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XD4N SLATE SDN VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * capacitor switch driver
 XW1P WOFF W VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small, as the select moves mid-clock

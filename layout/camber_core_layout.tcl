@@ -623,10 +623,12 @@ proc elements {table memory {patterns {}} {outboard {}}} {
 # Each line is one device of cells/camber_copier.spice: edit its size here and
 # rerun make layout. Rows are placed bottom up, devices left to right: the NMOS
 # booster, the NMOS side, the switch drivers, the PMOS side, the PMOS booster.
-# The two sample switches of each side sit either side of its cascode, with
-# their X risers turned toward it, so that the X track ends short of their
-# gate risers. The extra memory capacitor of each side sits beside the memory
-# capacitor, with its two switches to its right.
+# The two sample switches of each gate sit either side of its cascode, with
+# their risers of the middle node (MN, MP) turned toward it, and the series
+# switch from X sits between them and the cascode, its X riser beside the
+# cascode's, so that no X riser stands beside a gate riser. The extra memory
+# capacitor of each side sits beside the memory capacitor, with its two
+# switches to its right.
 set copier_table {
     # name  model    W     L     nf  drain  gate  source body  row
     XMN     nfet     20    1     4   DN     GN    VSSA   VSSA   2
@@ -634,9 +636,10 @@ set copier_table {
     XCNW    mim      23    23    -   CNW    VSSA  -      -      2
     XWNN    nfet     0.84  0.15  1   GN     WON   CNW    VSSA   2
     XWNP    pfet_lvt 0.84  0.35  1   GN     WOFF  CNW    VDDA   2
-    XSNN    nfet     0.84  0.15  1   X      SON   GN     VSSA   2
+    XSNN    nfet     0.84  0.15  1   MN     SON   GN     VSSA   2
+    XSNX    nfet     1.68  0.15  1   X      SLATE MN     VSSA   2
     XMNC    nfet     10    0.5   2   X      BNC   DN     VSSA   2
-    XSNP    pfet_lvt 0.84  0.35  1   X      SOFF  GN     VDDA   2
+    XSNP    pfet_lvt 0.84  0.35  1   MN     SOFF  GN     VDDA   2
     XDNN    nfet     0.42  0.15  1   GN     SDN   GN     VSSA   2
     XDNP    pfet_lvt 0.42  0.35  1   GN     SON   GN     VDDA   2
     XMP     pfet_lvt 40    1     8   DP     GP    VCOP   VWELL  4
@@ -644,9 +647,10 @@ set copier_table {
     XCPW    mim      23    23    -   CPW    VCOP  -      -      4
     XWPN    nfet     0.84  0.15  1   GP     WON   CPW    VSSA   4
     XWPP    pfet_lvt 0.84  0.35  1   GP     WOFF  CPW    VDDA   4
-    XSPN    nfet     0.84  0.15  1   X      SON   GP     VSSA   4
+    XSPN    nfet     0.84  0.15  1   MP     SON   GP     VSSA   4
+    XSPX    nfet     1.68  0.15  1   X      SLATE MP     VSSA   4
     XMPC    pfet_lvt 64    0.5   8   X      BPC   DP     VDDA   4
-    XSPP    pfet_lvt 0.84  0.35  1   X      SOFF  GP     VDDA   4
+    XSPP    pfet_lvt 0.84  0.35  1   MP     SOFF  GP     VDDA   4
     XDPN    nfet     0.42  0.15  1   GP     SDN   GP     VSSA   4
     XDPP    pfet_lvt 0.42  0.35  1   GP     SON   GP     VDDA   4
     XW1P    pfet     0.84  0.15  1   WOFF   W     VDDA   VDDA   3
@@ -659,6 +663,8 @@ set copier_table {
     XD2N    nfet     0.42  0.15  1   SON    SOFF  VSSA   VSSA   3
     XD3P    pfet     0.84  0.15  1   SDN    SON   VDDA   VDDA   3
     XD3N    nfet     0.42  0.15  1   SDN    SON   VSSA   VSSA   3
+    XD4P    pfet     0.84  0.15  1   SLATE  SDN   VDDA   VDDA   3
+    XD4N    nfet     0.42  0.15  1   SLATE  SDN   VSSA   VSSA   3
     XBNT    pfet     4     2     1   NT     BP    VDDA   VDDA   1
     XBNA    pfet_lvt 4     0.5   1   NA     VBN   NT     VDDA   1
     XBNB    pfet_lvt 4     0.5   1   NB     DN    NT     VDDA   1
@@ -683,8 +689,8 @@ set copier_table {
 
 proc draw_copier {} {
     global copier_table
-    build camber_copier [elements $copier_table {XMN XMP} {} {XSNN {X right} XSNP {X left} XSPN {X right} XSPP {X left}}] \
-        {X S W VBN VBP VCOP VWELL BN BP VDDA VSSA} {GN VSSA GP VCOP} {X} {S SON SOFF SDN W WON WOFF}
+    build camber_copier [elements $copier_table {XMN XMP} {} {XSNN {MN right} XSNX {X right} XSNP {MN left} XSPN {MP right} XSPX {X right} XSPP {MP left}}] \
+        {X S W VBN VBP VCOP VWELL BN BP VDDA VSSA} {GN VSSA GP VCOP} {X} {S SON SOFF SDN SLATE W WON WOFF}
 }
 
 # camber_reference
