@@ -92,6 +92,190 @@ Either side of zero every residue runs through full-scale copies of one sign, so
 
 The dummies cannot be shorter or narrower than they are (0.42 um by 0.15 um, the kit's least), and the switch lengths moved the -20 uA error in both directions by about 0.15 LSB, which is as large as the effect sought, so none was kept and the row stays listed with its figure.
 
+Transfer errors at zero input
+-----------------------------
+
+The zero bench prints the error of every transfer of its conversion. A transfer's error is the current that the sampling copier sinks where its copy is used, less the current it sank when its sample switch opened, in LSB of 39.0625 nA, so a positive error means that the copy sinks more than it sampled. The bench saves the channel currents of both devices of each transfer switch (T13, T23, T1C and IN3) with the voltage across the switch, because the kit gives a device's channel current without its direction, and ``tools/camber_figures.py`` reads each current just before the sample switch that ends the step opens. Copiers 1 and 2 are read as copier 3 stops sampling in step 3, and copier 3 as copier 1 stops sampling in the next step 1. Copier 3's sampled current includes the reference at the pin current, so the reference's own error is carried in step 3. For each bit cycle the table also gives the residue error r(k+1) - 2 r(k) + (2b - 1) Iref, with r the current that copier 3 holds in step 1, and the sum of the acquisition and cycle errors referred to the input. No cell changes for this measurement.
+
+At tt on the extracted copier, before the change described below, the zero input converted to 512, and copier 3 held -20 uA from cycle 1 on (``signoff sim -j 1 --samples 0 --out build/zero_probe signoff/camber_copier.toml zero --corner tt``, 2026-12-23 02:39 UTC, 130 s). The acquisition error was +0.50 LSB, and the errors referred to the input add up to +1.04 LSB. Errors in LSB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cycle
+     - copier 3 holds
+     - step 1
+     - copier 1 into the comparator
+     - step 2
+     - step 3
+     - cycle error
+   * - 0
+     - +0.3
+     - +0.27
+     - +0.42
+     - +1.08
+     - +1.52
+     - +0.40
+   * - 1
+     - -509.3
+     - +0.31
+     - +0.53
+     - +0.92
+     - +0.82
+     - +0.57
+   * - 2
+     - -507.7
+     - +0.48
+     - +0.71
+     - +1.17
+     - +1.62
+     - +0.86
+   * - 3
+     - -504.3
+     - +0.53
+     - +0.77
+     - +1.18
+     - +1.48
+     - +0.81
+   * - 4
+     - -497.5
+     - +0.50
+     - +0.74
+     - +1.19
+     - +1.45
+     - +0.79
+   * - 5
+     - -484.0
+     - +0.56
+     - +0.79
+     - +1.20
+     - +1.40
+     - +0.63
+   * - 6
+     - -457.1
+     - +0.59
+     - +0.76
+     - +1.22
+     - +1.33
+     - +0.46
+   * - 7
+     - -403.4
+     - +0.68
+     - +0.78
+     - +1.29
+     - +1.09
+     - -0.05
+   * - 8
+     - -296.6
+     - +0.84
+     - +0.65
+     - +1.35
+     - +0.69
+     - -0.88
+
+The copier 1 column is its hold into the comparator in step 2, which enters only the decision. Later cycles are left out of the comparisons below, because from cycle 5 on the residue leaves full scale and each cycle weighs under 2 % of the first.
+
+The other branch comes from the same deck rerun with ``ngspice -b`` and a current of -97.66 or +97.66 nA added at the input, the inputs of mid_scale_step (2026-12-23 02:42 UTC, 134 and 136 s). Copier 3 then holds +20 uA or -20 uA from cycle 1 on. The codes were 508 and 515, 2.0 LSB further apart than ideal, as the mid_scale_step row reads at tt. Referred to the input the errors add up to -1.31 and +0.90 LSB, a split of 2.21 LSB, of which cycles 0 to 4 carry 0.79, 0.56, 0.50, 0.23 and 0.10 LSB. The full-scale errors of cycles 2 to 4, averaged, are given below, by the current that the copier sampled:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - copier
+     - at +20 uA
+     - at -20 uA
+     - difference
+   * - 1
+     - 1
+     - +0.54
+     - +1.26
+     - +0.72
+   * - 2
+     - 2
+     - +1.20
+     - +2.19
+     - +0.99
+   * - 3
+     - 3, with the reference
+     - +0.32
+     - +1.42
+     - +1.10
+
+Every transfer carries part of the odd part, step 3 the most. The three differences add up to 2.8 LSB a cycle, against splits of 3.2 to 4.0 LSB in cycles 2 to 4. The rest is copier 3's change between its uses in steps 1 and 2, which copier 2 copies: +0.08 LSB a cycle while copier 3 sinks 20 uA and +0.87 to +1.00 LSB while it sources 20 uA. The candidates were judged as follows:
+
+1. Copier 1 holding into the comparator in step 2 (T1C) opens about 0.9 LSB a cycle, but through copier 3 rather than through its own copy. Copier 1's hold into the comparator reads +0.75 and +0.51 LSB in the two branches, and its error in step 3 has the smallest odd part of the three. Copier 3's held current moves between steps 1 and 2 only while its PMOS carries the current, so the likely path is copier 1's 20 uA into the comparator's front end, which runs on VCOP. The rail was not saved in these runs.
+2. Two holders feeding one sampler in step 3 do not either. Copier 2's error has about twice the even part of copier 1's (1.70 against 0.90 LSB), but an odd part of the same size.
+3. The reference gives 0.27 LSB of the split. In operating points of the extracted reference, with its node held where copier 3 samples ±20 uA, the sink reads -0.01 LSB at 0.665 V and the source +0.28 LSB at 0.51 V against the pin current (2026-12-23 02:45 UTC, about 1 s). A sink and a source that are both high split the branches by their sum.
+4. The extracted coupling from X onto the memory gates gives most of the rest, as the next test shows.
+
+The copier bench cannot show the coupling, because its copiers A and B are camber_copier_open, which stays a schematic (see Layout), and only its second holder H is extracted. Its transfer figures, -0.15 and -0.75 LSB at tt (``signoff sim -j 1 --out build/base_copier signoff/camber_copier.toml copier --corner tt``, 2026-12-23 02:30 UTC, 32 s), are mostly the schematic's. A copy of that deck was run with all three copiers extracted and a 0 V source in series with each node X. The currents of those sources alternate from one time step to the next under trapezoidal integration, so each is averaged over the 10 ns before it is read. The extracted capacitors from X to GN and GP were deleted or doubled in the copy, and the table gives copier A's error at ±20 uA, with the extra memory capacitance off and on (runs of ``ngspice -b``, 2026-12-23 02:35 to 02:37 UTC and, for the series switch, 02:52 UTC, 37 to 45 s each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - X to GN and GP
+     - extra capacitance
+     - at +20 uA
+     - at -20 uA
+     - difference
+   * - deleted
+     - off
+     - +0.59
+     - +0.29
+     - -0.30
+   * - as extracted (0.46 and 0.53 fF)
+     - off
+     - -0.21
+     - +0.89
+     - +1.10
+   * - doubled
+     - off
+     - -1.00
+     - +1.49
+     - +2.49
+   * - deleted
+     - on
+     - +0.26
+     - +0.26
+     - 0.00
+   * - as extracted
+     - on
+     - -0.10
+     - +0.53
+     - +0.63
+   * - doubled
+     - on
+     - -0.46
+     - +0.81
+     - +1.27
+   * - series switch (below)
+     - off
+     - +0.90
+     - +0.57
+     - -0.33
+   * - series switch
+     - on
+     - +0.40
+     - +0.38
+     - -0.02
+
+The odd part follows the coupling linearly while the even part hardly moves, as expected of the charge that X's swing between sample and hold (-0.155 V at +20 uA, +0.158 V at -20 uA) puts onto the gates through about 0.5 fF. As extracted, the coupling shrinks every held current by about 0.14 % against the copy without it. Deleting the two capacitors from the extracted copier in the branch decks above gave codes 508 and 514, errors referred to the input of -0.42 and -0.06 LSB, and a split of 0.36 LSB (2026-12-23 02:45 UTC, 143 s each), with splits of -0.02 to +0.06 LSB a cycle in cycles 2 to 4. The coupling therefore opens 1.85 of the 2.21 LSB at tt, and cycles 0 and 1 carry the remaining 0.37 LSB. Without the coupling the steps' own odd parts (-0.54, -0.26 and -0.05 LSB) and copier 3's PMOS hold between steps 1 and 2 (+0.9 LSB) cancel within 0.1 LSB a cycle.
+
+About 0.3 fF of the coupling of each gate lay inside its two sample switches, between their X and gate stripes, where no routing change reaches it. The switches of each gate (XSNN with XSNP, XSPN with XSPP) now connect to a middle node (MN, MP), which a series NMOS switch (XSNX, XSPX, 1.68 um by 0.15 um) joins to X. The series switch opens last, on SLATE, the inverter after SDN (XD4P, XD4N), so the gate's switches open with X still behind them, as before. In hold the middle node floats, and X reaches the gate only through that node's capacitance of about 6 fF, against 0.7 to 1.2 fF from X. Extraction gives under 0.01 fF from X to GN, 0.08 fF from X to GP, and 0.49 fF from each middle node to its gate. The copier grew from 114.24 um by 149.8 um to 118.02 um by 154.6 um, and DRC and LVS pass (``signoff run signoff/camber_core_layout.toml``, 2026-12-23 03:28 UTC, 32 s). A half-size dummy on each middle node, driven by one more inverter, was tried and raised the even part of the error at ±20 uA by 0.6 to 0.9 LSB, so it was not kept.
+
+With the series switch, at tt:
+
+1. The branch decks, on the new extraction, gave codes 508 and 513 and errors referred to the input of -1.08 and -0.46 LSB, a split of 0.62 LSB (2026-12-23 02:52 UTC, 176 s). Cycles 0 and 1 carry 0.35 and 0.17 LSB of it. The odd parts of steps 1, 2 and 3 in cycles 2 to 4 are -0.45, -0.22 and +0.26 LSB.
+2. The zero bench reads code 510, -1.5 LSB (``signoff sim -j 1 --samples 0 --out build/m_zero_tt signoff/camber_copier.toml zero --corner tt``, 2026-12-23 02:58 UTC, 171 s). The first decision went the other way than before, so copier 3 holds +20 uA from cycle 1 on, the branch with the larger offset.
+3. The convert bench reads mid_scale_step 0.92 LSB at tt, against 1.97 in the last CI run, and 3.03 LSB at slow_cold, against 4.00 (``signoff sim -j 1 --out build/m_convert_tt signoff/camber_copier.toml convert --corner tt``, and the same at slow_cold, both from 2026-12-23 03:03 UTC, 14.1 and 13.7 minutes). The code errors at -18, -6, +8 and +18 uA are -1.02, -1.05, -0.37 and -0.18 LSB at tt (-0.02, -1.05, -0.37 and -1.02 before) and +0.08, -0.91, -0.31 and -0.88 LSB at slow_cold, and the converter draws 196 and 190 uA.
+4. copier_settle_p and copier_settle_m read -0.23 and +0.14 LSB and copier_margin 94.4 mV (``signoff sim -j 1 --out build/m_copier_tt signoff/camber_copier.toml copier --corner tt``, 03:02 UTC, 71 s), against -0.23, +0.13 LSB and 94.4 mV before. copier_wide_settle_p and copier_wide_settle_m read -0.018 and +0.022 LSB, and copier_acquire_p and copier_acquire_m +0.002 and -0.002 LSB (copier_wide bench, 02:58 UTC, 141 s).
+
+The even part of the errors grew with the series switch: in cycles 2 to 4 the errors of steps 1 and 2 average 1.54 and 1.99 LSB, against 0.90 and 1.70 before. The two branches now sit at -1.08 and -0.46 LSB, against -1.31 and +0.90, so the worst offset did not grow, but the zero input reads -1.5 LSB at tt where it read +0.5.
+
+At slow_cold the series switch leaves most of the split. The zero bench reads code 509, -2.5 LSB (``signoff sim -j 1 --samples 0 --out build/m_zero_sc signoff/camber_copier.toml zero --corner slow_cold``, 2026-12-23 03:20 UTC, 144 s), and its deck rerun with ∓97.66 nA at the input gives codes 507 and 515, errors referred to the input of -2.01 and +0.71 LSB and a split of 2.72 LSB (03:24 and 03:26 UTC, 139 and 168 s). Cycles 0 to 3 carry 0.97, 0.86, 0.55 and 0.23 LSB of it. In cycles 2 to 4 the odd parts of steps 1 and 2 are +1.01 and +1.56 LSB and that of step 3 -0.02 LSB, and in cycles 1 to 4 copier 3's change between steps 1 and 2 is -0.15 LSB while it sinks 20 uA and +0.52 to +1.30 LSB while it sources 20 uA. In cycle 0 the odd part of step 3, where copier 3 first samples full scale with its extra capacitance, is 1.71 LSB, against 0.48 LSB at tt. The copier bench reads copier_settle_p and copier_settle_m -0.45 and +0.48 LSB at slow_cold (03:20 UTC, 36 s), against -0.40 and +0.45 LSB in the last CI run, and copier_margin 112 mV against 114 mV. The series switch adds about half a switch's resistance to the sampling loop, which fits the small loss of settling. copier_wide_settle_p and copier_wide_settle_m read -0.095 and -0.012 LSB, and copier_acquire_p and copier_acquire_m +0.002 LSB (03:22 UTC, 124 s).
+
+The cause of the split at slow_cold is not found. Its odd parts sit in the copies that copiers 1 and 2 take from copier 3 alone, in copier 3's PMOS hold between steps 1 and 2, and in the first step 3, while the X-to-gate coupling no longer reaches the gates. The one-clock settling of about 0.45 LSB at slow_cold, whose sign follows the sampled current, and the rail under copier 1's current into the comparator are the candidates to test next, with VCOP and the reference's output current saved in the zero bench.
+
 Sampled noise
 -------------
 
