@@ -274,6 +274,10 @@ The even part of the errors grew with the series switch: in cycles 2 to 4 the er
 
 At slow_cold the series switch leaves most of the split. The zero bench reads code 509, -2.5 LSB (``signoff sim -j 1 --samples 0 --out build/m_zero_sc signoff/camber_copier.toml zero --corner slow_cold``, 2026-12-23 03:20 UTC, 144 s), and its deck rerun with ∓97.66 nA at the input gives codes 507 and 515, errors referred to the input of -2.01 and +0.71 LSB and a split of 2.72 LSB (03:24 and 03:26 UTC, 139 and 168 s). Cycles 0 to 3 carry 0.97, 0.86, 0.55 and 0.23 LSB of it. In cycles 2 to 4 the odd parts of steps 1 and 2 are +1.01 and +1.56 LSB and that of step 3 -0.02 LSB, and in cycles 1 to 4 copier 3's change between steps 1 and 2 is -0.15 LSB while it sinks 20 uA and +0.52 to +1.30 LSB while it sources 20 uA. In cycle 0 the odd part of step 3, where copier 3 first samples full scale with its extra capacitance, is 1.71 LSB, against 0.48 LSB at tt. The copier bench reads copier_settle_p and copier_settle_m -0.45 and +0.48 LSB at slow_cold (03:20 UTC, 36 s), against -0.40 and +0.45 LSB in the last CI run, and copier_margin 112 mV against 114 mV. The series switch adds about half a switch's resistance to the sampling loop, which fits the small loss of settling. copier_wide_settle_p and copier_wide_settle_m read -0.095 and -0.012 LSB, and copier_acquire_p and copier_acquire_m +0.002 LSB (03:22 UTC, 124 s).
 
+The fixed-seed mismatch samples 1 to 10 of the zero bench at slow_cold read -1.5, -6.5, -3.5, +1.5, +1.5, -1.5, +2.5, -2.5, -5.5 and +0.5 LSB, three outside ±3 LSB, against five (samples 3, 4, 7, 8 and 10, from -6.5 to +6.5 LSB) in the last CI run (``signoff sim -j 2 --out build/m_mismatch_sc signoff/camber_copier.toml zero --corner slow_cold --samples 10``, 2026-12-23 03:29 UTC, 14.8 minutes). The spread narrowed on the positive side, but the nominal code moved from +1.5 to -2.5 LSB, so zero_code_mismatch stays missed.
+
+At fast_hot the zero bench reads -0.5 LSB, against -1.5 before (03:46 UTC, 152 s), copier_settle_p and copier_settle_m -0.06 and +0.14 LSB with copier_margin 51.5 mV, against -0.06, +0.14 LSB and 51.7 mV (03:44 UTC, 35 s), and the copier_wide rows are within 0.033 LSB (03:44 UTC, 78 s). The convert bench reads mid_scale_step -0.03 LSB, against 0.97, and code errors of -1.20, -1.19, -0.33 and -0.00 LSB at -18, -6, +8 and +18 uA, against -0.20, -0.18, +0.54 and -0.04 LSB (03:44 UTC, 14.5 minutes).
+
 The cause of the split at slow_cold is not found. Its odd parts sit in the copies that copiers 1 and 2 take from copier 3 alone, in copier 3's PMOS hold between steps 1 and 2, and in the first step 3, while the X-to-gate coupling no longer reaches the gates. The one-clock settling of about 0.45 LSB at slow_cold, whose sign follows the sampled current, and the rail under copier 1's current into the comparator are the candidates to test next, with VCOP and the reference's output current saved in the zero bench.
 
 Sampled noise
