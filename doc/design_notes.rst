@@ -280,6 +280,8 @@ At fast_hot the zero bench reads -0.5 LSB, against -1.5 before (03:46 UTC, 152 s
 
 The cause of the split at slow_cold is not found. Its odd parts sit in the copies that copiers 1 and 2 take from copier 3 alone, in copier 3's PMOS hold between steps 1 and 2, and in the first step 3, while the X-to-gate coupling no longer reaches the gates. The one-clock settling of about 0.45 LSB at slow_cold, whose sign follows the sampled current, and the rail under copier 1's current into the comparator are the candidates to test next, with VCOP and the reference's output current saved in the zero bench.
 
+These runs came before the tolerance study (see Simulator tolerance) and ran at ngspice's default reltol, so each absolute error above is known to about half an LSB, while the comparisons between decks run at one tolerance hold.
+
 Sampled noise
 -------------
 

@@ -182,6 +182,11 @@ The plan was reviewed before circuit work by working concrete cases through it: 
      - costs margin
      - One noise law for each kind of transfer and capacitance state (acquisition from the input source, steps 1 and 2 from one holder, step 3 from two holders and the reference), each fitted at the sampled current with its sign; the comparator's input noise from .noise on its front end is added at each decision. The cancellation of a copier's own slow noise was not weighted, because it changes the figure by 3 % (design notes, Sampled noise by device).
      - model bench (noise_acquire_lsb, noise_step_lsb, noise_step3_lsb, noise_comparator_lsb); tests/test_model_bench.py
+   * - D4
+     - The zero-code split is 3 [e(-FS) - e(+FS)] over a bit cycle, and only the odd part of the full-scale transfer errors splits it, yet the copier bench's odd part explained about 1 LSB of the 2 to 4 LSB that mid_scale_step reads. The 0.3 fF from X to each memory gate predicts an odd error, and the rest was open.
+     - blocks zero_code_mismatch and mid_scale_step
+     - The zero bench prints every transfer's error. The copier bench's copiers A and B are schematics, so it could not show the extracted coupling (0.46 and 0.53 fF from X to GN and GP); deleting it in the zero decks cut the split at tt from 2.21 to 0.36 LSB. Each gate's sample switches now hang on a middle node behind a series switch from X that opens last (under 0.01 and 0.08 fF from X to the gates). mid_scale_step reads 0.92, 3.03 and -0.03 LSB at tt, slow_cold and fast_hot against 1.97, 4.00 and 0.97; the split at slow_cold and zero_code_mismatch stay listed. Held currents also need reltol 1e-4 to converge (design notes, Simulator tolerance).
+     - zero bench (transfer errors, zero_code, zero_code_mismatch), convert bench (mid_scale_step) at every corner; the design notes (Transfer errors at zero input)
    * - D5
      - The kit's standard-cell netlists carry no junction areas and no wiring, so td on them (1.1 to 1.7 ns) was far below the kit's Liberty (4.2 to 4.5 ns a tap at the slow corner), and dlygate4sd3_1's delay stages use the pfet_01v8_hvt bin (W 0.42, L 0.5) that fails the model check at ss, so td at slow_cold read shorter than at tt. The memory-well filter PMOS (W 0.42, L 20) fails the same check.
      - blocks the td rows, costs settling margin

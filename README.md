@@ -23,7 +23,7 @@ camber-copier is a 10-bit current-mode cyclic ADC hard macro on SKY130, the colu
 
 | cell | what it holds |
 |---|---|
-| camber_copier | class AB memory pair (nfet_01v8 and pfet_01v8_lvt, n-well on the memory well VWELL), LVT PMOS and NMOS cascodes, one current-mirror booster per side, memory capacitors returned to each device's own source (about 0.85 pF on each gate, and 1.1 pF more switched on by W in acquisition and bit cycles 0 and 1), sample switches with half-size dummies; drawn, and simulated from its extraction |
+| camber_copier | class AB memory pair (nfet_01v8 and pfet_01v8_lvt, n-well on the memory well VWELL), LVT PMOS and NMOS cascodes, one current-mirror booster per side, memory capacitors returned to each device's own source (about 0.85 pF on each gate, and 1.1 pF more switched on by W in acquisition and bit cycles 0 and 1), sample switches with half-size dummies behind a series switch from the node, which opens last so that the node's swing in hold does not couple onto the gates; drawn, and simulated from its extraction |
 | camber_switch | transmission gate with its two-inverter driver from VDDA |
 | camber_reference | cascoded input diode on IREF, 1:1 sink and source (3,000 um2 NMOS, 1,125 um2 PMOS) in common-centroid rows, make-before-break steering to X3 or DUMP, mirror gates held at their working voltage in power-down; drawn, and simulated from its extraction |
 | camber_comparator | shunt-feedback inverter on VCOP with LVT follower clamps, matched reference inverter with a dummy transfer switch closed by T1C, StrongARM latch with set-reset output |
@@ -165,7 +165,7 @@ The copier and the reference are drawn by `layout/camber_core_layout.tcl` from t
 
 | cell | drawn | area |
 |---|---|---|
-| camber_copier | XMN and XMP each with a dummy finger at both ends and a dummy row above and below, in one guard ring; memory capacitors beside their devices, the extra ones beside them with their switches; rows: NMOS booster, NMOS side, switch drivers, PMOS side, PMOS booster | 16,958 um2 |
+| camber_copier | XMN and XMP each with a dummy finger at both ends and a dummy row above and below, in one guard ring; memory capacitors beside their devices, the extra ones beside them with their switches; rows: NMOS booster, NMOS side, switch drivers, PMOS side, PMOS booster | 18,246 um2 |
 | camber_reference | XMN1, XMN2 and XMN5 in five common-centroid rows of two-finger units, XMP1 and XMP2 in four; cascodes, bias and the four steering switches drawn flat | 49,246 um2 |
 
 ![camber_copier](doc/img/camber_copier.png) ![camber_reference](doc/img/camber_reference.png)
