@@ -140,7 +140,7 @@ The table below holds every row of the specification's limits and the project's 
 Linearity and spectrum
 ----------------------
 
-The ramp and the sine below come from the real-number model at the corner named on each plot. The ramp runs from -1.25 to +1.25 times full scale over 40,960 conversions, about 32 per code,, and the sine is a coherent record of 2,048 conversions with 107 cycles at 98 % of full scale. The model's sampled noise grows with the sampled current, from about 0.4 to 0.6 LSB rms at zero to 0.8 to 1.4 LSB at full scale per transfer, according to the kind of transfer and whether the extra memory capacitance is on, and it sets the ENOB.
+The ramp and the sine below come from the real-number model at the corner named on each plot. The ramp runs from -1.25 to +1.25 times full scale over 40,960 conversions, about 32 per code, and the sine is a coherent record of 2,048 conversions with 107 cycles at 98 % of full scale. The model's sampled noise grows with the sampled current, from about 0.4 to 0.6 LSB rms at zero to 0.8 to 1.4 LSB at full scale per transfer, according to the kind of transfer and whether the extra memory capacitance is on, and it sets the ENOB.
 
 .. image:: img/model_ramp.png
 
@@ -161,8 +161,8 @@ What is still open
 These rows and findings are not met. Each is listed with its reason in signoff/pending, which every sign-off run prints, and the design notes hold the attempts.
 
 - Sampled noise of one copier is 0.8 to 1.1 LSB rms at full-scale residue against 0.25 LSB (estimated from .noise), and each kind of transfer misses its 0.5 LSB budget. A lower figure needs more memory capacitance than the 86.5 ns and 186.5 ns sample windows can settle at this clock.
-- The model's ENOB is 8.1 to 8.2 bits against 8.5, set by that noise. Without noise the model gives 9.2 and 9.5 bits at slow_cold and fast_hot.
-- The zero-input code has 5 of 30 fixed-seed mismatch samples outside ±3 LSB, all at slow_cold (up to ±6.5 LSB), and inputs 2.5 LSB either side of zero convert 2.0 and 4.0 LSB further apart than ideal at tt and slow_cold. Both come from the full-scale copy errors of the drawn copier.
-- At the crossings of the ranges (for example ff at 1.98 V and 85 C with high passives) the copier's saturation margin and settling, the rail's supply rejection and the comparator front end's loop gain miss rows that hold at the three sign-off corners.
-- The phase delay's taps are 1.1 to 1.7 ns on the kit's transistor netlists, but 4.2 to 4.5 ns by the slow Liberty corner in the routed logic. The td rows are judged on the transistor netlists.
-- The comparator input peaks 0.17 to 0.24 V from quiescent in the first nanoseconds after its transfer switch makes at ±22 uA. The decisions stay right.
+- The model's ENOB is 8.15 to 8.33 bits against 8.5, set by that noise.
+- The zero-input code has 3 of 30 fixed-seed mismatch samples outside ±3 LSB, all at slow_cold (down to -4.5 LSB), and inputs 2.5 LSB either side of zero convert 3.99 LSB further apart than ideal at slow_cold. At tt and fast_hot the step is 0.80 and -0.23 LSB since the series sample switch, and 100 samples at tt all lie within -2.5 and +0.5 LSB.
+- At some crossings of the ranges (ss at 1.62 V and 85 C, ff at 1.62 V and -20 C or 85 C, ff at 1.98 V and 85 C with high passives) the copier's settling and saturation margin, the rail's supply rejection and the comparator front end's loop gain miss rows that hold at the three sign-off corners.
+- The converter decks run at ngspice's default tolerance, at which the zero code at tt reads 2 LSB higher than at reltol 1e-4 and below.
+- The comparator input peaks 0.15 to 0.22 V from quiescent in the first nanoseconds after its transfer switch makes at ±22 uA. The decisions stay right.

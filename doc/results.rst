@@ -1,4 +1,4 @@
-.. Written by tools/results_table.py from the CI run of a fresh clone, signoff run of 2026-12-22 from 23:33 UTC; do not edit.
+.. Written by tools/results_table.py from the CI run of a fresh clone of 14079b6, signoff run of 2026-12-23 from 04:20 UTC; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -13,71 +13,71 @@
      - Met
    * - code error at -18 uA input against the bench Iref, typical corner
      - ≥ -6, ≤ 6 LSB
-     - -0.02 LSB
+     - -1.06 LSB
      - not judged
      - not judged
      - extracted
      - yes
    * - code error at -6 uA input against the bench Iref, typical corner
      - ≥ -6, ≤ 6 LSB
-     - -1.05 LSB
+     - -0.97 LSB
      - not judged
      - not judged
      - extracted
      - yes
    * - code error at +8 uA input against the bench Iref, typical corner
      - ≥ -6, ≤ 6 LSB
-     - -0.37 LSB
+     - -0.28 LSB
      - not judged
      - not judged
      - extracted
      - yes
    * - code error at +18 uA input against the bench Iref, typical corner
      - ≥ -6, ≤ 6 LSB
-     - -1.02 LSB
+     - -0.20 LSB
      - not judged
      - not judged
      - extracted
      - yes
    * - code error at -18 uA input against the bench Iref, no trim
      - ≥ -6, ≤ 6 LSB
-     - -0.02 LSB
-     - 1.08 LSB
-     - -0.20 LSB
+     - -1.06 LSB
+     - 0.08 LSB
+     - -1.26 LSB
      - extracted
      - yes
    * - code error at -6 uA input against the bench Iref, no trim
      - ≥ -6, ≤ 6 LSB
-     - -1.05 LSB
-     - -0.91 LSB
-     - -0.18 LSB
+     - -0.97 LSB
+     - -0.96 LSB
+     - -1.30 LSB
      - extracted
      - yes
    * - code error at +8 uA input against the bench Iref, no trim
      - ≥ -6, ≤ 6 LSB
-     - -0.37 LSB
-     - -0.31 LSB
-     - 0.54 LSB
+     - -0.28 LSB
+     - -0.29 LSB
+     - -0.32 LSB
      - extracted
      - yes
    * - code error at +18 uA input against the bench Iref, no trim
      - ≥ -6, ≤ 6 LSB
-     - -1.02 LSB
-     - -0.90 LSB
-     - -0.04 LSB
+     - -0.20 LSB
+     - -0.86 LSB
+     - -0.01 LSB
      - extracted
      - yes
    * - zero-input code against mid-scale (511.5), no trim
      - ≥ -3, ≤ 3 LSB
-     - 0.50 LSB
-     - 1.50 LSB
      - -1.50 LSB
+     - -2.50 LSB
+     - -0.50 LSB
      - extracted
      - yes
    * - zero-input code against mid-scale (511.5), every fixed-seed mismatch sample at every corner
      - ≥ -3, ≤ 3 LSB
-     - 1.50 LSB (worst of 10)
-     - -6.50 LSB (worst of 10)
+     - -2.50 LSB (worst of 10)
+     - -4.50 LSB (worst of 10)
      - -1.50 LSB (worst of 10)
      - extracted
      - no
@@ -111,114 +111,114 @@
      - yes
    * - sampled noise of one copier, rms, estimated from .noise
      - ≤ 0.25 LSB
-     - 1.04 LSB
-     - 0.82 LSB
-     - 1.10 LSB
+     - 1.01 LSB
+     - 0.81 LSB
+     - 1.08 LSB
      - schematic copier
      - no
    * - least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold
      - ≥ 0 mV
      - not judged
-     - 114 mV
+     - 112 mV
      - not judged
      - schematic copier
      - yes
    * - phase margin of the NMOS booster loop in hold
      - ≥ 55 deg
-     - 75.20 deg
-     - 75.79 deg
-     - 79.10 deg
+     - 75.19 deg
+     - 75.77 deg
+     - 79.09 deg
      - schematic copier
      - yes
    * - phase margin of the PMOS booster loop in hold
      - ≥ 55 deg
-     - 70.17 deg
-     - 72.46 deg
-     - 70.03 deg
+     - 70.15 deg
+     - 72.44 deg
+     - 70.01 deg
      - schematic copier
      - yes
    * - phase margin of the copier rail regulator at its lightest and heaviest load
      - ≥ 55 deg
      - 114 deg
      - 120 deg
-     - 99.94 deg
+     - 100 deg
      - schematic copier
      - yes
    * - phase margin of the comparator's shunt-feedback loop
      - ≥ 55 deg
-     - 81.72 deg
-     - 78.89 deg
-     - 83.32 deg
+     - 81.71 deg
+     - 78.87 deg
+     - 83.30 deg
      - schematic copier
      - yes
    * - model ENOB from a 2,048-point coherent sine
      - ≥ 8.5 bits
-     - 8.14 bits
-     - 8.24 bits
-     - 8.12 bits
+     - 8.25 bits
+     - 8.33 bits
+     - 8.15 bits
      - model
      - no
    * - model INL, highest, from a ramp histogram
      - ≤ 3 LSB
-     - 1.05 LSB
-     - 1.14 LSB
-     - 0.77 LSB
+     - 0.84 LSB
+     - 0.81 LSB
+     - 0.82 LSB
      - model
      - yes
    * - model INL, lowest, from a ramp histogram
      - ≥ -3 LSB
-     - -1.21 LSB
-     - -1.12 LSB
-     - -0.91 LSB
+     - -0.65 LSB
+     - -0.84 LSB
+     - -0.87 LSB
      - model
      - yes
    * - model DNL, highest, from a ramp histogram
      - ≤ 0.75 LSB
+     - 0.82 LSB
      - 0.46 LSB
-     - 0.59 LSB
-     - 0.43 LSB
+     - 0.78 LSB
      - model
-     - yes (stretch)
+     - no (stretch)
    * - model DNL, lowest, from a ramp histogram
      - ≥ -0.75 LSB
+     - -0.37 LSB
      - -0.91 LSB
-     - -0.94 LSB
-     - -0.75 LSB
+     - -0.44 LSB
      - model
      - no (stretch)
    * - model ENOB from a 2,048-point coherent sine
      - ≥ 9.3 bits
-     - 8.14 bits
-     - 8.24 bits
-     - 8.12 bits
+     - 8.25 bits
+     - 8.33 bits
+     - 8.15 bits
      - model
      - no (stretch)
    * - model code minus transistor code at -18 uA
      - ≥ -2, ≤ 2 LSB
-     - 2 LSB
      - 0 LSB
-     - 2 LSB
+     - 1 LSB
+     - 1 LSB
      - model
      - yes
    * - model code minus transistor code at -6 uA
      - ≥ -2, ≤ 2 LSB
      - 1 LSB
      - 1 LSB
-     - 1 LSB
+     - 2 LSB
      - model
      - yes
    * - model code minus transistor code at +8 uA
      - ≥ -2, ≤ 2 LSB
      - 0 LSB
      - 0 LSB
-     - -1 LSB
+     - 1 LSB
      - model
      - yes
    * - model code minus transistor code at +18 uA
      - ≥ -2, ≤ 2 LSB
+     - 1 LSB
      - 0 LSB
-     - -1 LSB
-     - -1 LSB
+     - 1 LSB
      - model
      - yes
    * - failed checks of the self-checking sequencer bench around the model
@@ -244,7 +244,7 @@
      - yes
    * - worst setup slack of the routed sequencer at the slow corner, 5% derate
      - ≥ 0 ns
-     - 2.96 ns
+     - 2.95 ns
      - not judged
      - not judged
      - routed netlist
@@ -258,7 +258,7 @@
      - yes
    * - worst hold slack of the routed sequencer at the slow corner, 5% derate
      - ≥ 0 ns
-     - 0.68 ns
+     - 0.69 ns
      - not judged
      - not judged
      - routed netlist
@@ -272,64 +272,64 @@
      - yes
    * - held +20 uA moved by 20 uA more load on VCOP once the copier holds
      - ≥ -0.5, ≤ 0.5 LSB
+     - -0.18 LSB
      - -0.17 LSB
-     - -0.16 LSB
-     - -0.34 LSB
+     - -0.36 LSB
      - schematic copier
      - yes
    * - held -20 uA moved by 20 uA more load on VCOP once the copier holds
      - ≥ -0.5, ≤ 0.5 LSB
      - -0.32 LSB
-     - -0.33 LSB
-     - -0.46 LSB
+     - -0.34 LSB
+     - -0.47 LSB
      - schematic copier
      - yes
    * - held +20 uA moved by a 1 mV step on VDDA once the copier holds
      - ≥ -0.25, ≤ 0.25 LSB
-     - -0.17 LSB
-     - -0.15 LSB
      - -0.18 LSB
+     - -0.16 LSB
+     - -0.19 LSB
      - schematic copier
      - yes
    * - held -20 uA moved by a 1 mV step on VDDA once the copier holds
      - ≥ -0.25, ≤ 0.25 LSB
-     - -0.23 LSB
-     - -0.19 LSB
      - -0.24 LSB
+     - -0.19 LSB
+     - -0.25 LSB
      - schematic copier
      - yes
    * - sampling copier against what a copier holding +20 uA feeds it, 86.5 ns after the transfer makes
      - ≥ -0.5, ≤ 0.5 LSB
      - -0.23 LSB
-     - -0.40 LSB
-     - -0.06 LSB
+     - -0.47 LSB
+     - -0.07 LSB
      - schematic copier
      - yes
    * - sampling copier against what a copier holding -20 uA feeds it, 86.5 ns after the transfer makes
      - ≥ -0.5, ≤ 0.5 LSB
+     - 0.15 LSB
+     - 0.48 LSB
      - 0.13 LSB
-     - 0.45 LSB
-     - 0.14 LSB
      - schematic copier
      - yes
    * - sampling copier with its extra capacitance against what a copier holding +20 uA feeds it, 186.5 ns after the transfer makes
      - ≥ -0.5, ≤ 0.5 LSB
-     - -0.00 LSB
-     - -0.07 LSB
-     - -0.03 LSB
+     - -0.02 LSB
+     - -0.11 LSB
+     - -0.02 LSB
      - schematic copier
      - yes
    * - sampling copier with its extra capacitance against what a copier holding -20 uA feeds it, 186.5 ns after the transfer makes
      - ≥ -0.5, ≤ 0.5 LSB
      - 0.02 LSB
-     - -0.17 LSB
+     - -0.01 LSB
      - 0.03 LSB
      - schematic copier
      - yes
    * - copier with its extra capacitance 491 ns after the input switch makes on +20 uA, against 695 ns, after holding -20 uA
      - ≥ -0.5, ≤ 0.5 LSB
      - -0.00 LSB
-     - -0.00 LSB
+     - 0.00 LSB
      - -0.00 LSB
      - schematic copier
      - yes
@@ -342,16 +342,16 @@
      - yes
    * - least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold, every corner
      - ≥ 0 mV
-     - 94.38 mV
-     - 114 mV
-     - 51.70 mV
+     - 94.35 mV
+     - 112 mV
+     - 51.74 mV
      - schematic copier
      - yes
    * - step between the codes of inputs 2.5 LSB either side of zero, against the ideal step
      - ≥ -1.5, ≤ 1.5 LSB
-     - 1.97 LSB
-     - 4.00 LSB
-     - 0.97 LSB
+     - 0.80 LSB
+     - 3.99 LSB
+     - -0.23 LSB
      - extracted
      - no
    * - largest excursion of IIN beyond VSSA or VDDA in power-down at -20 and +20 uA input
@@ -377,30 +377,30 @@
      - yes
    * - comparator input above its quiescent voltage at +22 uA, from the strobe to the end of the hold
      - ≤ 150 mV
-     - 63.61 mV
+     - 63.39 mV
      - 113 mV
-     - 76.71 mV
+     - 77.61 mV
      - schematic
      - yes
    * - comparator input below its quiescent voltage at -22 uA, from the strobe to the end of the hold
      - ≥ -150 mV
-     - -54.13 mV
-     - -36.16 mV
-     - -91.13 mV
+     - -54.30 mV
+     - -36.26 mV
+     - -91.12 mV
      - schematic
      - yes
    * - least spacing td of the switch events after a clock edge
      - ≥ 1 ns
-     - 1.48 ns
-     - 1.16 ns
-     - 1.09 ns
+     - 1.41 ns
+     - 2.36 ns
+     - 1.05 ns
      - schematic
      - yes
    * - greatest spacing td of the switch events after a clock edge
      - ≤ 3 ns
-     - 1.67 ns
-     - 1.52 ns
-     - 1.20 ns
+     - 1.71 ns
+     - 2.91 ns
+     - 1.25 ns
      - schematic
      - yes
    * - switch events out of order (sample open, steering make, break, make, each at least 0.5 ns after the step before), repeated or stray
@@ -433,37 +433,37 @@
      - yes
    * - sink current at its first use, 3.4 us after power-down release, against its settled value
      - ≥ -0.1, ≤ 0.1 %
-     - 0 %
      - 0.00 %
      - 0.00 %
+     - -0.00 %
      - extracted
      - yes
    * - source current at its first use, 3.4 us after power-down release, against its settled value
      - ≥ -0.1, ≤ 0.1 %
+     - -0.00 %
+     - -0.00 %
      - 0.00 %
-     - -0.00 %
-     - -0.00 %
      - extracted
      - yes
    * - sampled noise of the acquisition, copier 3 with its extra capacitance from the input source, worst from -20 to +20 uA
      - ≤ 0.5 LSB
-     - 0.76 LSB
-     - 0.62 LSB
+     - 0.74 LSB
+     - 0.61 LSB
      - 0.79 LSB
      - model
      - no
    * - sampled noise of step 1 or 2, one holder into a sampler, with or without the extra capacitance, worst from -20 to +20 uA
      - ≤ 0.5 LSB
-     - 1.04 LSB
-     - 0.80 LSB
-     - 1.10 LSB
+     - 1.01 LSB
+     - 0.79 LSB
+     - 1.08 LSB
      - model
      - no
    * - sampled noise of step 3, two holders and the reference into copier 3, with or without the extra capacitance, worst from -20 to +20 uA
      - ≤ 0.5 LSB
-     - 1.34 LSB
-     - 1.04 LSB
-     - 1.42 LSB
+     - 1.30 LSB
+     - 1.02 LSB
+     - 1.41 LSB
      - model
      - no
    * - comparator's input-referred noise at each decision, within the quarter-LSB decision margin
@@ -472,4 +472,39 @@
      - 0.07 LSB
      - 0.10 LSB
      - model
+     - yes
+   * - copier_settle_p at 85 C; at slow_cold this is ss, 1.62 V, 85 C with high passives
+     - ≥ -0.5, ≤ 0.5 LSB
+     - -0.39 LSB
+     - -0.89 LSB
+     - -0.07 LSB
+     - schematic copier
+     - no
+   * - rail_supply_m at 1.62 V and -20 C; at fast_hot this is ff, 1.62 V, -20 C
+     - ≥ -0.25, ≤ 0.25 LSB
+     - -0.24 LSB
+     - -0.19 LSB
+     - -0.28 LSB
+     - schematic copier
+     - no
+   * - loop_comparator at 1.62 V and 85 C; at fast_hot this is ff, 1.62 V, 85 C
+     - ≥ 55 deg
+     - not measured
+     - not measured
+     - not measured
+     - schematic copier
+     - no
+   * - shortest phase delay tap of the routed design, Liberty ss_100C_1v60 and ss_n40C_1v60, no derate
+     - ≥ 1 ns
+     - 2.53 ns
+     - not judged
+     - not judged
+     - routed netlist
+     - yes
+   * - longest phase delay tap of the routed design, Liberty ss_100C_1v60 and ss_n40C_1v60, no derate
+     - ≤ 3 ns
+     - 2.84 ns
+     - not judged
+     - not judged
+     - routed netlist
      - yes
