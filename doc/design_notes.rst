@@ -770,6 +770,8 @@ Reading the copies once settled, 294 ns after the make (gain error -0.097 %), ga
 
 The model keeps the fit of the first attempt and the node-dependent reference of the third. The cause of the difference was not found. The attempts show that it is not the copier's settling, its output conductance or the reference's node dependence. A single transfer equation fitted from one copier pair may miss how copies combine in the converter's own sequence, which was not simulated apart.
 
+With the copier decks at reltol 1e-4 (see Simulator tolerance) and the series sample switch (see Transfer errors at zero input), the model reads 48, 357, 716 and 973 at fast_hot against 47, 355, 715 and 972 on transistors, within the ±2 LSB rows (CI run of 2026-12-23 from 04:20 UTC). The fitted copier gain error there is +0.073 % per transfer, against -0.065 % at the default tolerance before the series switch. The held currents of each transfer in the model bench's four-code run were not printed beside the model's own, so the term that departed is still not named.
+
 Model noise estimate
 --------------------
 
