@@ -1,4 +1,4 @@
-.. Written by tools/results_table.py from the CI run of a fresh clone of 14079b6, signoff run of 2026-12-23 from 04:20 UTC; do not edit.
+.. Written by tools/results_table.py from the CI run of a fresh clone of 134186c, signoff run of 2026-12-23 from 05:38 UTC; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -478,6 +478,13 @@
      - -0.39 LSB
      - -0.89 LSB
      - -0.07 LSB
+     - schematic copier
+     - no
+   * - copier_settle_m at 85 C; at slow_cold this is ss, 1.62 V, 85 C with high passives
+     - ≥ -0.5, ≤ 0.5 LSB
+     - 0.20 LSB
+     - 0.52 LSB
+     - 0.13 LSB
      - schematic copier
      - no
    * - rail_supply_m at 1.62 V and -20 C; at fast_hot this is ff, 1.62 V, -20 C

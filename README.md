@@ -36,7 +36,7 @@ camber-copier is a 10-bit current-mode cyclic ADC hard macro on SKY130, the colu
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.toml` (signoff 1.6c) wrote in the CI run of a fresh clone of 14079b6 on 2026-12-23 from 04:20 UTC, for the sources of this revision. The copier and the reference are simulated from their extracted layouts in every transistor bench, except where a bench opens a copier's loops or reads its memory devices (the opened copier, camber_copier_open, stays a schematic). The status column reads "on the schematic" because the bias block, the switches, the comparator and the phase delay are not drawn and are simulated from their netlists in the same benches. The model rows (ENOB, INL, DNL and the model's codes) come from the real-number model fitted at each corner; the logic rows from Icarus; the flow rows from the routed logic timed by OpenSTA. Worst is the worst value over the corners (tt, slow_cold and fast_hot) and, for the mismatch row, over 10 fixed-seed samples at each. The rows after the locked ones are the project's own. A row that is missed is listed with its reason in `signoff/pending`, which CI prints. The sampled noise is an estimate from .noise, because ngspice has no periodic noise analysis. The datasheet (doc/datasheet.rst) gives every row at each corner, from `doc/results.rst`, which `tools/results_table.py` writes from the run's values. Its plots of the model's ramp and spectrum (fast_hot) and of the wake-up on transistors (tt) are drawn by `python3 tools/datasheet_plots.py` from the same run's model and wake folders.
+The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.toml` (signoff 1.6c) wrote in the CI run of a fresh clone of 134186c on 2026-12-23 from 05:38 UTC, for the sources of this revision. The copier and the reference are simulated from their extracted layouts in every transistor bench, except where a bench opens a copier's loops or reads its memory devices (the opened copier, camber_copier_open, stays a schematic). The status column reads "on the schematic" because the bias block, the switches, the comparator and the phase delay are not drawn and are simulated from their netlists in the same benches. The model rows (ENOB, INL, DNL and the model's codes) come from the real-number model fitted at each corner; the logic rows from Icarus; the flow rows from the routed logic timed by OpenSTA. Worst is the worst value over the corners (tt, slow_cold and fast_hot) and, for the mismatch row, over 10 fixed-seed samples at each. The rows after the locked ones are the project's own. A row that is missed is listed with its reason in `signoff/pending`, which CI prints. The sampled noise is an estimate from .noise, because ngspice has no periodic noise analysis. The datasheet (doc/datasheet.rst) gives every row at each corner, from `doc/results.rst`, which `tools/results_table.py` writes from the run's values. Its plots of the model's ramp and spectrum (fast_hot) and of the wake-up on transistors (tt) are drawn by `python3 tools/datasheet_plots.py` from the same run's model and wake folders.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -107,6 +107,7 @@ The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.to
 | sampled noise of step 3, two holders and the reference into copier 3, with or without the extra capacitance, worst from -20 to +20 uA | at most 0.5 | 1.4086 | LSB | fast_hot | 1.0246 | 1.4086 | missed on the schematic |
 | comparator's input-referred noise at each decision, within the quarter-LSB decision margin | at most 0.25 | 0.10438 | LSB | fast_hot | 0.070641 | 0.10438 | met on the schematic |
 | copier_settle_p at 85 C; at slow_cold this is ss, 1.62 V, 85 C with high passives | at least -0.5, at most 0.5 | -0.88519 | LSB | slow_cold temp=85 | -0.88519 | -0.073779 | missed on the schematic |
+| copier_settle_m at 85 C; at slow_cold this is ss, 1.62 V, 85 C with high passives | at least -0.5, at most 0.5 | 0.51825 | LSB | slow_cold temp=85 | 0.12759 | 0.51825 | missed on the schematic |
 | rail_supply_m at 1.62 V and -20 C; at fast_hot this is ff, 1.62 V, -20 C | at least -0.25, at most 0.25 | -0.27904 | LSB | fast_hot temp=-20 vdd=1.62 | -0.27904 | -0.19405 | missed on the schematic |
 | loop_comparator at 1.62 V and 85 C; at fast_hot this is ff, 1.62 V, 85 C | at least 55 |  | deg |  |  |  | not measured |
 | shortest phase delay tap of the routed design, Liberty ss_100C_1v60 and ss_n40C_1v60, no derate | at least 1 | 2.532 | ns | tt | 2.532 | 2.532 | met |
@@ -148,21 +149,21 @@ Each deck is a plain ngspice deck in `benches/`. The converter decks feed IIN an
 
 | bench | what it runs | time at tt |
 |---|---|---|
-| convert | wake-up, then -18, -6, +8 and +18 uA and 2.5 LSB either side of zero, one conversion each, in one 26.6 us transient | 18.6 min |
-| zero | wake-up, then one conversion with no current into IIN (6.6 us) | 256 s |
-| wake | 1.5 us of power-down at -20 uA and then +20 uA input, release, three conversions of -7 uA | 9.0 min |
-| copier | one copier sampling and holding ±20 uA into a sampling neighbour, a second holding copier and the reference steering on the node, settling 86.5 ns after the transfer, droop, .noise in sample and hold at -20, 0 and +20 uA, saturation margins | 28 s |
-| copier_wide | the same pair with the extra capacitance on, acquiring from the input for 700 ns after a full-scale step (read at 491 ns) and holding into the sampler for two clocks (read 186.5 ns after the transfer) | 40 s |
-| rail | a copier holding ±20 uA into a sampling neighbour while VCOP takes 20 uA more load, and while VDDA steps by 1 mV | 85 s |
-| loop | loop gain of both boosters, the rail regulator (light and heavy load) and the comparator front end, each opened in hold | 27 s |
-| reference | sink and source current against the bench reference over the copier node range, compliance, power-down, and both currents at their first use after release | 14 s |
-| comparator | ten decisions (±0.5 LSB, ±22 uA, ±0.25 LSB after each sign) on the bias block's rail and dump node, strobe 40 ns after the transfer makes, input excursion | 27 s |
-| phase | the sequencer and the phase delay on its extracted kit cells through one conversion; td and the order of every event at ten edges, one of each kind | 104 s |
-| model | the model's block runs (copier transfers and .noise at nine currents, the comparator, the reference sweep), the four DC inputs on transistors, the fit, and the model's four codes, sine and ramp in Icarus | 16.9 min |
-| logic | the sequencer's self-checking bench around the model and its reset test, in Icarus (no corner) | 7 s |
-| flow | the stock OpenROAD flow on camber_logic, KLayout DRC, and OpenSTA at four Liberty corners (no corner) | 2.3 min |
+| convert | wake-up, then -18, -6, +8 and +18 uA and 2.5 LSB either side of zero, one conversion each, in one 26.6 us transient | 18.9 min |
+| zero | wake-up, then one conversion with no current into IIN (6.6 us) | 216 s |
+| wake | 1.5 us of power-down at -20 uA and then +20 uA input, release, three conversions of -7 uA | 10.2 min |
+| copier | one copier sampling and holding ±20 uA into a sampling neighbour, a second holding copier and the reference steering on the node, settling 86.5 ns after the transfer, droop, .noise in sample and hold at -20, 0 and +20 uA, saturation margins | 48 s |
+| copier_wide | the same pair with the extra capacitance on, acquiring from the input for 700 ns after a full-scale step (read at 491 ns) and holding into the sampler for two clocks (read 186.5 ns after the transfer) | 54 s |
+| rail | a copier holding ±20 uA into a sampling neighbour while VCOP takes 20 uA more load, and while VDDA steps by 1 mV | 129 s |
+| loop | loop gain of both boosters, the rail regulator (light and heavy load) and the comparator front end, each opened in hold | 31 s |
+| reference | sink and source current against the bench reference over the copier node range, compliance, power-down, and both currents at their first use after release | 15 s |
+| comparator | ten decisions (±0.5 LSB, ±22 uA, ±0.25 LSB after each sign) on the bias block's rail and dump node, strobe 40 ns after the transfer makes, input excursion | 35 s |
+| phase | the sequencer and the phase delay on its extracted kit cells through one conversion; td and the order of every event at ten edges, one of each kind | 115 s |
+| model | the model's block runs (copier transfers and .noise at nine currents, the comparator, the reference sweep), the four DC inputs on transistors, the fit, and the model's four codes, sine and ramp in Icarus | 20.4 min |
+| logic | the sequencer's self-checking bench around the model and its reset test, in Icarus (no corner) | 8 s |
+| flow | the stock OpenROAD flow on camber_logic, KLayout DRC, and OpenSTA at four Liberty corners (no corner) | 3.2 min |
 
-Each time is the wall time of that bench at tt (the logic and flow benches have no corner) in the CI run of a fresh clone of 14079b6 on 2026-12-23 from 04:20 UTC (from its deck's creation to its figures), with eight simulations at once on this machine (8 cores) and, until 05:27 UTC, six more of a 100-sample mismatch run at low priority beside them, so a bench alone runs faster. The spec check of that run took 41 minutes wall and the planted faults 30 more, most of it the model bench rerun at every corner under the model fault; the 33 zero runs, the model bench and the converter decks take most of the spec check, and those decks carry the phase delay's extracted kit cells (design notes, Run time of the converter decks, and Phase delay on extracted kit cells). The layout configuration takes about a minute.
+Each time is the wall time of that bench at tt (the logic and flow benches have no corner) in the CI run of a fresh clone of 134186c on 2026-12-23 from 05:38 UTC (from its deck's creation to its figures), with eight simulations at once on this machine (8 cores), so a bench alone runs faster. The spec check of that run took 44 minutes wall and the planted faults 34 more, most of it the model bench rerun at every corner under the model fault; the 33 zero runs, the model bench and the converter decks take most of the spec check, and those decks carry the phase delay's extracted kit cells (design notes, Run time of the converter decks, and Phase delay on extracted kit cells). The layout configuration takes about a minute.
 
 ## Layout
 
