@@ -133,9 +133,13 @@ module camber_phase_delay (
     sky130_fd_sc_hd__clkdlybuf4s25_1 rsnk_tap2_delay3 (.A(rsnk_tap2_stage3), .X(rsnk_tap2_stage4));
     sky130_fd_sc_hd__clkdlybuf4s50_1 rsnk_tap2_delay4 (.A(rsnk_tap2_stage4), .X(rsnk_tap2));
 
-    // Break transfers at two taps, make at three
+    // Break T13 at two taps, make it at three
     sky130_fd_sc_hd__and2b_1 t13_gate (.A_N(t13_tap3_n), .B(t13_tap2), .X(T13_SW));
-    sky130_fd_sc_hd__and2b_1 t23_gate (.A_N(t23_tap3_n), .B(t23_tap2), .X(T23_SW));
+
+    // Make T23 at one tap, before T13 breaks, and break it at two
+    // Copier 3 holds into copier 1 and then into copier 2. Made before the break, the two transfers
+    // leave X3 no gap in which copier 3's held current would drive it towards a rail.
+    sky130_fd_sc_hd__or2b_1 t23_gate (.A(t23_tap2), .B_N(t23_tap1_n), .X(T23_SW));
 
     // Make T1C on the t23 chain, which rises at the same edge
     sky130_fd_sc_hd__and2b_1 t1c_gate (.A_N(t23_tap3_n), .B(t1c_tap2), .X(T1C_SW));

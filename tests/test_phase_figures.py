@@ -117,7 +117,7 @@ def test_make_before_break_swapped(tmp_path):
 
 
 def test_event_too_close(tmp_path):
-    print("T23 makes 0.3 ns after T13 breaks at the step-2 edge")
+    print("T23 makes 0.39 ns after S1 opens at the step-2 edge")
     shift = {(3, "t23_sw"): -0.7 * 1.3e-9}
     figures = figures_of(write_table(tmp_path / "phase.txt", shift=shift))
     assert figures["misordered"] == 1
