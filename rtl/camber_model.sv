@@ -48,6 +48,9 @@ module camber_model (
     real held [1:3];
     real opened [1:3];
 
+    // transfer trace from +transfers=FILE, off when the file handle is zero
+    integer transfers_file = 0;
+
     logic s1, s2, s3, t13, t23, t1c, in3, rsrc, rsnk, w1, w2, w3, strobe;
     logic bit_value;
 
@@ -84,6 +87,11 @@ module camber_model (
             end
             $fclose(file);
             $display("camber_model: loaded %0d coefficients from %s", loaded, path);
+        end
+        if ($value$plusargs("transfers=%s", path)) begin
+            transfers_file = $fopen(path, "w");
+            if (transfers_file == 0) $fatal(1, "camber_model: cannot write %s", path);
+            $display("camber_model: writing transfers to %s", path);
         end
     end
 
@@ -160,6 +168,22 @@ module camber_model (
         return (1.0 + gain) * sampled + step * sampled * sampled + offset + $sqrt(variance) * gaussian();
     endfunction
 
+    // Write one transfer to the trace: time in ns, copier, law, sampled and held currents and the reference in A
+    task automatic trace(input int k, input int law, input real sampled, input real supplied);
+        string name;
+        if (transfers_file == 0) return;
+        case (law)
+            ACQUIRE:      name = "acquire";
+            STEP_WIDE:    name = "step_wide";
+            STEP_NARROW:  name = "step_narrow";
+            STEP3_WIDE:   name = "step3_wide";
+            STEP3_NARROW: name = "step3_narrow";
+            default:      $fatal(1, "camber_model: unknown law %0d", law);
+        endcase
+        $fdisplay(transfers_file, "transfer %.3f %0d %0s %.9e %.9e %.9e", $realtime, k, name, sampled, held[k], supplied);
+        $fflush(transfers_file);
+    endtask
+
     // Reference current into copier 3's node while it samples x: sourced positive, sunk negative
     //   I_src = IREF (1 + es + ss x + cs x^2),  I_snk = IREF (1 + ek + sk x + ck x^2)
     function automatic real reference(input real sampled);
@@ -176,24 +200,40 @@ module camber_model (
     // Copier 3: the input in acquisition, else the sum of copiers 1 and 2 and the reference
     // Each wk moves only in the middle of a clock in which copier k samples, so it is settled when sk falls.
     always @(negedge s3) begin
-        real sampled;
-        if (mid_in3) held[3] = transfer(IIN, ACQUIRE);
-        else begin
-            sampled = -now_held(1) - now_held(2) + reference(0.0);
-            sampled = -now_held(1) - now_held(2) + reference(sampled);
-            held[3] = transfer(sampled, w3 ? STEP3_WIDE : STEP3_NARROW);
+        real copies, sampled;
+        int law;
+        if (mid_in3) begin
+            held[3] = transfer(IIN, ACQUIRE);
+            trace(3, ACQUIRE, IIN, 0.0);
+        end else begin
+            copies = -now_held(1) - now_held(2);
+            sampled = copies + reference(0.0);
+            sampled = copies + reference(sampled);
+            law = w3 ? STEP3_WIDE : STEP3_NARROW;
+            held[3] = transfer(sampled, law);
+            trace(3, law, sampled, sampled - copies);
         end
         opened[3] = $realtime * 1e-9;
     end
 
     // Copiers 1 and 2 sample from copier 3 in steps 1 and 2
     always @(negedge s1) begin
-        held[1] = transfer(-now_held(3), w1 ? STEP_WIDE : STEP_NARROW);
+        real sampled;
+        int law;
+        sampled = -now_held(3);
+        law = w1 ? STEP_WIDE : STEP_NARROW;
+        held[1] = transfer(sampled, law);
+        trace(1, law, sampled, 0.0);
         opened[1] = $realtime * 1e-9;
     end
 
     always @(negedge s2) begin
-        held[2] = transfer(-now_held(3), w2 ? STEP_WIDE : STEP_NARROW);
+        real sampled;
+        int law;
+        sampled = -now_held(3);
+        law = w2 ? STEP_WIDE : STEP_NARROW;
+        held[2] = transfer(sampled, law);
+        trace(2, law, sampled, 0.0);
         opened[2] = $realtime * 1e-9;
     end
 

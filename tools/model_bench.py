@@ -2,6 +2,7 @@
 """camber model bench: block runs, fit, and the real-number model's records"""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -38,6 +39,11 @@ RAMP_COUNT = 40960
 RAMP_SPAN = 1.25
 MID_CODES = range(504, 520)
 COEFFICIENT_COUNT = 32
+
+# model transfer trace: the copiers that may use each law, and the kind that each step belongs to
+TRACE_LAWS = {"acquire": (3,), "step_wide": (1, 2), "step_narrow": (1, 2), "step3_wide": (3,), "step3_narrow": (3,)}
+TRANSFER_KINDS = {"acquisition": ("acquisition",), "step 1/2": ("1", "2"), "step 3": ("3",)}
+BIT_CYCLES = 10
 
 # B's read after A opens, for steps of one and of two clocks
 NARROW_READ = 92.5e-9
@@ -229,6 +235,125 @@ def run_model(folder, vvp, coefficients_path, mode, codes_path, arguments):
         raise FigureError(f"model {mode} run failed: {output.strip()[-300:]}")
 
 
+def read_transfers(path):
+    """The model's traced transfers: time in s, copier, law, and sampled, held and reference currents in A."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: no such file")
+    transfers = []
+    for index, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        what = f"{path}:{index}"
+        if (len(fields) != 7 or fields[0] != "transfer" or fields[3] not in TRACE_LAWS
+                or fields[2] not in [str(copier) for copier in TRACE_LAWS[fields[3]]]):
+            raise FigureError(f"{what}: unreadable transfer {line.strip()!r}")
+        time, sampled, held, reference = (number(fields[place], what) for place in (1, 4, 5, 6))
+        transfers.append({"time": time * 1e-9, "copier": int(fields[2]), "law": fields[3],
+                          "sampled": sampled, "held": held, "reference": reference})
+    if not transfers:
+        raise FigureError(f"{path}: no transfers")
+    return transfers
+
+
+def split_conversions(transfers):
+    """The transfers of each conversion: acquisition, steps 1 to 3 of nine cycles, and step 1 of the last.
+    Copier 2's last step of a conversion ends in the next one's cycle 0, so it is counted there.
+    """
+    copiers = [3] + [1, 2, 3] * (BIT_CYCLES - 1) + [1]
+    if transfers[0]["law"] != "acquire":
+        raise FigureError(f"the trace starts with a {transfers[0]['law']} transfer, not an acquisition")
+    conversions = []
+    for start in range(0, len(transfers), len(copiers)):
+        group = transfers[start:start + len(copiers)]
+        found = [transfer["copier"] for transfer in group]
+        steps3 = [transfer["law"].startswith("step3") for transfer in group[3::3]]
+        if found != copiers or group[0]["law"] != "acquire" or not all(steps3):
+            moment = group[0]["time"]
+            raise FigureError(f"the conversion traced from {moment:g} s is out of sequence: copiers {found}")
+        conversions.append(group)
+    return conversions
+
+
+def model_errors(group, iref):
+    """Rows like camber_figures.transfer_errors for one conversion in the model, in LSB.
+    Step 3 is referred to the reference at the pin current, as on transistors, so the model's reference error
+    counts in its step 3 error. A held current is the one that the model stores, as at its fit's read, while
+    the transistors' is read where it is used, so the model's drift up to that use counts only in the cycle
+    errors. These take copier 3's current in each step 1 as that step's sampled current negated.
+    """
+    residues = [-transfer["sampled"] for transfer in group[1::3]]
+    acquisition = group[0]
+    rows = [{"cycle": None, "step": "acquisition", "copier": 3, "law": acquisition["law"],
+             "sampled": acquisition["sampled"] / LSB, "error": (acquisition["held"] - acquisition["sampled"]) / LSB}]
+    for cycle in range(BIT_CYCLES - 1):
+        one, two, three = group[1 + 3 * cycle:4 + 3 * cycle]
+        if three["reference"] == 0.0:
+            raise FigureError(f"the model's step 3 at {three['time']:g} s has no reference")
+        pin = math.copysign(iref, three["reference"])
+        sampled3 = three["sampled"] - three["reference"] + pin
+        rows.append({"cycle": cycle, "step": "1", "copier": 1, "law": one["law"], "sampled": one["sampled"] / LSB,
+                     "error": (one["held"] - one["sampled"]) / LSB})
+        rows.append({"cycle": cycle, "step": "2", "copier": 2, "law": two["law"], "sampled": two["sampled"] / LSB,
+                     "error": (two["held"] - two["sampled"]) / LSB})
+        rows.append({"cycle": cycle, "step": "3", "copier": 3, "law": three["law"], "sampled": sampled3 / LSB,
+                     "error": (three["held"] - sampled3) / LSB, "sinks": pin < 0,
+                     "residue": (residues[cycle + 1] - 2 * residues[cycle] - pin) / LSB})
+    return rows
+
+
+def compare_transfers(transistors, model, code):
+    """Lines of both tables side by side, and the differences model minus transistors of the transfers that
+    both take on the same path. From the first step 3 whose reference the model sets apart from the transistor
+    code's decision, the residues differ, so those rows are printed but not compared.
+    """
+    if len(transistors) != len(model):
+        raise FigureError(f"{len(transistors)} transfers on transistors, {len(model)} in the model")
+    lines = ["transfers on transistors and in the model, held minus sampled, LSB of 39.0625 nA",
+             f"{'cycle':>5}  {'step':<11}  {'copier':>6}  {'law':<12}  {'sampled':>7}  {'model':>7}  {'error':>6}"
+             f"  {'model':>6}  {'difference':>10}  {'cycle error':>11}  {'model':>6}  {'difference':>10}"]
+    differences = []
+    apart = False
+    for measured, modelled in zip(transistors, model):
+        if (measured["cycle"], measured["step"], measured["copier"]) != (modelled["cycle"], modelled["step"], modelled["copier"]):
+            raise FigureError(f"transfer of cycle {measured['cycle']} step {measured['step']} pairs with the model's "
+                              f"cycle {modelled['cycle']} step {modelled['step']}")
+        if "sinks" in modelled and modelled["sinks"] != bool(code >> (BIT_CYCLES - 1 - measured["cycle"]) & 1):
+            apart = True
+        cycle = "-" if measured["cycle"] is None else str(measured["cycle"])
+        difference = modelled["error"] - measured["error"]
+        line = (f"{cycle:>5}  {measured['step']:<11}  {measured['copier']:>6}  {modelled['law']:<12}  {measured['sampled']:+7.1f}"
+                f"  {modelled['sampled']:+7.1f}  {measured['error']:+6.3f}  {modelled['error']:+6.3f}")
+        if apart:
+            lines.append(line + "  apart")
+            continue
+        line += f"  {difference:+10.3f}"
+        differences.append((measured["step"], measured["sampled"], difference))
+        if "residue" in measured:
+            residue = modelled["residue"] - measured["residue"]
+            line += f"  {measured['residue']:+11.3f}  {modelled['residue']:+6.3f}  {residue:+10.3f}"
+            differences.append(("cycle", measured["sampled"], residue))
+        lines.append(line)
+    return lines, differences
+
+
+def kind_means(differences):
+    """Mean difference model minus transistors of each kind of transfer, and of the cycle errors, in LSB:
+    over all, where the sampled current is negative, and where it is not."""
+    lines = []
+    for kind, steps in list(TRANSFER_KINDS.items()) + [("cycle error", ("cycle",))]:
+        found = [(sampled, difference) for step, sampled, difference in differences if step in steps]
+        if not found:
+            raise FigureError(f"no {kind} transfer to compare")
+        parts = []
+        for label, chosen in (("all", found), ("sampled below zero", [item for item in found if item[0] < 0]),
+                              ("sampled at or above zero", [item for item in found if item[0] >= 0])):
+            if chosen:
+                mean = sum(difference for _, difference in chosen) / len(chosen)
+                parts.append(f"{label} {mean:+.3f} LSB ({len(chosen)})")
+        lines.append(f"{kind}: {', '.join(parts)}")
+    return lines
+
+
 def bench(folder, header, netlist, vddd):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICE_INIT)
@@ -290,9 +415,16 @@ def bench(folder, header, netlist, vddd):
 
     # transistor codes of the four DC inputs
     run_spice(write_deck("model_convert.sp", folder, header, netlist))
-    found = camber_figures.conversions(camber_figures.read_table(folder / "model_convert.txt"), vddd)
+    table = camber_figures.read_table(folder / "model_convert.txt")
+    found = camber_figures.conversions(table, vddd)
     camber_figures.expect(found, len(DC_NAMES), "model convert")
     found = found[:len(DC_NAMES)]
+    transistor_rows = {}
+    for name, entry in zip(DC_NAMES, found):
+        transistor_rows[name] = camber_figures.transfer_errors(table, vddd, entry)
+        print(f"model: {name} on transistors, code {entry['code']}")
+        for line in camber_figures.transfer_table(transistor_rows[name]):
+            print(f"model: {line}")
 
     # model: the same four inputs, silent as ngspice's devices are in a transient
     vvp = folder / "camber_model.vvp"
@@ -301,14 +433,30 @@ def bench(folder, header, netlist, vddd):
     iref = sum(entry["iref"] for entry in found) / len(found)
     (folder / "dc_inputs.txt").write_text("".join(f"{entry['iin']:.9e}\n" for entry in found)
                                           + "".join(f"{value:.9e}\n" for value in MID_INPUTS))
+    (folder / "dc_transfers.txt").unlink(missing_ok=True)
     run_model(folder, vvp, "coefficients_silent.txt", "dc", "dc_codes.txt",
-              [f"+inputs=dc_inputs.txt", f"+iref={iref:.9e}"])
+              [f"+inputs=dc_inputs.txt", f"+iref={iref:.9e}", "+transfers=dc_transfers.txt"])
     model_codes = linearity.read_codes(folder / "dc_codes.txt", len(DC_NAMES) + len(MID_INPUTS))
     for name, entry, code in zip(DC_NAMES, found, model_codes):
         print(f"model: {name}: {entry['iin'] * 1e6:+.4f} uA, transistors {entry['code']}, model {code}")
         figures[f"agree_{name}_lsb"] = int(code) - entry["code"]
     ideal = [camber_figures.ideal_code(value, iref) for value in MID_INPUTS]
     figures["mid_step_lsb"] = float(model_codes[-1] - model_codes[-2] - (ideal[1] - ideal[0]))
+
+    # model transfers beside the transistors' of the same four inputs
+    traced = split_conversions(read_transfers(folder / "dc_transfers.txt"))
+    if len(traced) < len(DC_NAMES):
+        raise FigureError(f"the model traced {len(traced)} conversions, {len(DC_NAMES)} expected")
+    differences = []
+    for name, entry, group in zip(DC_NAMES, found, traced):
+        print(f"model: {name}, transistor code {entry['code']}")
+        lines, found_differences = compare_transfers(transistor_rows[name], model_errors(group, iref), entry["code"])
+        differences += found_differences
+        for line in lines:
+            print(f"model: {line}")
+    print("model: mean difference model minus transistors, over the four conversions")
+    for line in kind_means(differences):
+        print(f"model: {line}")
 
     # model: coherent sine and ramp, with sampled noise
     run_model(folder, vvp, "coefficients.txt", "sine", "sine_codes.txt",
