@@ -121,7 +121,7 @@ A conversion takes 40 clock periods. The input is acquired for 5 periods, and co
 
 The comparator's latch is strobed on the falling edge in the last period of step 2, and the bit is registered on the next rising edge. CODE changes and VALID is high for one clock at the end of the conversion, on the same rising edge that starts the next acquisition.
 
-Every rising edge starts the switch events of its step in a fixed order, td apart (1 to 3 ns): the sampling copier's switches open, the currents that must always flow (the input and the unused reference) make to their next node, the old transfer switches break, and the new ones make. The order is set by kit delay cells, so it follows the corner.
+Every rising edge starts the switch events of its step in a fixed order, td apart (1 to 3 ns): the sampling copier's switches open, the currents that must always flow (the input, the unused reference, and copier 3's held current between steps 1 and 2) make to their next node, the old transfer switches break, and the new ones make. The order is set by kit delay cells, so it follows the corner.
 
 Wake-up
 -------

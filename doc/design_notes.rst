@@ -278,9 +278,83 @@ The fixed-seed mismatch samples 1 to 10 of the zero bench at slow_cold read -1.5
 
 At fast_hot the zero bench reads -0.5 LSB, against -1.5 before (03:46 UTC, 152 s), copier_settle_p and copier_settle_m -0.06 and +0.14 LSB with copier_margin 51.5 mV, against -0.06, +0.14 LSB and 51.7 mV (03:44 UTC, 35 s), and the copier_wide rows are within 0.033 LSB (03:44 UTC, 78 s). The convert bench reads mid_scale_step -0.03 LSB, against 0.97, and code errors of -1.20, -1.19, -0.33 and -0.00 LSB at -18, -6, +8 and +18 uA, against -0.20, -0.18, +0.54 and -0.04 LSB (03:44 UTC, 14.5 minutes).
 
-The cause of the split at slow_cold is not found. Its odd parts sit in the copies that copiers 1 and 2 take from copier 3 alone, in copier 3's PMOS hold between steps 1 and 2, and in the first step 3, while the X-to-gate coupling no longer reaches the gates. The one-clock settling of about 0.45 LSB at slow_cold, whose sign follows the sampled current, and the rail under copier 1's current into the comparator are the candidates to test next, with VCOP and the reference's output current saved in the zero bench.
+The split at slow_cold is taken apart in the next section.
 
 These runs came before the tolerance study (see Simulator tolerance) and ran at ngspice's default reltol, so each absolute error above is known to about half an LSB, while the comparisons between decks run at one tolerance hold.
+
+
+The split at slow_cold
+----------------------
+
+The zero deck at slow_cold (``signoff sim -j 1 --samples 0 --out build/sp_zero_sc signoff/camber_copier.toml zero --corner slow_cold`` at 271c91a, 2026-12-23 08:37 UTC) was rerun with ``ngspice -b`` and +97.66 or -97.66 nA at the input, once as it was and once with X1, X2, X3, VCOP, VWELL, copier 3's gates and drains and the transfer enables saved (08:37 to 08:48 UTC, about 150 s a run). Both gave codes 515 and 507, errors referred to the input of +0.98 and -2.12 LSB and a split of 3.10 LSB (2.72 LSB in the runs of 03:24 UTC, within the scatter of the default tolerance).
+
+In the branch where copier 3 sources 20 uA, copier 2 took 0.90, 3.38, 2.21 and 1.02 LSB less from copier 3 in step 2 than copier 1 took in step 1 of cycles 1 to 4, and 0.13 to 0.15 LSB less in the other branch. The saved nodes show why. T13 broke at 2 td and T23 made at 3 td, so for one td (2.4 to 2.9 ns at slow_cold) copier 3's held current had no path, and it lifted X3 from 0.79 to 1.11 V. Copier 2 samples nothing in step 1, because a copier with no transfer switch closed is kept in sample, so its node sat at 0.65 V. When T23 made, its node jumped, swung to 1.16 V and rang with a period near 30 ns, and its current was still moving when S2 opened.
+
+Copier 3's held current is a current that must always flow, like the input and the unused reference, so T23 now makes at td, before T13 breaks, with an or2b_1 on taps 1 and 2 as IN3 has. Between td and 2 td copier 3 feeds copier 2's sampling node while copier 1, already holding, still takes its own copy, and X3 no longer floats. The branch decks on the new netlist gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - referred to the input, +97.66 nA
+     - referred to the input, -97.66 nA
+     - codes
+     - split before
+   * - tt
+     - -0.585
+     - -1.176
+     - 513, 508
+     - 0.589
+   * - slow_cold
+     - +0.695
+     - -2.123
+     - 515, 507
+     - 3.098
+   * - fast_hot
+     - -0.729
+     - -0.435
+     - 513, 508
+     - -0.296
+
+(runs from 08:52 to 09:05 UTC, tt and fast_hot unchanged within 0.003 LSB). At slow_cold copier 2's shortfall in cycles 1 to 4 fell to 0.90, 1.25, 1.01 and 0.74 LSB. The phase bench at tt reads td of 1.410 to 1.724 ns with no event out of order, and the flow has no violation, with taps of 2.534 to 2.841 ns at the slow Liberty corners (``signoff sim -j 1`` of the phase and flow benches, 09:08 UTC). The convert bench reads mid_scale_step 3.00 LSB at slow_cold, codes 505 and 513, against 3.99 LSB in the last CI run (``signoff sim -j 1 --out build/sp_conv_sc signoff/camber_copier.toml convert --corner slow_cold``, 09:08 to 09:16 UTC). The phase bench counts the make of T23 in the slot of the steering makes.
+
+What remains of the split has three parts. First, the odd part of the copies of steps 1 and 2 changes sign between the corners. Averaged over cycles 2 to 4 of the branch decks with the new netlist, by the current that the copier sampled, in LSB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - step 1 at +20 uA
+     - step 1 at -20 uA
+     - step 2 at +20 uA
+     - step 2 at -20 uA
+     - step 3 at +20 uA
+     - step 3 at -20 uA
+   * - tt
+     - +1.70
+     - +1.25
+     - +1.97
+     - +1.69
+     - +0.56
+     - +0.78
+   * - slow_cold
+     - +0.32
+     - +1.35
+     - +0.52
+     - +1.83
+     - -0.11
+     - -0.03
+   * - fast_hot
+     - +2.48
+     - +1.16
+     - +3.21
+     - +1.76
+     - +1.21
+     - +1.84
+
+Half the difference between the signs is +0.23 and +0.14 LSB at tt, -0.52 and -0.66 LSB at slow_cold, and +0.66 and +0.73 LSB at fast_hot for steps 1 and 2. A change to the sample switches or their dummies moves this part alike at every corner, so it cannot bring slow_cold and fast_hot within a few tenths of an LSB of zero together. Second, copier 3 still gives copier 2 0.7 to 1.0 LSB less than copier 1 while it sources 20 uA, at every corner, and about 0.1 LSB while it sinks. In that branch the comparator's follower XMCN sources copier 1's 20 uA from VCOP through step 2. A copy of the tt branch decks with the comparator on a copy of VCOP filtered over 1 us (an experiment, not a circuit) read 0.61 to 0.74 LSB against 0.71 to 0.85 LSB, so the comparator's load on the rail is a small part of it. Third, copier 3's first step 3, two clocks with its extra capacitance, reads +0.65 LSB at -20 uA and -1.19 LSB at +20 uA at slow_cold, against +0.77 and +0.38 LSB at tt and +1.30 and +1.19 LSB at fast_hot.
+
+Copier 2 holding through step 1 instead of sampling nothing was tried in a copy of the slow_cold decks, with an ideal gate on S2's enable. Its node ran to a rail in step 1 and in acquisition, and the first step 2 was 139 LSB off, so it was not kept.
 
 Sampled noise
 -------------
@@ -770,7 +844,35 @@ Reading the copies once settled, 294 ns after the make (gain error -0.097 %), ga
 
 The model keeps the fit of the first attempt and the node-dependent reference of the third. The cause of the difference was not found. The attempts show that it is not the copier's settling, its output conductance or the reference's node dependence. A single transfer equation fitted from one copier pair may miss how copies combine in the converter's own sequence, which was not simulated apart.
 
-With the copier decks at reltol 1e-4 (see Simulator tolerance) and the series sample switch (see Transfer errors at zero input), the model reads 48, 357, 716 and 973 at fast_hot against 47, 355, 715 and 972 on transistors, within the ±2 LSB rows (CI run of 2026-12-23 from 04:20 UTC). The fitted copier gain error there is +0.073 % per transfer, against -0.065 % at the default tolerance before the series switch. The held currents of each transfer in the model bench's four-code run were not printed beside the model's own, so the term that departed is still not named.
+With the copier decks at reltol 1e-4 (see Simulator tolerance) and the series sample switch (see Transfer errors at zero input), the model reads 48, 357, 716 and 973 at fast_hot against 47, 355, 715 and 972 on transistors, within the ±2 LSB rows (CI run of 2026-12-23 from 04:20 UTC). The fitted copier gain error there is +0.073 % per transfer, against -0.065 % at the default tolerance before the series switch.
+
+The model bench now prints every transfer of its four-code run on transistors, as the zero bench does, and the model writes its own transfers for the same pin currents (``+transfers=FILE``). The bench prints both beside each other, transfer by transfer and cycle by cycle, and the mean difference of each kind of transfer, model minus transistors. Rows from the first step 3 where the model's reference differs from the transistors' bit are marked apart and left out. At fast_hot (``signoff sim -j 1 --out build/h3_model signoff/camber_copier.toml model --corner fast_hot``, 2026-12-23 08:57 to 09:07 UTC, on the switch order before T23 moved) the codes were 48, 357, 716 and 973 against 47, 355, 715 and 972, and the means were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - transfer
+     - all
+     - sampled below 0
+     - sampled at 0 or above
+   * - acquisition
+     - -0.10 (4)
+     - -0.35 (2)
+     - +0.16 (2)
+   * - steps 1 and 2
+     - -0.83 (62)
+     - -0.55 (28)
+     - -1.07 (34)
+   * - step 3
+     - -0.43 (28)
+     - -0.68 (16)
+     - -0.10 (12)
+   * - cycle error
+     - +0.97 (28)
+     - +0.79 (16)
+     - +1.22 (12)
+
+The model departs most in steps 1 and 2, whose copies it makes about 0.8 LSB too small, with a larger shortfall when the copied current is positive. Read from the printed rows, step 2 on transistors sits about 0.4 LSB above step 1 in every cycle, while the model has one law for both, and its step 3 is about 0.4 LSB low. These are the in-situ errors that the copier pair bench does not reproduce (see The split at slow_cold), so the model keeps its pair-bench fit and the four rows stay within ±2 LSB.
 
 Model noise estimate
 --------------------

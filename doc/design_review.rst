@@ -35,7 +35,7 @@ The plan was reviewed before circuit work by working concrete cases through it: 
    * - R5
      - Make-before-break steering had no safe slot, so the dump path could make before copier 3's sample switch opened.
      - blocks
-     - Four events at each clock edge, td apart, from kit delay cells.
+     - Four events at each clock edge, td apart, from kit delay cells. T23 later joined the currents that make at td between steps 1 and 2, because X3 floated for td there (design notes, The split at slow_cold).
      - phase bench (order at every corner), convert and wake benches, logic bench (step enables and their overlap at every clock)
    * - R6
      - Two delay cells per tap give td under the 1 ns floor at the fast corner.
