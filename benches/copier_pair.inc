@@ -18,15 +18,20 @@ XREF xb dump vssa vdda vssa vdda iref irefn pd vdda vssa camber_reference
 
 * copier under test A, a second holding copier H, and the sampling neighbour B
 * The keepers on A's gates only define the operating point of the noise run in hold.
-XA xa sa wide vbn vbp vcop vwell bn bp vdda vssa dna dna dpa dpa gna gpa camber_copier_open
+XA xa sa wide vbn vbp vcop vwella bn bp vdda vssa dna dna dpa dpa gna gpa camber_copier_open
 RKN gna keep_n 1e15 noisy=0
 VKN keep_n 0 0
 RKP gpa keep_p 1e15 noisy=0
 VKP keep_p 0 0
-XH xh sh wide vbn vbp vcop vwell bn bp vdda vssa camber_copier
-XB xb sb wide vbn vbp vcop vwell bn bp vdda vssa dnb dnb dpb dpb gnb gpb camber_copier_open
+XH xh sh wide vbn vbp vcop vwellh bn bp vdda vssa camber_copier
+XB xb sb wide vbn vbp vcop vwellb bn bp vdda vssa dnb dnb dpb dpb gnb gpb camber_copier_open
 XTA xa xb ta vdda vssa camber_switch
 XTH xh xb th vdda vssa camber_switch
+
+* memory wells, one for each copier as in the converter
+XWA vwella vcop vdda vdda vssa camber_well
+XWH vwellh vcop vdda vdda vssa camber_well
+XWB vwellb vcop vdda vdda vssa camber_well
 
 * noise probe: the current a copier would hold, gm_n v(GN) + gm_p v(GP, VCOP), on a noiseless 1 Ohm
 * The PMOS side is read against VCOP, because its memory capacitor holds the gate to the rail.

@@ -22,7 +22,7 @@ CRAIL rail_inject vcop_sense 1
 VRAIL rail_inject 0 DC 0 AC 0
 
 * copier A, opened at both booster inputs; its gates are kept at their sampled values in hold
-XA xa sa wide vbn vbp vcop vwell bn bp vdda vssa dna dna_sense dpa dpa_sense gna gpa camber_copier_open
+XA xa sa wide vbn vbp vcop vwella bn bp vdda vssa dna dna_sense dpa dpa_sense gna gpa camber_copier_open
 LBN dna dna_sense 1e-12
 CBN booster_n_inject dna_sense 1
 VBN booster_n_inject 0 DC 0 AC 0
@@ -35,11 +35,11 @@ RKP gpa keep_p 1e9
 VKP keep_p 0 0
 
 * neighbour B samples what A holds
-XB xb sb wide vbn vbp vcop vwell bn bp vdda vssa camber_copier
+XB xb sb wide vbn vbp vcop vwellb bn bp vdda vssa camber_copier
 XTA xa xb ta vdda vssa camber_switch
 
 * third copier C loads the rail while it samples a sourced current
-XC xc sc wide vbn vbp vcop vwell bn bp vdda vssa camber_copier
+XC xc sc wide vbn vbp vcop vwellc bn bp vdda vssa camber_copier
 ILOAD xc 0 DC 0
 VSC sc 0 {vdd}
 
@@ -57,7 +57,11 @@ VEIN ein 0 {vdd}
 VEIND eind 0 0
 
 * comparator front end, opened at the far end of its feedback resistor, on copier E in hold
-XE xe se wide vbn vbp vcop vwell bn bp vdda vssa dne dne dpe dpe gne gpe camber_copier_open
+XE xe se wide vbn vbp vcop vwelle bn bp vdda vssa dne dne dpe dpe gne gpe camber_copier_open
+XWA vwella vcop vdda vdda vssa camber_well
+XWB vwellb vcop vdda vdda vssa camber_well
+XWC vwellc vcop vdda vdda vssa camber_well
+XWE vwelle vcop vdda vdda vssa camber_well
 RKNE gne keep_ne 1e9
 VKNE keep_ne 0 0
 RKPE gpe keep_pe 1e9

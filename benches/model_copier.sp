@@ -20,9 +20,12 @@ XREF xb dump vssa vdda vssa vdda iref irefn pd vdda vssa camber_reference
 * holding copier A and a second holding copier H, as drawn, and the sampling copier B
 * B's memory devices are read for the current it would hold, so B is the schematic with its probes.
 * A keeps its extra capacitance off, because it samples the input for only 200 ns.
-XA xa sa 0 vbn vbp vcop vwell bn bp vdda vssa camber_copier
-XH xh sh wide vbn vbp vcop vwell bn bp vdda vssa camber_copier
-XB xb sb wide vbn vbp vcop vwell bn bp vdda vssa dnb dnb dpb dpb gnb gpb camber_copier_open
+XA xa sa 0 vbn vbp vcop vwella bn bp vdda vssa camber_copier
+XH xh sh wide vbn vbp vcop vwellh bn bp vdda vssa camber_copier
+XB xb sb wide vbn vbp vcop vwellb bn bp vdda vssa dnb dnb dpb dpb gnb gpb camber_copier_open
+XWA vwella vcop vdda vdda vssa camber_well
+XWH vwellh vcop vdda vdda vssa camber_well
+XWB vwellb vcop vdda vdda vssa camber_well
 XTA xa xb ta vdda vssa camber_switch
 XTH xh xb th vdda vssa camber_switch
 

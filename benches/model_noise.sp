@@ -26,9 +26,12 @@ VSNKD snkd 0 {vdd}
 * The keepers only define the operating point of a holding copier; they are open while it samples.
 * In hold they are 100 MOhm, not 1 GOhm, because at fast_hot the sample switches' leakage across 1 GOhm moved
 * each held current by about 0.8 uA. Their corner with the memory capacitance is still under 2 kHz.
-XC1 x1 s1 wide vbn vbp vcop vwell bn bp vdda vssa dn1 dn1 dp1 dp1 gn1 gp1 camber_copier_open
-XC2 x2 s2 wide vbn vbp vcop vwell bn bp vdda vssa dn2 dn2 dp2 dp2 gn2 gp2 camber_copier_open
-XC3 x3 s3 wide vbn vbp vcop vwell bn bp vdda vssa dn3 dn3 dp3 dp3 gn3 gp3 camber_copier_open
+XC1 x1 s1 wide vbn vbp vcop vwell1 bn bp vdda vssa dn1 dn1 dp1 dp1 gn1 gp1 camber_copier_open
+XC2 x2 s2 wide vbn vbp vcop vwell2 bn bp vdda vssa dn2 dn2 dp2 dp2 gn2 gp2 camber_copier_open
+XC3 x3 s3 wide vbn vbp vcop vwell3 bn bp vdda vssa dn3 dn3 dp3 dp3 gn3 gp3 camber_copier_open
+XW1 vwell1 vcop vdda vdda vssa camber_well
+XW2 vwell2 vcop vdda vdda vssa camber_well
+XW3 vwell3 vcop vdda vdda vssa camber_well
 RKN1 gn1 keep_n1 1e15 noisy=0
 VKN1 keep_n1 0 0
 RKP1 gp1 keep_p1 1e15 noisy=0

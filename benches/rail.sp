@@ -24,9 +24,12 @@ ILOAD vcop vssa PWL(0 0 1 0)
 * holding copier A, a second holding copier H, and the sampling neighbour B
 * B's memorised current is read from its devices, which an extracted copier renumbers,
 * so B is the opened copier's schematic with its boosters closed.
-XA xa sa wide vbn vbp vcop vwell bn bp vdda vssa camber_copier
-XH xh sh wide vbn vbp vcop vwell bn bp vdda vssa camber_copier
-XB xb sb wide vbn vbp vcop vwell bn bp vdda vssa dnb dnb dpb dpb gnb gpb camber_copier_open
+XA xa sa wide vbn vbp vcop vwella bn bp vdda vssa camber_copier
+XH xh sh wide vbn vbp vcop vwellh bn bp vdda vssa camber_copier
+XB xb sb wide vbn vbp vcop vwellb bn bp vdda vssa dnb dnb dpb dpb gnb gpb camber_copier_open
+XWA vwella vcop vdda vdda vssa camber_well
+XWH vwellh vcop vdda vdda vssa camber_well
+XWB vwellb vcop vdda vdda vssa camber_well
 XTA xa xb ta vdda vssa camber_switch
 XTH xh xb th vdda vssa camber_switch
 

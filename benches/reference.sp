@@ -44,7 +44,8 @@ vcopsup vdda_copy 0 {copier_on*vdd}
 icopy 0 node {icopy}
 rcopy node 0 10meg
 vsample sample 0 {copier_on*vdd}
-xcopy node sample 0 vbn vbp vcop vwell bn bp vdda_copy 0 camber_copier
+xcopy node sample 0 vbn vbp vcop vwellcopy bn bp vdda_copy 0 camber_copier
+xwellcopy vwellcopy vcop vdda vdda 0 camber_well
 
 * a long NMOS at the reference's current density, for VtN
 ivt 0 vt 2u

@@ -62,9 +62,7 @@ XRVP VCOP VBP VSSA sky130_fd_pr__res_high_po W=0.35 L=112 $ 0.25 V at 2.25 uA, m
 XCVN VBN VSSA sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ 0.8 pF filters the resistor's noise
 XCVP VBP VCOP sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
-* memory well: VDDA through a low-pass filter, returned to the copier rail
-* A rail step between sample and hold would move every held PMOS current through the body effect,
-* so the well follows VCOP at once and VDDA only over about 10 us.
+* dump pair's well: VDDA through a low-pass filter, returned to the copier rail, as each copier's (camber_well)
 * Two halves in series, because the W 0.42 L 20 bin fails BSIM4's parameter check at ss (Pclm below zero).
 XWR1 VWELL VSSA VWMID VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1.5 MOhm in triode, both halves
 XWR2 VWMID VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -7,10 +7,13 @@ XBIAS IREFN PD READY VBN VBP VCOP VWELL BN BP DUMP VDDA VSSA camber_bias
 * reference source and sink
 XREF X3 DUMP RSRC_SW RSRCD_SW RSNK_SW RSNKD_SW IREF IREFN PD VDDA VSSA camber_reference
 
-* copiers
-XC1 X1 S1_SW w1 VBN VBP VCOP VWELL BN BP VDDA VSSA camber_copier
-XC2 X2 S2_SW w2 VBN VBP VCOP VWELL BN BP VDDA VSSA camber_copier
-XC3 X3 S3_SW w3 VBN VBP VCOP VWELL BN BP VDDA VSSA camber_copier
+* copiers, each on a memory well of its own
+XC1 X1 S1_SW w1 VBN VBP VCOP VWELL1 BN BP VDDA VSSA camber_copier
+XC2 X2 S2_SW w2 VBN VBP VCOP VWELL2 BN BP VDDA VSSA camber_copier
+XC3 X3 S3_SW w3 VBN VBP VCOP VWELL3 BN BP VDDA VSSA camber_copier
+XW1 VWELL1 VCOP READY VDDA VSSA camber_well
+XW2 VWELL2 VCOP READY VDDA VSSA camber_well
+XW3 VWELL3 VCOP READY VDDA VSSA camber_well
 
 * transfer and input switches
 XT13 X1 X3 T13_SW VDDA VSSA camber_switch
@@ -34,7 +37,10 @@ CWCI CIN VSSA 10f
 CWIN IIN VSSA 20f
 CWDU DUMP VSSA 30f
 CWCO VCOP VSSA 60f
-CWWE VWELL VSSA 40f
+CWWE VWELL VSSA 10f
+CWW1 VWELL1 VSSA 15f
+CWW2 VWELL2 VSSA 15f
+CWW3 VWELL3 VSSA 15f
 CWBN VBN VSSA 20f
 CWBP VBP VSSA 20f
 CWRN IREFN VSSA 20f

@@ -356,6 +356,38 @@ Half the difference between the signs is +0.23 and +0.14 LSB at tt, -0.52 and -0
 
 Copier 2 holding through step 1 instead of sampling nothing was tried in a copy of the slow_cold decks, with an ideal gate on S2's enable. Its node ran to a rail in step 1 and in acquisition, and the first step 2 was 139 LSB off, so it was not kept.
 
+The second part had a cause that could be mended. A copy of the tt branch deck with copier 3's memory device currents and its well saved (09:20 UTC) showed its PMOS current falling from 528.11 to 527.44 LSB between the ends of steps 1 and 2, while its gate moved against VCOP by 0.019 mV, worth about 0.2 LSB, and the well rose against VCOP by 0.6 mV. The three copiers and the dump pair shared one memory well, and the drains of the PMOS memory devices sit in it. When copier 2 starts to sample and copier 1 is released, their drains swing by tenths of a volt and kick the shared well through their junctions, and the held PMOS current of copier 3 follows at about 60 nA per mV (see Memory well). Each copier now has a well of its own (camber_well), so a copier in hold sees only its own drain, which stands still. In copies of the branch decks with three such wells (7 pF each, 09:23 to 09:28 UTC), copier 3's change between steps 1 and 2 fell to 0.03 to 0.15 LSB at tt and 0.02 to 0.48 LSB at slow_cold, and the splits became -0.15, +1.98 and -0.97 LSB at tt, slow_cold and fast_hot. On its own well, though, the holding copier of the rail bench read rail_supply_m -0.254 LSB at fast_hot, just over the limit (09:27 UTC). With 14 pF on each well (85 um by 85 um) it reads -0.173 LSB, and rail_load_p and rail_load_m -0.240 and -0.343 LSB, against -0.360 and -0.474 LSB in the last CI run (09:32 UTC). A smaller READY switch on the well did not help (-0.252 LSB). The final wells gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - zero_code
+     - referred to the input, +97.66 nA
+     - referred to the input, -97.66 nA
+     - codes
+     - split
+   * - tt
+     - -0.5
+     - -1.114
+     - -0.893
+     - 513, 508
+     - -0.221
+   * - slow_cold
+     - -1.5
+     - +0.118
+     - -1.789
+     - 514, 507
+     - +1.908
+   * - fast_hot
+     - -0.5
+     - -1.204
+     - -0.153
+     - 513, 509
+     - -1.051
+
+(``signoff sim -j 1 --samples 0`` of the zero bench at each corner and the branch decks from its decks, 09:32 to 09:35 UTC). The split now spans about 3 LSB from slow_cold to fast_hot, which is the first part, the odd part of the copies of steps 1 and 2 changing sign with the corner. The slow_cold end still misses mid_scale_step.
+
 Sampled noise
 -------------
 
@@ -615,6 +647,8 @@ With the memory wells on VDDA, a 1 mV step on VDDA between sample and hold moved
 That well still stood still while VCOP moved, so every load step on the rail moved the held PMOS currents through the body effect, at about 60 nA per mV for a held -20 uA. The well's 7 pF is now a MIM capacitor returned to VCOP, so the well follows the rail at once and VDDA only over about 10 us. The replica must not see this: with its PMOS on the same well, a rail step lifted VREF through the replica's own body effect, and the loop bench read the rail loop's phase as more than 360 degrees. The replica sits on a well of its own, filtered from VDDA to VSSA as before. On release from power-down VCOP rises by about 1 V, which the capacitor would carry onto the well, so a PMOS switch holds the well at VDDA until READY (bias block port READY from the sequencer). With the well on the rail, rail_load_m went from -0.70 and -0.72 LSB at slow_cold and fast_hot to -0.26 and -0.49 LSB (rail bench, schematic copiers). In the final run, on the extracted copiers and with the bias change below, rail_load_p and rail_load_m read -0.59 and -0.60 LSB at fast_hot (listed), and -0.27 LSB or less at tt and slow_cold.
 
 At fast_hot that load step moved VCOP by 2.7 mV against 0.6 mV at tt, and the loop gain at 10 Hz was 9.4 (loop bench). The operating point showed why: the LVT pass device needs only 0.4 V of gate drive there, so PG sat 0.4 V under VDDA, and the 16 um by 2 um output load of the error amplifier, with 0.36 V of Vdsat, was at the edge of triode (its output conductance ten times the diode's). Loads of 16 um by 4 um made it worse (loop gain 6.0, a larger Vdsat). Loads of 48 um by 2 um (Vdsat about 0.2 V, a gate a quarter of the 64 um by 8 um that rang the rail) raise the loop gain at fast_hot to 13.1, with 100 to 120 degrees of phase margin at 6 to 14 MHz; the droop fell to 1.4 mV and rail_load_p and rail_load_m to -0.31 and -0.42 LSB at fast_hot (rail and loop benches, signoff sim of 2026-12-22 05:10 UTC). copier_settle_p and copier_settle_m did not move.
+
+The three copiers and the dump pair then shared that well, and the drains of the PMOS memory devices, which sit in it, kicked it whenever a copier started to sample or was released, so one copier's held current moved with its neighbours' swings. Each copier now has a well of its own (camber_well), with 14 pF to VCOP, the same filter from VDDA and its own READY switch, and the bias block keeps the shared filter for the dump pair alone. The larger capacitor holds the well closer to VCOP: on the rail bench at fast_hot rail_supply_m reads -0.173 LSB and rail_load_m -0.343 LSB, and at ff, 1.62 V, -20 C rail_supply_m reads -0.121 LSB (see The split at slow_cold).
 
 Bias line noise
 ---------------

@@ -15,7 +15,7 @@ camber-copier is a 10-bit current-mode cyclic ADC hard macro on SKY130, the colu
                     ^              ^ IREFN
                     │              │
    IREF ──> camber_reference input diode ──> camber_bias: VCOP rail, VBN, VBP, booster bias, DUMP
-                                                   ^ READY (memory well held at VDDA until READY)
+                                                   ^ READY (memory wells, camber_well, held at VDDA until READY)
 
    CLK, PD ──> camber_sequencer (Icarus, d_cosim) ──> step enables ──> camber_phase_delay ──> *_SW
                CODE[9:0], VALID, READY <──┘   BIT ──> bit register
@@ -23,11 +23,12 @@ camber-copier is a 10-bit current-mode cyclic ADC hard macro on SKY130, the colu
 
 | cell | what it holds |
 |---|---|
-| camber_copier | class AB memory pair (nfet_01v8 and pfet_01v8_lvt, n-well on the memory well VWELL), LVT PMOS and NMOS cascodes, one current-mirror booster per side, memory capacitors returned to each device's own source (about 0.85 pF on each gate, and 1.1 pF more switched on by W in acquisition and bit cycles 0 and 1), sample switches with half-size dummies behind a series switch from the node, which opens last so that the node's swing in hold does not couple onto the gates; drawn, and simulated from its extraction |
+| camber_copier | class AB memory pair (nfet_01v8 and pfet_01v8_lvt, n-well on a memory well of its own, camber_well), LVT PMOS and NMOS cascodes, one current-mirror booster per side, memory capacitors returned to each device's own source (about 0.85 pF on each gate, and 1.1 pF more switched on by W in acquisition and bit cycles 0 and 1), sample switches with half-size dummies behind a series switch from the node, which opens last so that the node's swing in hold does not couple onto the gates; drawn, and simulated from its extraction |
 | camber_switch | transmission gate with its two-inverter driver from VDDA |
 | camber_reference | cascoded input diode on IREF, 1:1 sink and source (3,000 um2 NMOS, 1,125 um2 PMOS) in common-centroid rows, make-before-break steering to X3 or DUMP, mirror gates held at their working voltage in power-down; drawn, and simulated from its extraction |
 | camber_comparator | shunt-feedback inverter on VCOP with LVT follower clamps, matched reference inverter with a dummy transfer switch closed by T1C, StrongARM latch with set-reset output |
-| camber_bias | filtered booster bias from IREFN, class AB replica on a well of its own and the VCOP regulator (6 to 14 MHz), booster references VBN and VBP, the memory well VWELL (returned to VCOP, filtered from VDDA over about 10 us, held at VDDA until READY), the dump node and its power-down park to VSSA |
+| camber_bias | filtered booster bias from IREFN, class AB replica on a well of its own and the VCOP regulator (6 to 14 MHz), booster references VBN and VBP, the dump pair's well, the dump node and its power-down park to VSSA |
+| camber_well | one copier's memory well: 14 pF returned to VCOP, filtered from VDDA over about 20 us, held at VDDA until READY |
 | camber_phase_delay | sky130_fd_sc_hd clock delay cells that order each switch enable after every clock edge, simulated from the kit's cell layouts as Magic extracts them |
 | camber_sequencer | step counter (5 clocks of acquisition, two-clock steps in bit cycles 0 and 1), bit register, capacitor selects W1 to W3, CODE and VALID, READY on the 22nd clock edge after power-down release (two synchronising stages and 20 counted clocks) |
 | camber_logic | the sequencer and the phase delay as one design for the stock OpenROAD flow |
