@@ -216,26 +216,20 @@ module camber_model (
         opened[3] = $realtime * 1e-9;
     end
 
-    // Copiers 1 and 2 sample from copier 3 in steps 1 and 2
-    always @(negedge s1) begin
+    // Copy copier 3's held current into copier k
+    task automatic copy_from_three(input int k, input logic wide);
         real sampled;
         int law;
         sampled = -now_held(3);
-        law = w1 ? STEP_WIDE : STEP_NARROW;
-        held[1] = transfer(sampled, law);
-        trace(1, law, sampled, 0.0);
-        opened[1] = $realtime * 1e-9;
-    end
+        law = wide ? STEP_WIDE : STEP_NARROW;
+        held[k] = transfer(sampled, law);
+        trace(k, law, sampled, 0.0);
+        opened[k] = $realtime * 1e-9;
+    endtask
 
-    always @(negedge s2) begin
-        real sampled;
-        int law;
-        sampled = -now_held(3);
-        law = w2 ? STEP_WIDE : STEP_NARROW;
-        held[2] = transfer(sampled, law);
-        trace(2, law, sampled, 0.0);
-        opened[2] = $realtime * 1e-9;
-    end
+    // Copiers 1 and 2 sample from copier 3 in steps 1 and 2
+    always @(negedge s1) copy_from_three(1, w1);
+    always @(negedge s2) copy_from_three(2, w2);
 
     // Decide on the current that copier 1 sources into the comparator
     always @(posedge strobe or posedge PD) begin
