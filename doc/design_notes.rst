@@ -1064,7 +1064,7 @@ On transistors, inputs 2.5 LSB either side of zero convert 2.0, 4.0 and 2.0 LSB 
 Corner crossings
 ----------------
 
-Each block's shortest bench was run once on the final circuit at five crossings of the ranges, with ``nice -n 19 make crossings JOBS=4`` at 14079b6 on 2026-12-23 (05:29 to 05:37 UTC, beside the end of a CI run, with the extracted copier, reference and phase delay cells and the schematic of camber_bias). The crossings are ss at 1.62 V and 85 C with high passives (ss_hot_low), ff at 1.62 V and 85 C (ff_hot_low), ff at 1.62 V and -20 C (ff_cold_low), ff at 1.98 V and 85 C with high passives (ff_rc_high), and ss at 1.62 V and -20 C with low passives (ss_rc_low). The table step stops at the loop bench at ff_hot_low, where the comparator front end's loop gain is 0.642 at the lowest frequency and no phase margin exists, so the loop's figures there read no value. The tables were made with ``tools/crossing_table.py`` per bench.
+Each block's shortest bench was run once on the final circuit at five crossings of the ranges, with ``make crossings JOBS=7`` on 2026-12-23 (09:37 to 09:40 UTC, 3.2 minutes wall and 21 CPU-minutes, on the circuit with a memory well for each copier and T23 made at td, with the extracted copier, reference and phase delay cells and the schematics of camber_bias and camber_well). The crossings are ss at 1.62 V and 85 C with high passives (ss_hot_low), ff at 1.62 V and 85 C (ff_hot_low), ff at 1.62 V and -20 C (ff_cold_low), ff at 1.98 V and 85 C with high passives (ff_rc_high), and ss at 1.62 V and -20 C with low passives (ss_rc_low). The table step stops at the loop bench at ff_hot_low, where the comparator front end's loop gain is 0.642 at the lowest frequency and no phase margin exists, so the loop's figures there read no value. The table was made with ``tools/crossing_table.py``, for the loop bench without ff_hot_low.
 
 .. list-table::
    :header-rows: 1
@@ -1076,41 +1076,41 @@ Each block's shortest bench was run once on the final circuit at five crossings 
      - ff_rc_high
      - ss_rc_low
    * - copier.sat_margin_mv
-     - 9.571
-     - 18.32
-     - 70.06
-     - -53.5
-     - 52.23
+     - 9.621
+     - 18.35
+     - 70.08
+     - -53.45
+     - 52.3
    * - copier.transfer_p_lsb
-     - -1.288
-     - -3.501
-     - -2.916
-     - -0.5112
-     - -1.509
+     - -1.269
+     - -3.487
+     - -2.942
+     - -0.4641
+     - -1.538
    * - copier.transfer_m_lsb
-     - -1.209
-     - -2.554
-     - -2.604
-     - -0.4856
-     - -1.654
+     - -1.35
+     - -2.504
+     - -2.68
+     - -0.5509
+     - -1.753
    * - copier.settle_p_lsb
-     - -0.8852
-     - -0.09446
-     - -0.04543
-     - -0.6841
-     - -0.05638
+     - -0.8867
+     - -0.1018
+     - -0.05094
+     - -0.6953
+     - -0.06143
    * - copier.settle_m_lsb
-     - 0.5182
-     - 0.1146
-     - 0.08958
-     - 0.3316
-     - 0.4077
+     - 0.5036
+     - 0.06582
+     - 0.0422
+     - 0.2914
+     - 0.3681
    * - copier.noise_lsb
-     - 0.8761
-     - 1.044
-     - 1.022
-     - 0.9939
-     - 0.9323
+     - 0.8745
+     - 1.041
+     - 1.019
+     - 0.9896
+     - 0.9314
    * - copier.vcop_v
      - 1.157
      - 0.9966
@@ -1130,41 +1130,41 @@ Each block's shortest bench was run once on the final circuit at five crossings 
      - 76.15
      - 70.89
    * - loop.pm_rail_deg
-     - 112.1
+     - 111.6
      - no value
-     - 110
-     - 110.9
+     - 109.6
      - 110.5
+     - 110.4
    * - loop.pm_comparator_deg
-     - 91.51
+     - 91.47
      - no value
      - 82.3
      - 86.9
      - 76.14
    * - rail.load_p_lsb
-     - -0.1495
-     - -0.2926
-     - -0.2048
-     - -0.3005
+     - -0.09702
      - -0.1987
+     - -0.1349
+     - -0.1964
+     - -0.1331
    * - rail.load_m_lsb
-     - -0.2829
-     - -0.4037
-     - -0.3305
-     - -0.4239
-     - -0.385
+     - -0.1966
+     - -0.2931
+     - -0.2301
+     - -0.2993
+     - -0.2706
    * - rail.vdda_p_lsb
-     - -0.1198
-     - -0.1782
-     - -0.2324
-     - -0.1521
-     - -0.1915
+     - -0.09421
+     - -0.1393
+     - -0.1764
+     - -0.1106
+     - -0.151
    * - rail.vdda_m_lsb
-     - -0.1528
-     - -0.2045
-     - -0.279
-     - -0.2097
-     - -0.2286
+     - -0.1057
+     - -0.1431
+     - -0.1213
+     - -0.1444
+     - -0.1546
    * - reference.sink_compliance_mv
      - 332.9
      - 328.7
@@ -1184,17 +1184,17 @@ Each block's shortest bench was run once on the final circuit at five crossings 
      - 0.1097
      - -0.04252
    * - reference.wake_sink_pct
-     - -0.0007025
-     - -0.0002007
+     - 0.0004014
+     - -0.000301
+     - -5.018e-05
      - 0
-     - 5.017e-05
-     - 0.0001506
+     - 0
    * - reference.wake_source_pct
-     - -0.0007023
-     - -0.0004011
-     - -0.0001003
-     - 5.011e-05
-     - -0.0002008
+     - -0.002458
+     - -0.0003009
+     - -0.0001505
+     - -0.0008021
+     - -5.02e-05
    * - reference.x_low_v
      - 0.4286
      - 0.3993
@@ -1232,17 +1232,17 @@ Each block's shortest bench was run once on the final circuit at five crossings 
      - -90.83
      - -36.99
    * - phase.td_min_ns
-     - 2.169
+     - 2.179
      - 1.531
-     - 1.55
+     - 1.551
      - 1.049
-     - 2.359
+     - 2.371
    * - phase.td_max_ns
-     - 2.683
+     - 2.703
      - 1.801
      - 1.881
-     - 1.246
-     - 2.908
+     - 1.258
+     - 2.959
    * - phase.misordered
      - 0
      - 0
@@ -1250,7 +1250,8 @@ Each block's shortest bench was run once on the final circuit at five crossings 
      - 0
      - 0
 
-The misses: the copier's saturation margin is -53.5 mV at ff_rc_high, where high poly resistance lifts the booster reference VBN and the NMOS cascode has no room at the start of hold; settle_p is -0.885 LSB and settle_m +0.518 LSB at ss_hot_low, where the saturation margin is 9.6 mV; rail_supply_m is -0.279 LSB at ff_cold_low; and at ff_hot_low the loop bench finds no crossover in the comparator front end's loop, although the comparator bench decides right there. Four of these are rows at every corner through the ``at`` key (crossing_settle_p_hot, crossing_settle_m_hot, crossing_rail_supply_m_cold_low and crossing_loop_comparator_hot_low), and the margin at ff_rc_high, whose high passives no row can select at fast_hot, is an open find. settle_m at ss_hot_low is new since the series sample switch, which adds resistance to the sampling loop. Every other row of these benches holds at every crossing. The run before (2026-12-22, 05:23 UTC, before the retiming, the switched capacitance, the extracted phase delay and the series switch) had the same misses but settle_m, with settle_p at -0.78 LSB and rail_supply_m at -0.26 LSB.
+
+The misses: the copier's saturation margin is -53.4 mV at ff_rc_high, where high poly resistance lifts the booster reference VBN and the NMOS cascode has no room at the start of hold; settle_p is -0.887 LSB and settle_m +0.504 LSB at ss_hot_low, where the saturation margin is 9.6 mV; and at ff_hot_low the loop bench finds no crossover in the comparator front end's loop (loop gain 0.642 at the lowest frequency), although the comparator bench decides right there. Three of these are rows at every corner through the ``at`` key (crossing_settle_p_hot, crossing_settle_m_hot and crossing_loop_comparator_hot_low), and the margin at ff_rc_high, whose high passives no row can select at fast_hot, is an open find. rail_supply_m, -0.279 LSB at ff_cold_low in the run before (05:29 UTC), now reads -0.122 LSB there and at most -0.155 LSB at any crossing, since each copier has its own memory well with 14 pF to VCOP (see Memory well), so its row crossing_rail_supply_m_cold_low is met at every corner. Every other row of these benches holds at every crossing. phase_td_max reads 2.959 ns at ss_rc_low, 41 ps under its limit. The run of 2026-12-22, 05:23 UTC (before the retiming, the switched capacitance, the extracted phase delay and the series switch) had the misses of 05:29 UTC but settle_m, with settle_p at -0.78 LSB and rail_supply_m at -0.26 LSB.
 
 Model check of the converter
 ----------------------------
