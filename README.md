@@ -160,7 +160,7 @@ Each deck is a plain ngspice deck in `benches/`. The converter decks feed IIN an
 | reference | sink and source current against the bench reference over the copier node range, compliance, power-down, and both currents at their first use after release | 15 s |
 | comparator | ten decisions (±0.5 LSB, ±22 uA, ±0.25 LSB after each sign) on the bias block's rail and dump node, strobe 40 ns after the transfer makes, input excursion | 35 s |
 | phase | the sequencer and the phase delay on its extracted kit cells through one conversion; td and the order of every event at ten edges, one of each kind | 115 s |
-| model | the model's block runs (copier transfers and .noise at nine currents, the comparator, the reference sweep), the four DC inputs on transistors, the fit, and the model's four codes, sine and ramp in Icarus | 20.4 min |
+| model | the model's block runs (copier transfers and .noise at nine currents, the comparator, the reference sweep), the four DC inputs on transistors with every transfer printed beside the model's own, the fit, and the model's four codes, sine and ramp in Icarus | 20.4 min |
 | logic | the sequencer's self-checking bench around the model and its reset test, in Icarus (no corner) | 8 s |
 | flow | the stock OpenROAD flow on camber_logic, KLayout DRC, and OpenSTA at four Liberty corners (no corner) | 3.2 min |
 
