@@ -1,4 +1,4 @@
-.. Written by tools/results_table.py from the CI run of a fresh clone of 134186c, signoff run of 2026-12-23 from 05:38 UTC; do not edit.
+.. Written by tools/results_table.py from the CI run of a fresh clone of 401e758, signoff run of 2026-12-23 from 11:49 UTC; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -13,71 +13,71 @@
      - Met
    * - code error at -18 uA input against the bench Iref, typical corner
      - ≥ -6, ≤ 6 LSB
-     - -1.06 LSB
+     - -1.04 LSB
      - not judged
      - not judged
      - extracted
      - yes
    * - code error at -6 uA input against the bench Iref, typical corner
      - ≥ -6, ≤ 6 LSB
-     - -0.97 LSB
+     - -1.13 LSB
      - not judged
      - not judged
      - extracted
      - yes
    * - code error at +8 uA input against the bench Iref, typical corner
      - ≥ -6, ≤ 6 LSB
-     - -0.28 LSB
+     - -0.29 LSB
      - not judged
      - not judged
      - extracted
      - yes
    * - code error at +18 uA input against the bench Iref, typical corner
      - ≥ -6, ≤ 6 LSB
-     - -0.20 LSB
+     - -0.01 LSB
      - not judged
      - not judged
      - extracted
      - yes
    * - code error at -18 uA input against the bench Iref, no trim
      - ≥ -6, ≤ 6 LSB
-     - -1.06 LSB
+     - -1.04 LSB
      - 0.08 LSB
-     - -1.26 LSB
+     - -2.26 LSB
      - extracted
      - yes
    * - code error at -6 uA input against the bench Iref, no trim
      - ≥ -6, ≤ 6 LSB
-     - -0.97 LSB
-     - -0.96 LSB
-     - -1.30 LSB
+     - -1.13 LSB
+     - -0.94 LSB
+     - -1.31 LSB
      - extracted
      - yes
    * - code error at +8 uA input against the bench Iref, no trim
      - ≥ -6, ≤ 6 LSB
-     - -0.28 LSB
      - -0.29 LSB
-     - -0.32 LSB
+     - -0.25 LSB
+     - -0.58 LSB
      - extracted
      - yes
    * - code error at +18 uA input against the bench Iref, no trim
      - ≥ -6, ≤ 6 LSB
-     - -0.20 LSB
-     - -0.86 LSB
      - -0.01 LSB
+     - -0.83 LSB
+     - -0.27 LSB
      - extracted
      - yes
    * - zero-input code against mid-scale (511.5), no trim
      - ≥ -3, ≤ 3 LSB
+     - -0.50 LSB
      - -1.50 LSB
-     - -2.50 LSB
      - -0.50 LSB
      - extracted
      - yes
    * - zero-input code against mid-scale (511.5), every fixed-seed mismatch sample at every corner
      - ≥ -3, ≤ 3 LSB
-     - -2.50 LSB (worst of 10)
-     - -4.50 LSB (worst of 10)
+     - -1.50 LSB (worst of 10)
+     - -3.50 LSB (worst of 10)
      - -1.50 LSB (worst of 10)
      - extracted
      - no
@@ -106,12 +106,12 @@
      - ≤ 1 uA
      - not judged
      - not judged
-     - 0.65 uA
+     - 0.55 uA
      - extracted
      - yes
    * - sampled noise of one copier, rms, estimated from .noise
      - ≤ 0.25 LSB
-     - 1.01 LSB
+     - 1.00 LSB
      - 0.81 LSB
      - 1.08 LSB
      - schematic copier
@@ -141,7 +141,7 @@
      - ≥ 55 deg
      - 114 deg
      - 120 deg
-     - 100 deg
+     - 99.65 deg
      - schematic copier
      - yes
    * - phase margin of the comparator's shunt-feedback loop
@@ -153,51 +153,51 @@
      - yes
    * - model ENOB from a 2,048-point coherent sine
      - ≥ 8.5 bits
-     - 8.25 bits
-     - 8.33 bits
-     - 8.15 bits
+     - 8.28 bits
+     - 8.30 bits
+     - 8.16 bits
      - model
      - no
    * - model INL, highest, from a ramp histogram
      - ≤ 3 LSB
-     - 0.84 LSB
-     - 0.81 LSB
-     - 0.82 LSB
+     - 0.78 LSB
+     - 0.90 LSB
+     - 0.77 LSB
      - model
      - yes
    * - model INL, lowest, from a ramp histogram
      - ≥ -3 LSB
-     - -0.65 LSB
-     - -0.84 LSB
-     - -0.87 LSB
+     - -0.51 LSB
+     - -0.96 LSB
+     - -0.79 LSB
      - model
      - yes
    * - model DNL, highest, from a ramp histogram
      - ≤ 0.75 LSB
-     - 0.82 LSB
+     - 0.72 LSB
      - 0.46 LSB
-     - 0.78 LSB
+     - 0.75 LSB
      - model
      - no (stretch)
    * - model DNL, lowest, from a ramp histogram
      - ≥ -0.75 LSB
-     - -0.37 LSB
-     - -0.91 LSB
+     - -0.44 LSB
+     - -0.94 LSB
      - -0.44 LSB
      - model
      - no (stretch)
    * - model ENOB from a 2,048-point coherent sine
      - ≥ 9.3 bits
-     - 8.25 bits
-     - 8.33 bits
-     - 8.15 bits
+     - 8.28 bits
+     - 8.30 bits
+     - 8.16 bits
      - model
      - no (stretch)
    * - model code minus transistor code at -18 uA
      - ≥ -2, ≤ 2 LSB
-     - 0 LSB
      - 1 LSB
      - 1 LSB
+     - 2 LSB
      - model
      - yes
    * - model code minus transistor code at -6 uA
@@ -216,8 +216,8 @@
      - yes
    * - model code minus transistor code at +18 uA
      - ≥ -2, ≤ 2 LSB
-     - 1 LSB
      - 0 LSB
+     - -1 LSB
      - 1 LSB
      - model
      - yes
@@ -244,14 +244,14 @@
      - yes
    * - worst setup slack of the routed sequencer at the slow corner, 5% derate
      - ≥ 0 ns
-     - 2.95 ns
+     - 2.98 ns
      - not judged
      - not judged
      - routed netlist
      - yes
    * - worst setup slack of the routed sequencer at the fast corner, 5% derate
      - ≥ 0 ns
-     - 4.34 ns
+     - 4.35 ns
      - not judged
      - not judged
      - routed netlist
@@ -272,58 +272,58 @@
      - yes
    * - held +20 uA moved by 20 uA more load on VCOP once the copier holds
      - ≥ -0.5, ≤ 0.5 LSB
-     - -0.18 LSB
-     - -0.17 LSB
-     - -0.36 LSB
+     - -0.12 LSB
+     - -0.11 LSB
+     - -0.24 LSB
      - schematic copier
      - yes
    * - held -20 uA moved by 20 uA more load on VCOP once the copier holds
      - ≥ -0.5, ≤ 0.5 LSB
-     - -0.32 LSB
+     - -0.22 LSB
+     - -0.23 LSB
      - -0.34 LSB
-     - -0.47 LSB
      - schematic copier
      - yes
    * - held +20 uA moved by a 1 mV step on VDDA once the copier holds
      - ≥ -0.25, ≤ 0.25 LSB
-     - -0.18 LSB
-     - -0.16 LSB
-     - -0.19 LSB
+     - -0.13 LSB
+     - -0.13 LSB
+     - -0.14 LSB
      - schematic copier
      - yes
    * - held -20 uA moved by a 1 mV step on VDDA once the copier holds
      - ≥ -0.25, ≤ 0.25 LSB
-     - -0.24 LSB
-     - -0.19 LSB
-     - -0.25 LSB
+     - -0.16 LSB
+     - -0.13 LSB
+     - -0.17 LSB
      - schematic copier
      - yes
    * - sampling copier against what a copier holding +20 uA feeds it, 86.5 ns after the transfer makes
      - ≥ -0.5, ≤ 0.5 LSB
      - -0.23 LSB
      - -0.47 LSB
-     - -0.07 LSB
+     - -0.09 LSB
      - schematic copier
      - yes
    * - sampling copier against what a copier holding -20 uA feeds it, 86.5 ns after the transfer makes
      - ≥ -0.5, ≤ 0.5 LSB
-     - 0.15 LSB
-     - 0.48 LSB
-     - 0.13 LSB
+     - 0.11 LSB
+     - 0.46 LSB
+     - 0.07 LSB
      - schematic copier
      - yes
    * - sampling copier with its extra capacitance against what a copier holding +20 uA feeds it, 186.5 ns after the transfer makes
      - ≥ -0.5, ≤ 0.5 LSB
-     - -0.02 LSB
-     - -0.11 LSB
-     - -0.02 LSB
+     - 0.00 LSB
+     - -0.09 LSB
+     - -0.00 LSB
      - schematic copier
      - yes
    * - sampling copier with its extra capacitance against what a copier holding -20 uA feeds it, 186.5 ns after the transfer makes
      - ≥ -0.5, ≤ 0.5 LSB
      - 0.02 LSB
-     - -0.01 LSB
-     - 0.03 LSB
+     - -0.02 LSB
+     - 0.02 LSB
      - schematic copier
      - yes
    * - copier with its extra capacitance 491 ns after the input switch makes on +20 uA, against 695 ns, after holding -20 uA
@@ -342,16 +342,16 @@
      - yes
    * - least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold, every corner
      - ≥ 0 mV
-     - 94.35 mV
+     - 94.37 mV
      - 112 mV
-     - 51.74 mV
+     - 51.78 mV
      - schematic copier
      - yes
    * - step between the codes of inputs 2.5 LSB either side of zero, against the ideal step
      - ≥ -1.5, ≤ 1.5 LSB
-     - 0.80 LSB
-     - 3.99 LSB
-     - -0.23 LSB
+     - 0.08 LSB
+     - 1.96 LSB
+     - 0.03 LSB
      - extracted
      - no
    * - largest excursion of IIN beyond VSSA or VDDA in power-down at -20 and +20 uA input
@@ -392,15 +392,15 @@
    * - least spacing td of the switch events after a clock edge
      - ≥ 1 ns
      - 1.41 ns
-     - 2.36 ns
+     - 2.37 ns
      - 1.05 ns
      - schematic
      - yes
    * - greatest spacing td of the switch events after a clock edge
      - ≤ 3 ns
-     - 1.71 ns
-     - 2.91 ns
-     - 1.25 ns
+     - 1.72 ns
+     - 2.96 ns
+     - 1.26 ns
      - schematic
      - yes
    * - switch events out of order (sample open, steering make, break, make, each at least 0.5 ns after the step before), repeated or stray
@@ -435,7 +435,7 @@
      - ≥ -0.1, ≤ 0.1 %
      - 0.00 %
      - 0.00 %
-     - -0.00 %
+     - 0.00 %
      - extracted
      - yes
    * - source current at its first use, 3.4 us after power-down release, against its settled value
@@ -449,7 +449,7 @@
      - ≤ 0.5 LSB
      - 0.74 LSB
      - 0.61 LSB
-     - 0.79 LSB
+     - 0.78 LSB
      - model
      - no
    * - sampled noise of step 1 or 2, one holder into a sampler, with or without the extra capacitance, worst from -20 to +20 uA
@@ -463,7 +463,7 @@
      - ≤ 0.5 LSB
      - 1.30 LSB
      - 1.02 LSB
-     - 1.41 LSB
+     - 1.40 LSB
      - model
      - no
    * - comparator's input-referred noise at each decision, within the quarter-LSB decision margin
@@ -477,23 +477,23 @@
      - ≥ -0.5, ≤ 0.5 LSB
      - -0.39 LSB
      - -0.89 LSB
-     - -0.07 LSB
+     - -0.09 LSB
      - schematic copier
      - no
    * - copier_settle_m at 85 C; at slow_cold this is ss, 1.62 V, 85 C with high passives
      - ≥ -0.5, ≤ 0.5 LSB
-     - 0.20 LSB
-     - 0.52 LSB
-     - 0.13 LSB
+     - 0.16 LSB
+     - 0.50 LSB
+     - 0.07 LSB
      - schematic copier
      - no
    * - rail_supply_m at 1.62 V and -20 C; at fast_hot this is ff, 1.62 V, -20 C
      - ≥ -0.25, ≤ 0.25 LSB
-     - -0.24 LSB
-     - -0.19 LSB
-     - -0.28 LSB
+     - -0.16 LSB
+     - -0.13 LSB
+     - -0.12 LSB
      - schematic copier
-     - no
+     - yes
    * - loop_comparator at 1.62 V and 85 C; at fast_hot this is ff, 1.62 V, 85 C
      - ≥ 55 deg
      - not measured

@@ -37,82 +37,82 @@ camber-copier is a 10-bit current-mode cyclic ADC hard macro on SKY130, the colu
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.toml` (signoff 1.6c) wrote in the CI run of a fresh clone of 134186c on 2026-12-23 from 05:38 UTC, for the sources of this revision. The copier and the reference are simulated from their extracted layouts in every transistor bench, except where a bench opens a copier's loops or reads its memory devices (the opened copier, camber_copier_open, stays a schematic). The status column reads "on the schematic" because the bias block, the switches, the comparator and the phase delay are not drawn and are simulated from their netlists in the same benches. The model rows (ENOB, INL, DNL and the model's codes) come from the real-number model fitted at each corner; the logic rows from Icarus; the flow rows from the routed logic timed by OpenSTA. Worst is the worst value over the corners (tt, slow_cold and fast_hot) and, for the mismatch row, over 10 fixed-seed samples at each. The rows after the locked ones are the project's own. A row that is missed is listed with its reason in `signoff/pending`, which CI prints. The sampled noise is an estimate from .noise, because ngspice has no periodic noise analysis. The datasheet (doc/datasheet.rst) gives every row at each corner, from `doc/results.rst`, which `tools/results_table.py` writes from the run's values. Its plots of the model's ramp and spectrum (fast_hot) and of the wake-up on transistors (tt) are drawn by `python3 tools/datasheet_plots.py` from the same run's model and wake folders.
+The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.toml` (signoff 1.6c) wrote in the CI run of a fresh clone of 401e758 on 2026-12-23 from 11:49 UTC, for the sources of this revision. The copier and the reference are simulated from their extracted layouts in every transistor bench, except where a bench opens a copier's loops or reads its memory devices (the opened copier, camber_copier_open, stays a schematic). The status column reads "on the schematic" because the bias block, the switches, the comparator and the phase delay are not drawn and are simulated from their netlists in the same benches. The model rows (ENOB, INL, DNL and the model's codes) come from the real-number model fitted at each corner; the logic rows from Icarus; the flow rows from the routed logic timed by OpenSTA. Worst is the worst value over the corners (tt, slow_cold and fast_hot) and, for the mismatch row, over 10 fixed-seed samples at each. The rows after the locked ones are the project's own. A row that is missed is listed with its reason in `signoff/pending`, which CI prints. The sampled noise is an estimate from .noise, because ngspice has no periodic noise analysis. The datasheet (doc/datasheet.rst) gives every row at each corner, from `doc/results.rst`, which `tools/results_table.py` writes from the run's values. Its plots of the model's ramp and spectrum (fast_hot) and of the wake-up on transistors (tt) are drawn by `python3 tools/datasheet_plots.py` from the same run's model and wake folders.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| code error at -18 uA input against the bench Iref, typical corner | at least -6, at most 6 | -1.0572 | LSB | tt | -1.0572 | -1.0572 | met on the schematic |
-| code error at -6 uA input against the bench Iref, typical corner | at least -6, at most 6 | -0.9719 | LSB | tt | -0.9719 | -0.9719 | met on the schematic |
-| code error at +8 uA input against the bench Iref, typical corner | at least -6, at most 6 | -0.284 | LSB | tt | -0.284 | -0.284 | met on the schematic |
-| code error at +18 uA input against the bench Iref, typical corner | at least -6, at most 6 | -0.19519 | LSB | tt | -0.19519 | -0.19519 | met on the schematic |
-| code error at -18 uA input against the bench Iref, no trim | at least -6, at most 6 | -1.2564 | LSB | fast_hot | -1.2564 | 0.081275 | met on the schematic |
-| code error at -6 uA input against the bench Iref, no trim | at least -6, at most 6 | -1.2975 | LSB | fast_hot | -1.2975 | -0.95907 | met on the schematic |
-| code error at +8 uA input against the bench Iref, no trim | at least -6, at most 6 | -0.32259 | LSB | fast_hot | -0.32259 | -0.284 | met on the schematic |
-| code error at +18 uA input against the bench Iref, no trim | at least -6, at most 6 | -0.86214 | LSB | slow_cold | -0.86214 | -0.0064702 | met on the schematic |
-| zero-input code against mid-scale (511.5), no trim | at least -3, at most 3 | -2.5 | LSB | slow_cold | -2.5 | -0.5 | met on the schematic |
-| zero-input code against mid-scale (511.5), every fixed-seed mismatch sample at every corner | at least -3, at most 3 | -4.5 | LSB | slow_cold sample 7 | -4.5 | 2.5 | missed on the schematic |
+| code error at -18 uA input against the bench Iref, typical corner | at least -6, at most 6 | -1.0361 | LSB | tt | -1.0361 | -1.0361 | met on the schematic |
+| code error at -6 uA input against the bench Iref, typical corner | at least -6, at most 6 | -1.1282 | LSB | tt | -1.1282 | -1.1282 | met on the schematic |
+| code error at +8 uA input against the bench Iref, typical corner | at least -6, at most 6 | -0.2851 | LSB | tt | -0.2851 | -0.2851 | met on the schematic |
+| code error at +18 uA input against the bench Iref, typical corner | at least -6, at most 6 | -0.010874 | LSB | tt | -0.010874 | -0.010874 | met on the schematic |
+| code error at -18 uA input against the bench Iref, no trim | at least -6, at most 6 | -2.2567 | LSB | fast_hot | -2.2567 | 0.082017 | met on the schematic |
+| code error at -6 uA input against the bench Iref, no trim | at least -6, at most 6 | -1.3143 | LSB | fast_hot | -1.3143 | -0.94402 | met on the schematic |
+| code error at +8 uA input against the bench Iref, no trim | at least -6, at most 6 | -0.57641 | LSB | fast_hot | -0.57641 | -0.2529 | met on the schematic |
+| code error at +18 uA input against the bench Iref, no trim | at least -6, at most 6 | -0.82638 | LSB | slow_cold | -0.82638 | -0.010874 | met on the schematic |
+| zero-input code against mid-scale (511.5), no trim | at least -3, at most 3 | -1.5 | LSB | slow_cold | -1.5 | -0.5 | met on the schematic |
+| zero-input code against mid-scale (511.5), every fixed-seed mismatch sample at every corner | at least -3, at most 3 | -3.5 | LSB | slow_cold sample 2 | -3.5 | 1.5 | missed on the schematic |
 | power-down release to the ready flag | at most 3 | 2.1508 | us | tt | 2.1508 | 2.1508 | met on the schematic |
 | first conversion after ready against the settled code of the same input | at least -2, at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| mean analog supply current while converting | at most 250 | 196.4 | uA | tt | 196.4 | 196.4 | met on the schematic |
-| mean analog supply current in power-down, from a transient | at most 1 | 0.65329 | uA | fast_hot | 0.65329 | 0.65329 | met on the schematic |
-| sampled noise of one copier, rms, estimated from .noise | at most 0.25 | 1.082 | LSB | fast_hot | 0.80755 | 1.082 | missed on the schematic |
-| least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold | at least 0 | 112.18 | mV | slow_cold | 112.18 | 112.18 | met on the schematic |
+| mean analog supply current while converting | at most 250 | 196.19 | uA | tt | 196.19 | 196.19 | met on the schematic |
+| mean analog supply current in power-down, from a transient | at most 1 | 0.54848 | uA | fast_hot | 0.54848 | 0.54848 | met on the schematic |
+| sampled noise of one copier, rms, estimated from .noise | at most 0.25 | 1.0782 | LSB | fast_hot | 0.80695 | 1.0782 | missed on the schematic |
+| least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold | at least 0 | 112.23 | mV | slow_cold | 112.23 | 112.23 | met on the schematic |
 | phase margin of the NMOS booster loop in hold | at least 55 | 75.19 | deg | tt | 75.19 | 79.09 | met on the schematic |
 | phase margin of the PMOS booster loop in hold | at least 55 | 70.01 | deg | fast_hot | 70.01 | 72.44 | met on the schematic |
-| phase margin of the copier rail regulator at its lightest and heaviest load | at least 55 | 100.2 | deg | fast_hot | 100.2 | 119.9 | met on the schematic |
+| phase margin of the copier rail regulator at its lightest and heaviest load | at least 55 | 99.65 | deg | fast_hot | 99.65 | 119.7 | met on the schematic |
 | phase margin of the comparator's shunt-feedback loop | at least 55 | 78.87 | deg | slow_cold | 78.87 | 83.3 | met on the schematic |
-| model ENOB from a 2,048-point coherent sine | at least 8.5 | 8.1472 | bits | fast_hot | 8.1472 | 8.3277 | missed on the schematic |
-| model INL, highest, from a ramp histogram | at most 3 | 0.84054 | LSB | tt | 0.81448 | 0.84054 | met on the schematic |
-| model INL, lowest, from a ramp histogram | at least -3 | -0.87335 | LSB | fast_hot | -0.87335 | -0.65222 | met on the schematic |
-| model DNL, highest, from a ramp histogram | at most 0.75 | 0.81544 | LSB | tt | 0.46459 | 0.81544 | missed on the schematic (stretch) |
-| model DNL, lowest, from a ramp histogram | at least -0.75 | -0.90652 | LSB | slow_cold | -0.90652 | -0.37399 | missed on the schematic (stretch) |
-| model ENOB from a 2,048-point coherent sine | at least 9.3 | 8.1472 | bits | fast_hot | 8.1472 | 8.3277 | missed on the schematic (stretch) |
-| model code minus transistor code at -18 uA | at least -2, at most 2 | 1 | LSB | slow_cold | 0 | 1 | met on the schematic |
+| model ENOB from a 2,048-point coherent sine | at least 8.5 | 8.1593 | bits | fast_hot | 8.1593 | 8.3038 | missed on the schematic |
+| model INL, highest, from a ramp histogram | at most 3 | 0.89698 | LSB | slow_cold | 0.77395 | 0.89698 | met on the schematic |
+| model INL, lowest, from a ramp histogram | at least -3 | -0.96309 | LSB | slow_cold | -0.96309 | -0.5079 | met on the schematic |
+| model DNL, highest, from a ramp histogram | at most 0.75 | 0.75316 | LSB | fast_hot | 0.46401 | 0.75316 | missed on the schematic (stretch) |
+| model DNL, lowest, from a ramp histogram | at least -0.75 | -0.9377 | LSB | slow_cold | -0.9377 | -0.43648 | missed on the schematic (stretch) |
+| model ENOB from a 2,048-point coherent sine | at least 9.3 | 8.1593 | bits | fast_hot | 8.1593 | 8.3038 | missed on the schematic (stretch) |
+| model code minus transistor code at -18 uA | at least -2, at most 2 | 2 | LSB | fast_hot | 1 | 2 | met on the schematic |
 | model code minus transistor code at -6 uA | at least -2, at most 2 | 2 | LSB | fast_hot | 1 | 2 | met on the schematic |
 | model code minus transistor code at +8 uA | at least -2, at most 2 | 1 | LSB | fast_hot | 0 | 1 | met on the schematic |
-| model code minus transistor code at +18 uA | at least -2, at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
+| model code minus transistor code at +18 uA | at least -2, at most 2 | -1 | LSB | slow_cold | -1 | 1 | met on the schematic |
 | failed checks of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the routed sequencer at the slow corner, 5% derate | at least 0 | 2.9462 | ns | tt | 2.9462 | 2.9462 | met |
-| worst setup slack of the routed sequencer at the fast corner, 5% derate | at least 0 | 4.3354 | ns | tt | 4.3354 | 4.3354 | met |
-| worst hold slack of the routed sequencer at the slow corner, 5% derate | at least 0 | 0.692 | ns | tt | 0.692 | 0.692 | met |
-| worst hold slack of the routed sequencer at the fast corner, 5% derate | at least 0 | 0.2143 | ns | tt | 0.2143 | 0.2143 | met |
-| held +20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.36019 | LSB | fast_hot | -0.36019 | -0.17152 | met on the schematic |
-| held -20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.4736 | LSB | fast_hot | -0.4736 | -0.32333 | met on the schematic |
-| held +20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.19251 | LSB | fast_hot | -0.19251 | -0.15846 | met on the schematic |
-| held -20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.24678 | LSB | fast_hot | -0.24678 | -0.19405 | met on the schematic |
-| sampling copier against what a copier holding +20 uA feeds it, 86.5 ns after the transfer makes | at least -0.5, at most 0.5 | -0.46964 | LSB | slow_cold | -0.46964 | -0.073779 | met on the schematic |
-| sampling copier against what a copier holding -20 uA feeds it, 86.5 ns after the transfer makes | at least -0.5, at most 0.5 | 0.48076 | LSB | slow_cold | 0.12759 | 0.48076 | met on the schematic |
-| sampling copier with its extra capacitance against what a copier holding +20 uA feeds it, 186.5 ns after the transfer makes | at least -0.5, at most 0.5 | -0.10824 | LSB | slow_cold | -0.10824 | -0.016031 | met on the schematic |
-| sampling copier with its extra capacitance against what a copier holding -20 uA feeds it, 186.5 ns after the transfer makes | at least -0.5, at most 0.5 | 0.026058 | LSB | fast_hot | -0.012995 | 0.026058 | met on the schematic |
-| copier with its extra capacitance 491 ns after the input switch makes on +20 uA, against 695 ns, after holding -20 uA | at least -0.5, at most 0.5 | -0.001792 | LSB | fast_hot | -0.001792 | 0.001024 | met on the schematic |
-| copier with its extra capacitance 491 ns after the input switch makes on -20 uA, against 695 ns, after holding +20 uA | at least -0.5, at most 0.5 | -0.003584 | LSB | fast_hot | -0.003584 | -0.001536 | met on the schematic |
-| least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold, every corner | at least 0 | 51.741 | mV | fast_hot | 51.741 | 112.18 | met on the schematic |
-| step between the codes of inputs 2.5 LSB either side of zero, against the ideal step | at least -1.5, at most 1.5 | 3.9905 | LSB | slow_cold | -0.23396 | 3.9905 | missed on the schematic |
+| worst setup slack of the routed sequencer at the slow corner, 5% derate | at least 0 | 2.9753 | ns | tt | 2.9753 | 2.9753 | met |
+| worst setup slack of the routed sequencer at the fast corner, 5% derate | at least 0 | 4.3488 | ns | tt | 4.3488 | 4.3488 | met |
+| worst hold slack of the routed sequencer at the slow corner, 5% derate | at least 0 | 0.6864 | ns | tt | 0.6864 | 0.6864 | met |
+| worst hold slack of the routed sequencer at the fast corner, 5% derate | at least 0 | 0.2113 | ns | tt | 0.2113 | 0.2113 | met |
+| held +20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.24038 | LSB | fast_hot | -0.24038 | -0.11366 | met on the schematic |
+| held -20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.34304 | LSB | fast_hot | -0.34304 | -0.22221 | met on the schematic |
+| held +20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.14182 | LSB | fast_hot | -0.14182 | -0.12544 | met on the schematic |
+| held -20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.1728 | LSB | fast_hot | -0.1728 | -0.12979 | met on the schematic |
+| sampling copier against what a copier holding +20 uA feeds it, 86.5 ns after the transfer makes | at least -0.5, at most 0.5 | -0.47203 | LSB | slow_cold | -0.47203 | -0.087228 | met on the schematic |
+| sampling copier against what a copier holding -20 uA feeds it, 86.5 ns after the transfer makes | at least -0.5, at most 0.5 | 0.46078 | LSB | slow_cold | 0.065561 | 0.46078 | met on the schematic |
+| sampling copier with its extra capacitance against what a copier holding +20 uA feeds it, 186.5 ns after the transfer makes | at least -0.5, at most 0.5 | -0.091901 | LSB | slow_cold | -0.091901 | 0.0031795 | met on the schematic |
+| sampling copier with its extra capacitance against what a copier holding -20 uA feeds it, 186.5 ns after the transfer makes | at least -0.5, at most 0.5 | 0.019836 | LSB | tt | -0.016368 | 0.019836 | met on the schematic |
+| copier with its extra capacitance 491 ns after the input switch makes on +20 uA, against 695 ns, after holding -20 uA | at least -0.5, at most 0.5 | -0.001792 | LSB | tt | -0.001792 | 0.001024 | met on the schematic |
+| copier with its extra capacitance 491 ns after the input switch makes on -20 uA, against 695 ns, after holding +20 uA | at least -0.5, at most 0.5 | -0.00384 | LSB | fast_hot | -0.00384 | -0.001024 | met on the schematic |
+| least Vds - Vdsat of every memory and cascode device at full-scale residue, sample and hold, every corner | at least 0 | 51.776 | mV | fast_hot | 51.776 | 112.23 | met on the schematic |
+| step between the codes of inputs 2.5 LSB either side of zero, against the ideal step | at least -1.5, at most 1.5 | 1.9641 | LSB | slow_cold | 0.031081 | 1.9641 | missed on the schematic |
 | largest excursion of IIN beyond VSSA or VDDA in power-down at -20 and +20 uA input | at most 100 | 13.804 | mV | fast_hot | 12.486 | 13.804 | met on the schematic |
 | wrong decisions of six, at +0.5, -0.5, +0.5, -0.5 LSB and at +22 and -22 uA held current | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | wrong decisions of four, at +0.25 and -0.25 LSB held current, each after a decision of either sign | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | comparator input above its quiescent voltage at +22 uA, from the strobe to the end of the hold | at most 150 | 112.65 | mV | slow_cold | 63.389 | 112.65 | met on the schematic |
 | comparator input below its quiescent voltage at -22 uA, from the strobe to the end of the hold | at least -150 | -91.119 | mV | fast_hot | -91.119 | -36.264 | met on the schematic |
-| least spacing td of the switch events after a clock edge | at least 1 | 1.0494 | ns | fast_hot | 1.0494 | 2.3588 | met on the schematic |
-| greatest spacing td of the switch events after a clock edge | at most 3 | 2.908 | ns | slow_cold | 1.2458 | 2.908 | met on the schematic |
+| least spacing td of the switch events after a clock edge | at least 1 | 1.0494 | ns | fast_hot | 1.0494 | 2.3709 | met on the schematic |
+| greatest spacing td of the switch events after a clock edge | at most 3 | 2.9587 | ns | slow_cold | 1.2582 | 2.9587 | met on the schematic |
 | switch events out of order (sample open, steering make, break, make, each at least 0.5 ns after the step before), repeated or stray | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | lowest copier node at which the sink, switch included, is within 0.1 % of its current at the top of the node range | at most 350 | 326.97 | mV | fast_hot | 308.71 | 326.97 | met on the schematic |
 | sink current against the current entering IREF, worst over the copier node range | at least -0.5, at most 0.5 | -0.047126 | % | fast_hot | -0.047126 | -0.038342 | met on the schematic |
 | source current against the current entering IREF, worst over the copier node range | at least -0.5, at most 0.5 | 0.10968 | % | fast_hot | -0.04239 | 0.10968 | met on the schematic |
-| sink current at its first use, 3.4 us after power-down release, against its settled value | at least -0.1, at most 0.1 | -0.00020071 | % | fast_hot | -0.00020071 | 5.0195e-05 | met on the schematic |
-| source current at its first use, 3.4 us after power-down release, against its settled value | at least -0.1, at most 0.1 | 0.0011519 | % | fast_hot | -0.0001004 | 0.0011519 | met on the schematic |
-| sampled noise of the acquisition, copier 3 with its extra capacitance from the input source, worst from -20 to +20 uA | at most 0.5 | 0.78521 | LSB | fast_hot | 0.61021 | 0.78521 | missed on the schematic |
-| sampled noise of step 1 or 2, one holder into a sampler, with or without the extra capacitance, worst from -20 to +20 uA | at most 0.5 | 1.0846 | LSB | fast_hot | 0.78997 | 1.0846 | missed on the schematic |
-| sampled noise of step 3, two holders and the reference into copier 3, with or without the extra capacitance, worst from -20 to +20 uA | at most 0.5 | 1.4086 | LSB | fast_hot | 1.0246 | 1.4086 | missed on the schematic |
+| sink current at its first use, 3.4 us after power-down release, against its settled value | at least -0.1, at most 0.1 | 0.00055215 | % | slow_cold | 5.018e-05 | 0.00055215 | met on the schematic |
+| source current at its first use, 3.4 us after power-down release, against its settled value | at least -0.1, at most 0.1 | 0.0011025 | % | fast_hot | -0.00040161 | 0.0011025 | met on the schematic |
+| sampled noise of the acquisition, copier 3 with its extra capacitance from the input source, worst from -20 to +20 uA | at most 0.5 | 0.78429 | LSB | fast_hot | 0.6102 | 0.78429 | missed on the schematic |
+| sampled noise of step 1 or 2, one holder into a sampler, with or without the extra capacitance, worst from -20 to +20 uA | at most 0.5 | 1.0809 | LSB | fast_hot | 0.78959 | 1.0809 | missed on the schematic |
+| sampled noise of step 3, two holders and the reference into copier 3, with or without the extra capacitance, worst from -20 to +20 uA | at most 0.5 | 1.4025 | LSB | fast_hot | 1.0235 | 1.4025 | missed on the schematic |
 | comparator's input-referred noise at each decision, within the quarter-LSB decision margin | at most 0.25 | 0.10438 | LSB | fast_hot | 0.070641 | 0.10438 | met on the schematic |
-| copier_settle_p at 85 C; at slow_cold this is ss, 1.62 V, 85 C with high passives | at least -0.5, at most 0.5 | -0.88519 | LSB | slow_cold temp=85 | -0.88519 | -0.073779 | missed on the schematic |
-| copier_settle_m at 85 C; at slow_cold this is ss, 1.62 V, 85 C with high passives | at least -0.5, at most 0.5 | 0.51825 | LSB | slow_cold temp=85 | 0.12759 | 0.51825 | missed on the schematic |
-| rail_supply_m at 1.62 V and -20 C; at fast_hot this is ff, 1.62 V, -20 C | at least -0.25, at most 0.25 | -0.27904 | LSB | fast_hot temp=-20 vdd=1.62 | -0.27904 | -0.19405 | missed on the schematic |
+| copier_settle_p at 85 C; at slow_cold this is ss, 1.62 V, 85 C with high passives | at least -0.5, at most 0.5 | -0.88671 | LSB | slow_cold temp=85 | -0.88671 | -0.087228 | missed on the schematic |
+| copier_settle_m at 85 C; at slow_cold this is ss, 1.62 V, 85 C with high passives | at least -0.5, at most 0.5 | 0.50357 | LSB | slow_cold temp=85 | 0.065561 | 0.50357 | missed on the schematic |
+| rail_supply_m at 1.62 V and -20 C; at fast_hot this is ff, 1.62 V, -20 C | at least -0.25, at most 0.25 | -0.16486 | LSB | tt temp=-20 vdd=1.62 | -0.16486 | -0.12134 | met on the schematic |
 | loop_comparator at 1.62 V and 85 C; at fast_hot this is ff, 1.62 V, 85 C | at least 55 |  | deg |  |  |  | not measured |
-| shortest phase delay tap of the routed design, Liberty ss_100C_1v60 and ss_n40C_1v60, no derate | at least 1 | 2.532 | ns | tt | 2.532 | 2.532 | met |
-| longest phase delay tap of the routed design, Liberty ss_100C_1v60 and ss_n40C_1v60, no derate | at most 3 | 2.8375 | ns | tt | 2.8375 | 2.8375 | met |
+| shortest phase delay tap of the routed design, Liberty ss_100C_1v60 and ss_n40C_1v60, no derate | at least 1 | 2.5343 | ns | tt | 2.5343 | 2.5343 | met |
+| longest phase delay tap of the routed design, Liberty ss_100C_1v60 and ss_n40C_1v60, no derate | at most 3 | 2.8408 | ns | tt | 2.8408 | 2.8408 | met |
 
 ## Model
 
