@@ -9,9 +9,9 @@ VVP := build/sim/camber_sequencer.vvp
 # oversubscribed benches then run into their time-outs.
 JOBS ?= $(shell python3 tools/usable_cores.py)
 
-.PHONY: all layout convert bench flow logic test signoff crossings mismatch noise phase_models clean
+.PHONY: all layout extracted convert bench flow logic test signoff crossings mismatch noise phase_models clean
 
-all: $(VVP) cells/camber_phase_delay.spice layout
+all: $(VVP) cells/camber_phase_delay.spice layout extracted
 
 # the phase delay netlist, from its structural SystemVerilog and the kit's cell layouts
 # Magic extracts each kit cell in build/phase_cells, so the netlist is not kept in git.
@@ -28,6 +28,13 @@ layout:
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/camber_core_layout.tcl > magic.log 2>&1 || (cat magic.log; exit 1)
 	@grep -E '^camber_' build/layout/magic.log
+
+# the copier and reference extracted by Magic, with fingers merged and shorted dummies dropped, for the models configuration
+extracted: layout
+	$(SIGNOFF) extract signoff/camber_core_layout.toml camber_copier camber_reference
+	for cell in camber_copier camber_reference; do \
+		python3 tools/merge_extracted_devices.py build/extracted/$$cell.spice build/extracted_merged/$$cell.spice || exit 1; \
+	done
 
 $(VVP): rtl/camber_sequencer.sv
 	mkdir -p $(dir $@)

@@ -14,7 +14,7 @@ IINB 0 iin_src PWL(0 -18u 4850n -18u 4860n -6u 8850n -6u 8860n 8u 12850n 8u 1286
 
 .control
 save v(valid) v(ready) v(in3) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) i(viin) i(viref) i(vdda)
-tran 1n 26.6u 0 5n
+tran 1n 26.45u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata convert.txt v(valid) v(ready) v(in3) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) i(viin) i(viref) i(vdda)

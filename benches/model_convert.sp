@@ -18,8 +18,8 @@ save v(valid) v(ready) v(in3) v(code0) v(code1) v(code2) v(code3) v(code4) v(cod
 + @m.xcore.xt23.xmn.msky130_fd_pr__nfet_01v8[id] @m.xcore.xt23.xmp.msky130_fd_pr__pfet_01v8_lvt[id] v(xcore.x2) v(xcore.x3)
 + @m.xcore.xt1c.xmn.msky130_fd_pr__nfet_01v8[id] @m.xcore.xt1c.xmp.msky130_fd_pr__pfet_01v8_lvt[id] v(xcore.x1) v(xcore.cin)
 + @m.xcore.xin3.xmn.msky130_fd_pr__nfet_01v8[id] @m.xcore.xin3.xmp.msky130_fd_pr__pfet_01v8_lvt[id] v(iin) v(xcore.x3)
-echo "model convert: wake-up and four conversions over 18.6 us"
-tran 1n 18.6u 0 5n
+echo "model convert: wake-up and four conversions over 18.45 us"
+tran 1n 18.45u 0 5n
 
 * current through each transfer switch and the voltage across it, as in the zero bench
 let t13_i = @m.xcore.xt13.xmn.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xt13.xmp.msky130_fd_pr__pfet_01v8_lvt[id]

@@ -13,7 +13,7 @@ IINB 0 iin_src PWL(0 -20u 0.7u -20u 0.75u 20u 1.2u 20u 1.25u -7u)
 
 .control
 save v(valid) v(ready) v(in3) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(iin) i(viin) i(viref) i(vdda)
-tran 1n 16.1u 0 5n
+tran 1n 15.75u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(valid) v(ready) v(in3) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(iin) i(viin) i(viref) i(vdda)

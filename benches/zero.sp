@@ -18,7 +18,7 @@ save v(valid) v(ready) v(in3) v(code0) v(code1) v(code2) v(code3) v(code4) v(cod
 + @m.xcore.xt23.xmn.msky130_fd_pr__nfet_01v8[id] @m.xcore.xt23.xmp.msky130_fd_pr__pfet_01v8_lvt[id] v(xcore.x2) v(xcore.x3)
 + @m.xcore.xt1c.xmn.msky130_fd_pr__nfet_01v8[id] @m.xcore.xt1c.xmp.msky130_fd_pr__pfet_01v8_lvt[id] v(xcore.x1) v(xcore.cin)
 + @m.xcore.xin3.xmn.msky130_fd_pr__nfet_01v8[id] @m.xcore.xin3.xmp.msky130_fd_pr__pfet_01v8_lvt[id] v(iin) v(xcore.x3)
-tran 1n 6.6u 0 5n
+tran 1n 6.45u 0 5n
 
 * current through each transfer switch and the voltage across it, from its A side to its B side
 * The kit reports each device's channel current without its direction, so the voltage gives the sign.
