@@ -681,6 +681,12 @@ The whole signoff run of the models configuration then took 31 minutes wall and 
 
 The whole signoff run of the models configuration took 60 minutes wall and 388 CPU-minutes on this machine's eight cores (2026-12-22, 01:42 to 02:43 UTC), with one more simulation job beside it. The zero bench took 7 to 9 minutes a run, so its 33 runs took about two thirds, and the convert bench 41 to 45 minutes a corner after the step across mid-scale was added to it. Within CI's 120 minutes this fits on eight cores but not on two. The earlier estimate of 27 s a zero run came from a faster machine; a lighter phase delay (fewer cells switching at each edge) is the way to bring the converter decks back near the 30 minutes that CI aims at.
 
+Of the about 1,200 transistors in a converter deck, 306 were the three extracted copiers and 168 the extracted reference, and Magic writes every finger and every dummy as a device of its own. 52 of these dummies have all four terminals on one net, so they carry no current and no charge. The models configuration now simulates the copier and the reference from ``make extracted``, which takes Magic's extraction (``signoff extract`` on the layout configuration) and drops those dummies and merges the fingers that share two nets, a gate, a body, a model and a size into one instance (``tools/merge_extracted_devices.py``). The merged instance carries the fingers' junction areas and perimeters, summed by net and shared evenly, with m for the current and the kit's mult for the mismatch, which the kit scales by 1/sqrt(l·w·mult). This leaves 49 instances of 102 in a copier and 52 of 168 in the reference, and the layout configuration keeps Magic's own extraction for LVS and its own benches.
+
+With one nfet_01v8 of W 5 um and L 1 um at 0.7 V gate and 0.9 V drain, 30 seeds gave a relative spread of the drain current of 0.84 % as one instance with m and mult of 10, against 0.82 % as ten fingers, with means within 0.1 % (plain ngspice runs on the tt mismatch header, 2026-12-23 16:14 UTC). The copier bench at tt gave the same figures to six digits on the merged netlist (settle_p -0.2330301 against -0.2330306 LSB). The zero bench at tt kept its code of -0.5 LSB and took 80 s with the merged netlist, against 95 s with the dummies dropped alone and 109 s for the deck of 401e758, each with one other simulation beside it (2026-12-23, 15:52 to 15:56 UTC). The mismatch samples draw afresh, so their codes moved: at slow_cold the ten samples read -5.5 to +1.5 LSB, with samples 2, 6 and 7 outside ±3 (``signoff sim -j 6 --samples 10 --out build/zmm_sc signoff/camber_copier.toml zero --corner slow_cold``, 16:04 UTC).
+
+The planted model fault reruns the model bench at the corners of the row that it must fail. It now fails an own row, inl_high_tt (inl_high at tt alone), so the fault runs the model bench once instead of three times. The converter decks end 50 ns after the last code is read.
+
 Simulator tolerance
 -------------------
 

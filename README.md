@@ -142,7 +142,7 @@ Run the tests (pytest on the measurement code, then `signoff run` on every confi
 make test
 ```
 
-`make all` builds the sequencer for co-simulation, the phase delay netlist (Magic extracts its kit cells from the kit's layouts into build/phase_cells, so the netlist is not kept in git) and the layout. `make phase_models` runs that netlist through ngspice's model check at tt, ss and ff. The Makefile passes signoff `-j` with the cores that the CPU quota grants (`tools/usable_cores.py`), so a container that reports more cores than it may use does not run its benches into their time-outs. `make bench BENCH=copier CORNER=fast_hot` runs one bench at one corner, `make bench BENCH=model CORNER=tt` the model bench, `make logic` the sequencer's checks and `make flow` the stock flow of the logic. Three targets run outside CI: `make crossings` runs the copier, loop, rail, reference, comparator and phase benches at five crossings of the ranges (corners/crossings.toml) and prints a table of their figures, and `make mismatch SAMPLES=N` runs the zero bench with N fixed-seed samples at tt and prints the spread and every seed outside ±3 LSB. `make noise CORNER=fast_hot` breaks the copier bench's held noise down by device group at ±20 uA, with the sampling loop's bandwidth (tables in build/noise/CORNER/tables.md).
+`make all` builds the sequencer for co-simulation, the phase delay netlist (Magic extracts its kit cells from the kit's layouts into build/phase_cells, so the netlist is not kept in git), the layout, and the copier and reference netlists that the models configuration simulates (`make extracted`: Magic's extraction with parallel fingers merged and shorted dummies dropped, in build/extracted_merged). `make phase_models` runs that netlist through ngspice's model check at tt, ss and ff. The Makefile passes signoff `-j` with the cores that the CPU quota grants (`tools/usable_cores.py`), so a container that reports more cores than it may use does not run its benches into their time-outs. `make bench BENCH=copier CORNER=fast_hot` runs one bench at one corner, `make bench BENCH=model CORNER=tt` the model bench, `make logic` the sequencer's checks and `make flow` the stock flow of the logic. Three targets run outside CI: `make crossings` runs the copier, loop, rail, reference, comparator and phase benches at five crossings of the ranges (corners/crossings.toml) and prints a table of their figures, and `make mismatch SAMPLES=N` runs the zero bench with N fixed-seed samples at tt and prints the spread and every seed outside ±3 LSB. `make noise CORNER=fast_hot` breaks the copier bench's held noise down by device group at ±20 uA, with the sampling loop's bandwidth (tables in build/noise/CORNER/tables.md).
 
 ## Benches
 
