@@ -37,7 +37,7 @@ camber-copier is a 10-bit current-mode cyclic ADC hard macro on SKY130, the colu
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.toml` (signoff 1.6c) wrote in the CI run of a fresh clone of 401e758 on 2026-12-23 from 11:49 UTC, for the sources of this revision. The copier and the reference are simulated from their extracted layouts in every transistor bench, except where a bench opens a copier's loops or reads its memory devices (the opened copier, camber_copier_open, stays a schematic). The status column reads "on the schematic" because the bias block, the switches, the comparator and the phase delay are not drawn and are simulated from their netlists in the same benches. The model rows (ENOB, INL, DNL and the model's codes) come from the real-number model fitted at each corner; the logic rows from Icarus; the flow rows from the routed logic timed by OpenSTA. Worst is the worst value over the corners (tt, slow_cold and fast_hot) and, for the mismatch row, over 10 fixed-seed samples at each. The rows after the locked ones are the project's own. A row that is missed is listed with its reason in `signoff/pending`, which CI prints. The sampled noise is an estimate from .noise, because ngspice has no periodic noise analysis. The datasheet (doc/datasheet.rst) gives every row at each corner, from `doc/results.rst`, which `tools/results_table.py` writes from the run's values. Its plots of the model's ramp and spectrum (fast_hot) and of the wake-up on transistors (tt) are drawn by `python3 tools/datasheet_plots.py` from the same run's model and wake folders.
+The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.toml` (signoff 1.6c) wrote in the CI run of a fresh clone of 401e758 on 2026-12-23 from 11:49 UTC, for the sources of this revision. The copier and the reference are simulated from their extracted layouts (with parallel fingers merged and shorted dummies dropped) in every transistor bench, except where a bench opens a copier's loops or reads its memory devices (the opened copier, camber_copier_open, stays a schematic). The status column reads "on the schematic" because the bias block, the switches, the comparator and the phase delay are not drawn and are simulated from their netlists in the same benches. The model rows (ENOB, INL, DNL and the model's codes) come from the real-number model fitted at each corner; the logic rows from Icarus; the flow rows from the routed logic timed by OpenSTA. Worst is the worst value over the corners (tt, slow_cold and fast_hot) and, for the mismatch row, over 10 fixed-seed samples at each. The rows after the locked ones are the project's own. A row that is missed is listed with its reason in `signoff/pending`, which CI prints. The sampled noise is an estimate from .noise, because ngspice has no periodic noise analysis. The datasheet (doc/datasheet.rst) gives every row at each corner, from `doc/results.rst`, which `tools/results_table.py` writes from the run's values. Its plots of the model's ramp and spectrum (fast_hot) and of the wake-up on transistors (tt) are drawn by `python3 tools/datasheet_plots.py` from the same run's model and wake folders.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
