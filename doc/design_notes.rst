@@ -687,6 +687,13 @@ With one nfet_01v8 of W 5 um and L 1 um at 0.7 V gate and 0.9 V drain, 30 seeds 
 
 The planted model fault reruns the model bench at the corners of the row that it must fail. It now fails an own row, inl_high_tt (inl_high at tt alone), so the fault runs the model bench once instead of three times. The converter decks end 50 ns after the last code is read.
 
+A fresh clone's CI run of 04e0a8a, with all three changes, took 31.3 minutes wall and 165 CPU-minutes (9,840 s user and 64 s sys) on this machine's eight cores (2026-12-23 from 17:39 UTC), against 58.4 minutes and 271 CPU-minutes for 401e758 (from 11:49 UTC). Its spec check took 1,358 s against 2,004 s, and the planted faults 465 s against 1,441 s. A zero run at tt took 133 s, the convert bench 10.5 minutes and the model bench 9.3 minutes, with eight simulations at once. This is still above the 133 CPU-minutes of bffec03, because the phase delay's extracted kit cells are now about two thirds of each converter deck's transistors.
+
+Planted faults on the merged extraction
+---------------------------------------
+
+signoff holds an extraction that the project gives to the schematic, and the booster compensation fault first patched only the copier netlist. In the fault's copy the merged extraction of the clean layout then no longer matched the patched netlist (six MIM capacitors in the layout against five in the schematic), every loop run gave no value, and the fault counted as not caught (CI run of a fresh clone of 57a5505, 2026-12-23 from 17:00 UTC). The patch now moves the capacitor's bottom plate in the drawing as well, and the fault's build remakes the extraction (``make extracted``), as the model fault's already did. On that copy the loop bench reads a phase margin of 28.4 deg for the NMOS booster at tt (``signoff sim -j 1`` of the loop bench, 17:35 UTC). The same CI run, with the merged extraction, took 27.2 minutes wall and 146 CPU-minutes (8,724 s user and 56 s sys) on this machine's eight cores, with the spec check at 1,216 s against 2,004 s in the run of 401e758, and it stopped after the models configuration because of this fault.
+
 Simulator tolerance
 -------------------
 

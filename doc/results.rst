@@ -1,4 +1,4 @@
-.. Written by tools/results_table.py from the CI run of a fresh clone of 401e758, signoff run of 2026-12-23 from 11:49 UTC; do not edit.
+.. Written by tools/results_table.py from the CI run of a fresh clone of 04e0a8a, signoff run of 2026-12-23 from 17:39 UTC; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -77,8 +77,8 @@
    * - zero-input code against mid-scale (511.5), every fixed-seed mismatch sample at every corner
      - ≥ -3, ≤ 3 LSB
      - -1.50 LSB (worst of 10)
-     - -3.50 LSB (worst of 10)
-     - -1.50 LSB (worst of 10)
+     - -5.50 LSB (worst of 10)
+     - 0.50 LSB (worst of 10)
      - extracted
      - no
    * - power-down release to the ready flag
@@ -433,15 +433,15 @@
      - yes
    * - sink current at its first use, 3.4 us after power-down release, against its settled value
      - ≥ -0.1, ≤ 0.1 %
-     - 0.00 %
-     - 0.00 %
+     - 0 %
+     - -0.00 %
      - 0.00 %
      - extracted
      - yes
    * - source current at its first use, 3.4 us after power-down release, against its settled value
      - ≥ -0.1, ≤ 0.1 %
      - -0.00 %
-     - -0.00 %
+     - 0.00 %
      - 0.00 %
      - extracted
      - yes
@@ -491,7 +491,7 @@
      - ≥ -0.25, ≤ 0.25 LSB
      - -0.16 LSB
      - -0.13 LSB
-     - -0.12 LSB
+     - -0.21 LSB
      - schematic copier
      - yes
    * - loop_comparator at 1.62 V and 85 C; at fast_hot this is ff, 1.62 V, 85 C
@@ -501,6 +501,13 @@
      - not measured
      - schematic copier
      - no
+   * - inl_high at the typical corner
+     - ≤ 3 LSB
+     - 0.78 LSB
+     - not judged
+     - not judged
+     - model
+     - yes
    * - shortest phase delay tap of the routed design, Liberty ss_100C_1v60 and ss_n40C_1v60, no derate
      - ≥ 1 ns
      - 2.53 ns

@@ -37,7 +37,7 @@ camber-copier is a 10-bit current-mode cyclic ADC hard macro on SKY130, the colu
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.toml` (signoff 1.6c) wrote in the CI run of a fresh clone of 401e758 on 2026-12-23 from 11:49 UTC, for the sources of this revision. The copier and the reference are simulated from their extracted layouts (with parallel fingers merged and shorted dummies dropped) in every transistor bench, except where a bench opens a copier's loops or reads its memory devices (the opened copier, camber_copier_open, stays a schematic). The status column reads "on the schematic" because the bias block, the switches, the comparator and the phase delay are not drawn and are simulated from their netlists in the same benches. The model rows (ENOB, INL, DNL and the model's codes) come from the real-number model fitted at each corner; the logic rows from Icarus; the flow rows from the routed logic timed by OpenSTA. Worst is the worst value over the corners (tt, slow_cold and fast_hot) and, for the mismatch row, over 10 fixed-seed samples at each. The rows after the locked ones are the project's own. A row that is missed is listed with its reason in `signoff/pending`, which CI prints. The sampled noise is an estimate from .noise, because ngspice has no periodic noise analysis. The datasheet (doc/datasheet.rst) gives every row at each corner, from `doc/results.rst`, which `tools/results_table.py` writes from the run's values. Its plots of the model's ramp and spectrum (fast_hot) and of the wake-up on transistors (tt) are drawn by `python3 tools/datasheet_plots.py` from the same run's model and wake folders.
+The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.toml` (signoff 1.6c) wrote in the CI run of a fresh clone of 04e0a8a on 2026-12-23 from 17:39 UTC, for the sources of this revision. The copier and the reference are simulated from their extracted layouts (with parallel fingers merged and shorted dummies dropped) in every transistor bench, except where a bench opens a copier's loops or reads its memory devices (the opened copier, camber_copier_open, stays a schematic). The status column reads "on the schematic" because the bias block, the switches, the comparator and the phase delay are not drawn and are simulated from their netlists in the same benches. The model rows (ENOB, INL, DNL and the model's codes) come from the real-number model fitted at each corner; the logic rows from Icarus; the flow rows from the routed logic timed by OpenSTA. Worst is the worst value over the corners (tt, slow_cold and fast_hot) and, for the mismatch row, over 10 fixed-seed samples at each. The rows after the locked ones are the project's own. A row that is missed is listed with its reason in `signoff/pending`, which CI prints. The sampled noise is an estimate from .noise, because ngspice has no periodic noise analysis. The datasheet (doc/datasheet.rst) gives every row at each corner, from `doc/results.rst`, which `tools/results_table.py` writes from the run's values. Its plots of the model's ramp and spectrum (fast_hot) and of the wake-up on transistors (tt) are drawn by `python3 tools/datasheet_plots.py` from the same run's model and wake folders.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.to
 | code error at +8 uA input against the bench Iref, no trim | at least -6, at most 6 | -0.57641 | LSB | fast_hot | -0.57641 | -0.2529 | met on the schematic |
 | code error at +18 uA input against the bench Iref, no trim | at least -6, at most 6 | -0.82638 | LSB | slow_cold | -0.82638 | -0.010874 | met on the schematic |
 | zero-input code against mid-scale (511.5), no trim | at least -3, at most 3 | -1.5 | LSB | slow_cold | -1.5 | -0.5 | met on the schematic |
-| zero-input code against mid-scale (511.5), every fixed-seed mismatch sample at every corner | at least -3, at most 3 | -3.5 | LSB | slow_cold sample 2 | -3.5 | 1.5 | missed on the schematic |
+| zero-input code against mid-scale (511.5), every fixed-seed mismatch sample at every corner | at least -3, at most 3 | -5.5 | LSB | slow_cold sample 2 | -5.5 | 1.5 | missed on the schematic |
 | power-down release to the ready flag | at most 3 | 2.1508 | us | tt | 2.1508 | 2.1508 | met on the schematic |
 | first conversion after ready against the settled code of the same input | at least -2, at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | mean analog supply current while converting | at most 250 | 196.19 | uA | tt | 196.19 | 196.19 | met on the schematic |
@@ -81,10 +81,10 @@ The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.to
 | held +20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.24038 | LSB | fast_hot | -0.24038 | -0.11366 | met on the schematic |
 | held -20 uA moved by 20 uA more load on VCOP once the copier holds | at least -0.5, at most 0.5 | -0.34304 | LSB | fast_hot | -0.34304 | -0.22221 | met on the schematic |
 | held +20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.14182 | LSB | fast_hot | -0.14182 | -0.12544 | met on the schematic |
-| held -20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.1728 | LSB | fast_hot | -0.1728 | -0.12979 | met on the schematic |
-| sampling copier against what a copier holding +20 uA feeds it, 86.5 ns after the transfer makes | at least -0.5, at most 0.5 | -0.47203 | LSB | slow_cold | -0.47203 | -0.087228 | met on the schematic |
-| sampling copier against what a copier holding -20 uA feeds it, 86.5 ns after the transfer makes | at least -0.5, at most 0.5 | 0.46078 | LSB | slow_cold | 0.065561 | 0.46078 | met on the schematic |
-| sampling copier with its extra capacitance against what a copier holding +20 uA feeds it, 186.5 ns after the transfer makes | at least -0.5, at most 0.5 | -0.091901 | LSB | slow_cold | -0.091901 | 0.0031795 | met on the schematic |
+| held -20 uA moved by a 1 mV step on VDDA once the copier holds | at least -0.25, at most 0.25 | -0.17254 | LSB | fast_hot | -0.17254 | -0.12979 | met on the schematic |
+| sampling copier against what a copier holding +20 uA feeds it, 86.5 ns after the transfer makes | at least -0.5, at most 0.5 | -0.47203 | LSB | slow_cold | -0.47203 | -0.087227 | met on the schematic |
+| sampling copier against what a copier holding -20 uA feeds it, 86.5 ns after the transfer makes | at least -0.5, at most 0.5 | 0.46078 | LSB | slow_cold | 0.065562 | 0.46078 | met on the schematic |
+| sampling copier with its extra capacitance against what a copier holding +20 uA feeds it, 186.5 ns after the transfer makes | at least -0.5, at most 0.5 | -0.0919 | LSB | slow_cold | -0.0919 | 0.0031795 | met on the schematic |
 | sampling copier with its extra capacitance against what a copier holding -20 uA feeds it, 186.5 ns after the transfer makes | at least -0.5, at most 0.5 | 0.019836 | LSB | tt | -0.016368 | 0.019836 | met on the schematic |
 | copier with its extra capacitance 491 ns after the input switch makes on +20 uA, against 695 ns, after holding -20 uA | at least -0.5, at most 0.5 | -0.001792 | LSB | tt | -0.001792 | 0.001024 | met on the schematic |
 | copier with its extra capacitance 491 ns after the input switch makes on -20 uA, against 695 ns, after holding +20 uA | at least -0.5, at most 0.5 | -0.00384 | LSB | fast_hot | -0.00384 | -0.001024 | met on the schematic |
@@ -101,16 +101,17 @@ The table is the `spec/table.md` that `signoff run -j 8 signoff/camber_copier.to
 | lowest copier node at which the sink, switch included, is within 0.1 % of its current at the top of the node range | at most 350 | 326.97 | mV | fast_hot | 308.71 | 326.97 | met on the schematic |
 | sink current against the current entering IREF, worst over the copier node range | at least -0.5, at most 0.5 | -0.047126 | % | fast_hot | -0.047126 | -0.038342 | met on the schematic |
 | source current against the current entering IREF, worst over the copier node range | at least -0.5, at most 0.5 | 0.10968 | % | fast_hot | -0.04239 | 0.10968 | met on the schematic |
-| sink current at its first use, 3.4 us after power-down release, against its settled value | at least -0.1, at most 0.1 | 0.00055215 | % | slow_cold | 5.018e-05 | 0.00055215 | met on the schematic |
-| source current at its first use, 3.4 us after power-down release, against its settled value | at least -0.1, at most 0.1 | 0.0011025 | % | fast_hot | -0.00040161 | 0.0011025 | met on the schematic |
+| sink current at its first use, 3.4 us after power-down release, against its settled value | at least -0.1, at most 0.1 | -0.00070278 | % | slow_cold | -0.00070278 | 5.0169e-05 | met on the schematic |
+| source current at its first use, 3.4 us after power-down release, against its settled value | at least -0.1, at most 0.1 | 0.00045178 | % | slow_cold | -5.0146e-05 | 0.00045178 | met on the schematic |
 | sampled noise of the acquisition, copier 3 with its extra capacitance from the input source, worst from -20 to +20 uA | at most 0.5 | 0.78429 | LSB | fast_hot | 0.6102 | 0.78429 | missed on the schematic |
 | sampled noise of step 1 or 2, one holder into a sampler, with or without the extra capacitance, worst from -20 to +20 uA | at most 0.5 | 1.0809 | LSB | fast_hot | 0.78959 | 1.0809 | missed on the schematic |
 | sampled noise of step 3, two holders and the reference into copier 3, with or without the extra capacitance, worst from -20 to +20 uA | at most 0.5 | 1.4025 | LSB | fast_hot | 1.0235 | 1.4025 | missed on the schematic |
 | comparator's input-referred noise at each decision, within the quarter-LSB decision margin | at most 0.25 | 0.10438 | LSB | fast_hot | 0.070641 | 0.10438 | met on the schematic |
-| copier_settle_p at 85 C; at slow_cold this is ss, 1.62 V, 85 C with high passives | at least -0.5, at most 0.5 | -0.88671 | LSB | slow_cold temp=85 | -0.88671 | -0.087228 | missed on the schematic |
-| copier_settle_m at 85 C; at slow_cold this is ss, 1.62 V, 85 C with high passives | at least -0.5, at most 0.5 | 0.50357 | LSB | slow_cold temp=85 | 0.065561 | 0.50357 | missed on the schematic |
-| rail_supply_m at 1.62 V and -20 C; at fast_hot this is ff, 1.62 V, -20 C | at least -0.25, at most 0.25 | -0.16486 | LSB | tt temp=-20 vdd=1.62 | -0.16486 | -0.12134 | met on the schematic |
+| copier_settle_p at 85 C; at slow_cold this is ss, 1.62 V, 85 C with high passives | at least -0.5, at most 0.5 | -0.88671 | LSB | slow_cold temp=85 | -0.88671 | -0.087227 | missed on the schematic |
+| copier_settle_m at 85 C; at slow_cold this is ss, 1.62 V, 85 C with high passives | at least -0.5, at most 0.5 | 0.50357 | LSB | slow_cold temp=85 | 0.065562 | 0.50357 | missed on the schematic |
+| rail_supply_m at 1.62 V and -20 C; at fast_hot this is ff, 1.62 V, -20 C | at least -0.25, at most 0.25 | -0.21453 | LSB | fast_hot temp=-20 vdd=1.62 | -0.21453 | -0.12979 | met on the schematic |
 | loop_comparator at 1.62 V and 85 C; at fast_hot this is ff, 1.62 V, 85 C | at least 55 |  | deg |  |  |  | not measured |
+| inl_high at the typical corner | at most 3 | 0.77709 | LSB | tt | 0.77709 | 0.77709 | met on the schematic |
 | shortest phase delay tap of the routed design, Liberty ss_100C_1v60 and ss_n40C_1v60, no derate | at least 1 | 2.5343 | ns | tt | 2.5343 | 2.5343 | met |
 | longest phase delay tap of the routed design, Liberty ss_100C_1v60 and ss_n40C_1v60, no derate | at most 3 | 2.8408 | ns | tt | 2.8408 | 2.8408 | met |
 
@@ -150,21 +151,21 @@ Each deck is a plain ngspice deck in `benches/`. The converter decks feed IIN an
 
 | bench | what it runs | time at tt |
 |---|---|---|
-| convert | wake-up, then -18, -6, +8 and +18 uA and 2.5 LSB either side of zero, one conversion each, in one 26.6 us transient | 18.9 min |
-| zero | wake-up, then one conversion with no current into IIN (6.6 us) | 216 s |
-| wake | 1.5 us of power-down at -20 uA and then +20 uA input, release, three conversions of -7 uA | 10.2 min |
-| copier | one copier sampling and holding ±20 uA into a sampling neighbour, a second holding copier and the reference steering on the node, settling 86.5 ns after the transfer, droop, .noise in sample and hold at -20, 0 and +20 uA, saturation margins | 48 s |
-| copier_wide | the same pair with the extra capacitance on, acquiring from the input for 700 ns after a full-scale step (read at 491 ns) and holding into the sampler for two clocks (read 186.5 ns after the transfer) | 54 s |
-| rail | a copier holding ±20 uA into a sampling neighbour while VCOP takes 20 uA more load, and while VDDA steps by 1 mV | 129 s |
-| loop | loop gain of both boosters, the rail regulator (light and heavy load) and the comparator front end, each opened in hold | 31 s |
-| reference | sink and source current against the bench reference over the copier node range, compliance, power-down, and both currents at their first use after release | 15 s |
-| comparator | ten decisions (±0.5 LSB, ±22 uA, ±0.25 LSB after each sign) on the bias block's rail and dump node, strobe 40 ns after the transfer makes, input excursion | 35 s |
-| phase | the sequencer and the phase delay on its extracted kit cells through one conversion; td and the order of every event at ten edges, one of each kind | 115 s |
-| model | the model's block runs (copier transfers and .noise at nine currents, the comparator, the reference sweep), the four DC inputs on transistors with every transfer printed beside the model's own, the fit, and the model's four codes, sine and ramp in Icarus | 20.4 min |
-| logic | the sequencer's self-checking bench around the model and its reset test, in Icarus (no corner) | 8 s |
-| flow | the stock OpenROAD flow on camber_logic, KLayout DRC, and OpenSTA at four Liberty corners (no corner) | 3.2 min |
+| convert | wake-up, then -18, -6, +8 and +18 uA and 2.5 LSB either side of zero, one conversion each, in one 26.45 us transient | 10.5 min |
+| zero | wake-up, then one conversion with no current into IIN (6.45 us) | 133 s |
+| wake | 1.5 us of power-down at -20 uA and then +20 uA input, release, three conversions of -7 uA | 5.3 min |
+| copier | one copier sampling and holding ±20 uA into a sampling neighbour, a second holding copier and the reference steering on the node, settling 86.5 ns after the transfer, droop, .noise in sample and hold at -20, 0 and +20 uA, saturation margins | 12 s |
+| copier_wide | the same pair with the extra capacitance on, acquiring from the input for 700 ns after a full-scale step (read at 491 ns) and holding into the sampler for two clocks (read 186.5 ns after the transfer) | 12 s |
+| rail | a copier holding ±20 uA into a sampling neighbour while VCOP takes 20 uA more load, and while VDDA steps by 1 mV | 28 s |
+| loop | loop gain of both boosters, the rail regulator (light and heavy load) and the comparator front end, each opened in hold | 9 s |
+| reference | sink and source current against the bench reference over the copier node range, compliance, power-down, and both currents at their first use after release | 6 s |
+| comparator | ten decisions (±0.5 LSB, ±22 uA, ±0.25 LSB after each sign) on the bias block's rail and dump node, strobe 40 ns after the transfer makes, input excursion | 7 s |
+| phase | the sequencer and the phase delay on its extracted kit cells through one conversion; td and the order of every event at ten edges, one of each kind | 69 s |
+| model | the model's block runs (copier transfers and .noise at nine currents, the comparator, the reference sweep), the four DC inputs on transistors with every transfer printed beside the model's own, the fit, and the model's four codes, sine and ramp in Icarus | 9.3 min |
+| logic | the sequencer's self-checking bench around the model and its reset test, in Icarus (no corner) | 6 s |
+| flow | the stock OpenROAD flow on camber_logic, KLayout DRC, and OpenSTA at four Liberty corners (no corner) | 111 s |
 
-Each time is the wall time of that bench at tt (the logic and flow benches have no corner) in the CI run of a fresh clone of 134186c on 2026-12-23 from 05:38 UTC (from its deck's creation to its figures), with eight simulations at once on this machine (8 cores), so a bench alone runs faster. The spec check of that run took 44 minutes wall and the planted faults 34 more, most of it the model bench rerun at every corner under the model fault; the 33 zero runs, the model bench and the converter decks take most of the spec check, and those decks carry the phase delay's extracted kit cells (design notes, Run time of the converter decks, and Phase delay on extracted kit cells). The layout configuration takes about a minute.
+Each time is the wall time of that bench at tt (the logic and flow benches have no corner) in the CI run of a fresh clone of 04e0a8a on 2026-12-23 from 17:39 UTC (from its deck's creation to its figures), with eight simulations at once on this machine (8 cores), so a bench alone runs faster. That run took 31.3 minutes wall and 165 CPU-minutes (9,840 s user and 64 s sys): 23 minutes for the spec check, 8 for the planted faults (the model bench once, at tt, under the model fault) and a minute for the layout configuration. The 33 zero runs, the model bench and the converter decks take most of the spec check, and those decks carry the phase delay's extracted kit cells, about 630 of their 940 transistors once the copier's and the reference's fingers are merged (design notes, Run time of the converter decks, and Phase delay on extracted kit cells).
 
 ## Layout
 
