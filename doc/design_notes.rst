@@ -388,6 +388,41 @@ The second part had a cause that could be mended. A copy of the tt branch deck w
 
 (``signoff sim -j 1 --samples 0`` of the zero bench at each corner and the branch decks from its decks, 09:32 to 09:35 UTC). The split now spans about 3 LSB from slow_cold to fast_hot, which is the first part, the odd part of the copies of steps 1 and 2 changing sign with the corner. The slow_cold end still misses mid_scale_step.
 
+Mismatch at slow_cold
+---------------------
+
+At slow_cold the zero code of the ten mismatch samples spreads from -5.5 to +1.5 LSB, against -1.5 to +0.5 LSB at tt and fast_hot (CI run of a fresh clone of 04e0a8a, 2026-12-23 from 17:39 UTC). Copies of the decks of the three samples outside ±3 LSB were rerun with ``ngspice -b`` and the mismatch of one block turned off (``.param MC_MM_SWITCH=0`` inside its subcircuits, so every other device keeps its draw), 18:30 to 18:45 UTC:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - as run
+     - no comparator mismatch
+     - no copier mismatch
+     - no reference mismatch
+     - no bias or well mismatch
+   * - 2
+     - -5.5
+     - +0.5
+     - -1.5
+     - -5.5
+     - -5.5
+   * - 6
+     - -4.5
+     - -4.5
+     - +0.5
+     - not run
+     - not run
+   * - 7
+     - -3.5
+     - -3.5
+     - -1.5
+     - not run
+     - not run
+
+The copiers' mismatch sets two of the three, and the comparator's the third, where the copiers' takes it further. The copiers' mismatch moves the code through the same odd part of the transfers that splits the nominal code at slow_cold (see The split at slow_cold), so the two misses have one cause there. The comparator's offset at slow_cold has not been referred to its input current yet.
+
 Sampled noise
 -------------
 
