@@ -421,7 +421,7 @@ At slow_cold the zero code of the ten mismatch samples spreads from -5.5 to +1.5
      - not run
      - not run
 
-The copiers' mismatch sets two of the three, and the comparator's the third, where the copiers' takes it further. The copiers' mismatch moves the code through the same odd part of the transfers that splits the nominal code at slow_cold (see The split at slow_cold), so the two misses have one cause there. The comparator's offset at slow_cold has not been referred to its input current yet.
+The copiers' mismatch sets samples 6 and 7. In sample 2 both the comparator's and the copiers' mismatch take part, and turning off either one brings the code within ±3 LSB. The copiers' mismatch moves the code through the same odd part of the transfers that splits the nominal code at slow_cold (see The split at slow_cold), so the two misses have one cause there. The comparator's offset at slow_cold has not been referred to its input current yet.
 
 Sampled noise
 -------------
