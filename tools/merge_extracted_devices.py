@@ -82,14 +82,10 @@ def lean_netlist(text, name="netlist"):
     counts = {"devices": 0, "shorted": 0, "kept": 0}
     inside = False
     ended = False
-    skipping = False
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if line.startswith("+"):
-            if skipping:
-                continue
             raise NetlistError(f"{name}: line {number}: continued lines are not read")
-        skipping = False
         if fields and fields[0].lower() == ".subckt":
             inside = True
         elif fields and fields[0].lower() == ".ends":
@@ -102,7 +98,6 @@ def lean_netlist(text, name="netlist"):
                 # drop a dummy whose every terminal is one net
                 if len(set(device["terminals"])) == 1:
                     counts["shorted"] += 1
-                    skipping = True
                     continue
 
                 # gather fingers between the same two nets, with one gate, body, model and size
