@@ -1,7 +1,7 @@
 camber-copier datasheet
 =======================
 
-camber-copier is a 10-bit current-mode cyclic analog-to-digital converter for the column of an imaging chip on SKY130. You feed it the pixel transconductor's current, ±20 uA full scale against a 20 uA reference that you supply, and it returns a 10-bit offset-binary code every 40 clocks: 250 kS/s from a 10 MHz clock. A power-down pin turns off the converter's own analog currents (0.65 uA remains at 1.98 V and 85 C), and a ready flag tells you when the converter is usable again after release.
+camber-copier is a 10-bit current-mode cyclic analog-to-digital converter for the column of an imaging chip on SKY130. You feed it the pixel transconductor's current, ±20 uA full scale against a 20 uA reference that you supply, and it returns a 10-bit offset-binary code every 40 clocks: 250 kS/s from a 10 MHz clock. A power-down pin turns off the converter's own analog currents (up to 0.65 uA remains at 1.98 V and 85 C), and a ready flag tells you when the converter is usable again after release.
 
 Three class AB regulated cascode current copiers run the nonrestoring algorithm. Copier 3 samples the input, copiers 1 and 2 each copy its residue, and copier 3 then samples their sum with the reference sunk or sourced, so each bit cycle doubles the residue. Each copier's NMOS and PMOS memory devices sample from, and drive into, the same node, so no bias switches are needed. A shunt-feedback inverter with a clocked latch decides each bit from copier 1's copy.
 
@@ -50,7 +50,7 @@ Pins
      - 10 MHz clock
    * - PD
      - input
-     - power-down, active high, asynchronous
+     - power-down, active high, asynchronous; the sequencer's only reset, so hold it high while the supplies come up
    * - CODE[9:0]
      - output
      - offset-binary code, updated at the end of each conversion
@@ -126,7 +126,7 @@ Every rising edge starts the switch events of its step in a fixed order, td apar
 Wake-up
 -------
 
-While PD is high, the sequencer is held in reset, every mirror gate is parked, VCOP is grounded and the input is tied to VSSA through its dump switch, so IIN stays within a few tens of millivolts of VSSA at full-scale input. The reference current then flows only through the input diode. PD is released through two synchronising registers, and READY rises on the 22nd rising edge of CLK after PD falls, 2.15 us after release at every corner. The first conversion starts on that edge, and its code equals that of the later ones at the same input (wake bench). The analog supply current is 196 uA while converting at 1.8 V and 27 C, and 0.65 uA in power-down at 1.98 V and 85 C. The plot shows the wake bench at tt: 1.5 us of power-down at full-scale input, the release, and three conversions of -7 uA. If PD rises during a conversion, READY falls at once and the cut conversion gives no VALID.
+Hold PD high while the supplies come up. PD is the sequencer's only reset. With PD low from power-up, READY can be high from the start while the first code is wrong. While PD is high, the sequencer is held in reset, every mirror gate is parked, VCOP is grounded and the input is tied to VSSA through its dump switch, so IIN stays within a few tens of millivolts of VSSA at full-scale input. The reference current then flows only through the input diode. PD is released through two synchronising registers, and READY rises on the 22nd rising edge of CLK after PD falls, 2.15 us after release at every corner. The first conversion starts on that edge, and its code equals that of the later ones at the same input (wake bench). The analog supply current is 196 uA while converting at 1.8 V and 27 C, and up to 0.65 uA in power-down at 1.98 V and 85 C. In power-down the comparator's latch keeps its last decision, and the current depends on it: 0.55 uA with BIT high, the decision that the wake bench leaves and the figure in the results table, and 0.65 uA with BIT low (a 3 us transient of the core in power-down at fast_hot, at -20 and then +20 uA input, with the latch started in each decision; run on a315f5f on 2026-12-24, not one of the project's benches). The plot shows the wake bench at tt: 1.5 us of power-down at full-scale input, the release, and three conversions of -7 uA. If PD rises during a conversion, READY falls at once and the cut conversion gives no VALID.
 
 .. image:: img/wake.png
 

@@ -1044,7 +1044,7 @@ Acquisition and cycle 0 carry 70 to 75 % of the error power. The kept circuit, w
 Clock allocation and switched memory capacitance
 ------------------------------------------------
 
-The input-referred noise variance is the acquisition transfer's plus, for each bit cycle k from 0, its three transfers' divided by 4^(k+1). With one capacitance and one clock for every transfer, and 11 clocks in acquisition, acquisition and cycle 0 carried most of it (see Model ENOB). The sequencer now spends the 40 clocks where they count: acquisition takes 5 clocks, the three steps of bit cycles 0 and 1 take two clocks each, and cycles 2 to 9 one clock a step (5 + 12 + 21 + 2). Each copier has a second memory capacitor on each gate behind a transmission gate (XCNW and XCPW with XWNN to XWPP). Its select W is on in acquisition and in bit cycles 0 and 1, and off from cycle 2. The sequencer moves each select only on a falling edge in a clock where that copier samples, so the switch's charge is sampled over, and the logic bench checks this and the state each copier opens with. A detached capacitor floats at the gate voltage it last held, so its switch sees at most the gate's swing in hold and stays off by more than 0.3 V of gate drive. The droop figures of the copier bench are taken with the switch off: at fast_hot a held -20 uA drifts by 0.220 LSB over 203 ns against 0.216 LSB on the copier before the change (copier bench, 22:30 and 22:55 UTC), so the switch adds under 0.01 LSB to the droop that the model carries. With the new devices the power-down current at fast_hot rose from 0.44 to 0.65 uA (wake bench in the CI runs of bffec03 and of this revision); it was not broken down by device.
+The input-referred noise variance is the acquisition transfer's plus, for each bit cycle k from 0, its three transfers' divided by 4^(k+1). With one capacitance and one clock for every transfer, and 11 clocks in acquisition, acquisition and cycle 0 carried most of it (see Model ENOB). The sequencer now spends the 40 clocks where they count: acquisition takes 5 clocks, the three steps of bit cycles 0 and 1 take two clocks each, and cycles 2 to 9 one clock a step (5 + 12 + 21 + 2). Each copier has a second memory capacitor on each gate behind a transmission gate (XCNW and XCPW with XWNN to XWPP). Its select W is on in acquisition and in bit cycles 0 and 1, and off from cycle 2. The sequencer moves each select only on a falling edge in a clock where that copier samples, so the switch's charge is sampled over, and the logic bench checks this and the state each copier opens with. A detached capacitor floats at the gate voltage it last held, so its switch sees at most the gate's swing in hold and stays off by more than 0.3 V of gate drive. The droop figures of the copier bench are taken with the switch off: at fast_hot a held -20 uA drifts by 0.220 LSB over 203 ns against 0.216 LSB on the copier before the change (copier bench, 22:30 and 22:55 UTC), so the switch adds under 0.01 LSB to the droop that the model carries. With the new devices the power-down current at fast_hot rose from 0.44 to 0.65 uA (wake bench in the CI runs of bffec03 and of this revision); it was not broken down by device. The wake bench leaves the comparator's latch in whichever decision its operating point gives, and the two decisions differ by 0.1 uA (datasheet, Wake-up), so part of that rise may be the latch's state.
 
 The windows are sized for 3 td of 13.5 ns, the Liberty delay of the phase delay at the slow corner: 86.5 ns for a one-clock step, 186.5 ns for a two-clock step and about 490 ns for acquisition. At 86.5 ns the 20 um memory capacitors left copier_settle_m at 0.53 LSB at slow_cold (copier bench on the schematic copiers, 2026-12-22, 21:29 UTC). At 17 um it was 0.34 LSB, but rail_load_m and rail_supply_m then missed at fast_hot (-0.502 and -0.263 LSB), because a smaller capacitor lets the gate follow the rail less well. At 19 um the copier settles to 0.45 LSB at slow_cold and the rail rows read -0.46 and -0.24 LSB at fast_hot (signoff sim of the short benches at every corner, 22:30 UTC). The extra capacitor was sized at 186.5 ns and slow_cold: 20 um left 0.10 LSB, 23 um -0.17 LSB, and 26 um -0.88 LSB, so it is 23 um. Acquisition after a full-scale step at the input (copier_wide bench, +20 uA after -20 uA and the reverse, through the bench source) is within 0.004 LSB at 491 ns at every corner.
 

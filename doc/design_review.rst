@@ -167,6 +167,11 @@ The plan was reviewed before circuit work by working concrete cases through it: 
      - blocks CI
      - KLU, a 5 ns step ceiling and chgtol of 5e-14 C, each checked for unchanged codes (design notes, Run time of the converter decks). The phase delay's kit cells remain the larger cost.
      - every converter deck; the fresh-clone CI times in the design notes
+   * - R27
+     - Found at review: the datasheet omitted that PD, the sequencer's only reset, must be high at power-up, and gave one latch decision's power-down current.
+     - documents only
+     - Pin table and Wake-up say both: 0.55 and 0.65 uA.
+     - datasheet (Pins, Wake-up)
    * - D1
      - The floor analysis took the time constant from Cn + Cp but the noise from one gate's capacitance, and the breakdown seemed to give the sampler's memory devices a gamma near 3.8 against 0.9 for the holder's, with a third of the variance in no listed device.
      - costs margin, blocks enob
