@@ -195,4 +195,4 @@ The two pictures are generated: `$PYTHON_EXE tools/layout_png.py build/layout do
 | signoff | the models configuration with the locked limits, the layout configuration, and the pending list |
 | corners | the crossings of the ranges, a configuration outside CI |
 | layout | the Magic script that draws the copier and the reference |
-| doc | the datasheet, the design review table, the design notes, and the pictures (doc/img) |
+| doc | the datasheet, the design review table, the design notes, the records of the three attempts at the copier's sampled noise that its locked row names (doc/attempts), and the pictures (doc/img) |
